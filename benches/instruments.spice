@@ -1,0 +1,52 @@
+* luzquad bench instruments
+
+* Pickup: 500 ohm per leg, 1 nF across, common mode 1.2 V.
+* SIGNAL carries the differential source voltage against ground.
+.subckt pickup SIGNAL INP INN
+bplus splus 0 v = 1.2 + v(SIGNAL)/2
+bminus sminus 0 v = 1.2 - v(SIGNAL)/2
+rplus splus INP 500
+rminus sminus INN 500
+cacross INP INN 1n
+.ends pickup
+
+* Ramp generator: UNIT is a unit sawtooth from -1 to +1 over one span. The generator reads the span from
+* RSPANP-RSPANN and regulates the voltage at the ramp pins to it, so the 50 ohm per pin and
+* the ladder load do not shorten the span; the correction is low-passed at 1 us, so the
+* 10 ns flyback still sees the 50 ohm.
+.subckt ramp_source UNIT RSPANP RSPANN RAMPP RAMPN common=1.5
+bplus tplus 0 v = {common} + v(UNIT)*v(RSPANP,RSPANN)/4
+bminus tminus 0 v = {common} - v(UNIT)*v(RSPANP,RSPANN)/4
+bdriveplus dplus 0 v = v(tplus) + 50*v(lplus)
+bdriveminus dminus 0 v = v(tminus) + 50*v(lminus)
+vsenseplus dplus oplus 0
+vsenseminus dminus ominus 0
+rplus oplus RAMPP 50
+rminus ominus RAMPN 50
+bcurrentplus iplus 0 v = i(vsenseplus)
+bcurrentminus iminus 0 v = i(vsenseminus)
+rfilterplus iplus lplus 1k
+rfilterminus iminus lminus 1k
+cfilterplus lplus 0 1n
+cfilterminus lminus 0 1n
+rspanload RSPANP RSPANN 100meg
+.ends ramp_source
+
+* PTAT bias: VT ln 8 over a kit rppd (10 uA at 27 C), sunk from IPTAT through a cascoded mirror
+.subckt iptat_source IPTAT SUPPLY VSS
+bptat ptat VSS v = 8.617333e-5*(temper+273.15)*ln(8)
+vsense ptat rtop 0
+xreference rtop VSS VSS rppd w=2e-6 l=41.34e-6 b=0 m=1
+fcopy SUPPLY diode vsense 1
+xdiode diode diode VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
+xmirror mid diode VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
+xcascode IPTAT cascode mid VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
+vcascode cascode VSS 1.6
+.ends iptat_source
+
+* Output load: 10 pF per side, 200 kohm across
+.subckt output_load P N
+cplus P 0 10p
+cminus N 0 10p
+racross P N 200k
+.ends output_load

@@ -1,0 +1,1 @@
+# luzquad bench figures

@@ -1,0 +1,229 @@
+# Bench post-processing
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+
+FULL_SCALE = 0.5
+
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set: run this after a bench deck")
+    return folder
+
+
+def _record(name):
+    return measure.read_wrdata(os.path.join(_folder(), name))
+
+
+def _column(record, *names):
+    for name in names:
+        if name.lower() in record:
+            return record[name.lower()]
+    raise MeasureError(f"no column {names[0]} in the record")
+
+
+def _print(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def channel_reading(record, frequency, first, cycles, reference):
+    """Cycle means of I and Q from first over whole cycles, and the input's amplitude and phase at the pins."""
+    period = 1 / frequency
+    time = _column(record, "time")
+    last = first + cycles * period
+    out_i = measure.cycle_mean(time, _column(record, "v(outip,outin)"), first, period, cycles)
+    out_q = measure.cycle_mean(time, _column(record, "v(outqp,outqn)"), first, period, cycles)
+    amplitude, phase, _ = measure.fit_tone(time, _column(record, "v(inp,inn)"), frequency, first, last, reference=reference)
+    return out_i, out_q, amplitude, phase
+
+
+def channel_error(readings):
+    """Worst I or Q error at full scale, percent of the in-phase reading at full scale and 0 degrees.
+
+    readings: (I, Q, input amplitude, input phase in degrees) for each run, the 0 degree run first.
+    The ideal channel gives I = G A/FS cos(phase) and Q = G A/FS sin(phase), with the phase of
+    A sin(w t + phase) counted from the reference's rising edge. Returns (error_pct, G, common phase)."""
+    if len(readings) < 2:
+        raise MeasureError("the channel figure needs the 0 degree run and at least one more")
+    out_i, _, amplitude, phase = readings[0]
+    scale = amplitude / FULL_SCALE * math.cos(math.radians(phase))
+    if abs(scale) < 0.5:
+        raise MeasureError(f"the first run is not near 0 degrees at full scale (A = {amplitude:.4g} V, phase {phase:.1f} deg)")
+    gain = out_i / scale
+    if gain <= 0:
+        raise MeasureError(f"in-phase reading {out_i:.4g} V at 0 degrees has the wrong sign")
+    errors, turns = [], []
+    for out_i, out_q, amplitude, phase in readings:
+        expected = gain * amplitude / FULL_SCALE
+        errors += [abs(out_i - expected * math.cos(math.radians(phase))), abs(out_q - expected * math.sin(math.radians(phase)))]
+        turns.append((math.degrees(math.atan2(out_q, out_i)) - phase + 180) % 360 - 180)
+    return 100 * max(errors) / gain, gain, float(np.mean(turns))
+
+
+def channel(arguments):
+    frequency = float(arguments[0]) if arguments else 10e3
+    start = float(arguments[1]) if len(arguments) > 1 else 10e-6
+    period = 1 / frequency
+    record = _record("channel.dat")
+    readings = [channel_reading(record, frequency, start + (1 + 5 * run) * period, 4, start) for run in range(2)]
+    collectors = [values for key, values in record.items() if key.startswith("v(xdut.xcore.xshaper.")]
+    if len(collectors) != 8:
+        raise MeasureError(f"the channel record holds {len(collectors)} of the 8 collector-emitter voltages")
+    error, gain, turn = channel_error(readings)
+    for label, (out_i, out_q, amplitude, phase) in zip(("first", "second"), readings):
+        print(f"{label} phase: I = {out_i:.5f} V, Q = {out_q:.5f} V, input {amplitude:.4f} V at {phase:.2f} deg", file=sys.stderr)
+    _print("error_pct", error)
+    _print("gain_v", gain)
+    _print("phase_deg", turn)
+    _print("vce_min_v", min(float(values.min()) for values in collectors))
+    _print("vce_max_v", max(float(values.max()) for values in collectors))
+
+
+def _wrap(angle):
+    return (angle + 180) % 360 - 180
+
+
+def shapes(prefix, columns=("v(outip,outin)", "v(outqp,outqn)")):
+    """Sine and cosine shapes from DC ramp points: the mean of both chop states removes the core
+    offset, the difference of both input signs removes the rest."""
+    records = {(sign, state): _record(f"{prefix}_{sign}_{state}.dat") for sign in ("plus", "minus") for state in (0, 1)}
+    lengths = {len(record[next(iter(record))]) for record in records.values()}
+    if len(lengths) != 1:
+        raise MeasureError("the four DC sweeps differ in length")
+    result = []
+    for column in columns:
+        plus_0, plus_1, minus_0, minus_1 = (_column(records[(sign, state)], column) for sign in ("plus", "minus") for state in (0, 1))
+        result.append(((plus_0 - minus_0) + (plus_1 - minus_1)) / 4)
+    return result
+
+
+def quadrature_figures(sine, cosine):
+    """Quadrature error, sine phase (degrees) and Q/I amplitude ratio of two shapes over one period."""
+    sine_amplitude, sine_phase = measure.fundamental(sine)
+    cosine_amplitude, cosine_phase = measure.fundamental(cosine)
+    if sine_amplitude <= 0:
+        raise MeasureError("the sine shape has no fundamental")
+    return _wrap(cosine_phase - sine_phase - 90), sine_phase, cosine_amplitude / sine_amplitude
+
+
+def quadrature(arguments):
+    sine, cosine = shapes("quadrature")
+    error, sine_phase, ratio = quadrature_figures(sine, cosine)
+    print("codes at mid scale: the trim procedure is not built yet, so error_deg equals untrimmed_deg", file=sys.stderr)
+    _print("error_deg", abs(error))
+    _print("untrimmed_deg", abs(error))
+    _print("skew_deg", error)
+    _print("sine_phase_deg", sine_phase)
+    _print("ratio_qi", ratio)
+    _print("thd_sin_dc_pct", measure.thd_percent(sine))
+    _print("thd_cos_dc_pct", measure.thd_percent(cosine))
+
+
+def surface(arguments):
+    points = int(arguments[0]) if arguments else 32
+    levels = int(arguments[1]) if len(arguments) > 1 else 9
+    states = [_record(f"surface_{state}.dat") for state in (0, 1)]
+    for record in states:
+        count = len(_column(record, "v(signal)"))
+        if count != points * levels:
+            raise MeasureError(f"a surface sweep holds {count} points, not {points} x {levels}")
+    theta = 2 * np.pi * np.arange(points) / points
+    step = 2 * np.pi / points
+    # ngspice sweeps the first source inside the second: rows of one input level
+    inputs = _column(states[0], "v(signal)").reshape(levels, points)[:, 0] / FULL_SCALE
+    for column, name, ideal, slope in (("v(outip,outin)", "inlf_i_pct", np.sin(theta), np.abs(np.cos(theta))),
+                                       ("v(outqp,outqn)", "inlf_q_pct", np.cos(theta), np.abs(np.sin(theta)))):
+        surface_mean = (_column(states[0], column) + _column(states[1], column)).reshape(levels, points).T / 2
+        # each y value is passed twice over a period, hence the half
+        inlf, gain = measure.inlf_2d_percent(inputs, ideal, surface_mean, slope * step / 2)
+        _print(name, inlf)
+        print(f"{name}: fitted K = {gain:.5g} V", file=sys.stderr)
+
+
+def offset(arguments):
+    frequency = float(arguments[0]) if arguments else 10e3
+    start = float(arguments[1]) if len(arguments) > 1 else 10e-6
+    period = 1 / frequency
+    record = _record("offset.dat")
+    time = _column(record, "time")
+    first = start + period
+    for column, name in (("v(outip,outin)", "i"), ("v(outqp,outqn)", "q")):
+        values = _column(record, column)
+        _print(f"{name}_mv", 1000 * abs(measure.cycle_mean(time, values, first, period, 4)))
+        _print(f"{name}_one_cycle_mv", 1000 * abs(measure.cycle_mean(time, values, first, period, 1, even=False)))
+
+
+def startup(arguments):
+    ramp = float(arguments[0]) if arguments else 10e-6
+    record = _record("startup.dat")
+    time = _column(record, "time")
+    tail = time >= time[-1] - 10e-6
+    worst, slowest = 0.0, ""
+    for name, values in record.items():
+        if name == "time":
+            continue
+        final = float(np.mean(values[tail]))
+        settle = ramp + measure.settle_time(time, values, ramp, 0.01, final)
+        print(f"{name}: final {final:.4f} V, settled {1e6 * settle:.1f} us after the ramp starts", file=sys.stderr)
+        if settle > worst:
+            worst, slowest = settle, name
+    if not slowest:
+        raise MeasureError("the start-up record holds no node")
+    print(f"slowest: {slowest}", file=sys.stderr)
+    _print("settle_us", 1e6 * worst)
+
+
+def shaper(arguments):
+    start = float(arguments[0]) if arguments else 20e-6
+    print("codes at mid scale: the trim procedure is not built yet", file=sys.stderr)
+    for frequency, label in ((1e3, "1k"), (10e3, "10k")):
+        record = _record(f"shaper_{label}.dat")
+        time = _column(record, "time")
+        period = 1 / frequency
+        for column, name in (("sine", "sin"), ("cosine", "cos")):
+            _print(f"thd_{name}_{label}_pct", measure.record_thd_percent(time, _column(record, column), start + period, period))
+
+
+LOOPS = {1: ("pm_dm_deg", "I amplifier, differential"), 2: ("pm_dm_deg", "Q amplifier, differential"),
+         3: ("pm_aux_deg", "I amplifier, output common mode"), 4: ("pm_aux_deg", "Q amplifier, output common mode"),
+         5: ("pm_aux_deg", "I amplifier, input common mode"), 6: ("pm_aux_deg", "Q amplifier, input common mode")}
+
+
+def loop(arguments):
+    for number, (name, label) in LOOPS.items():
+        record = _record(f"loop_{number}")
+        frequency = _column(record, "frequency")
+        ratio = _column(record, "ratio_real") + 1j * _column(record, "ratio_imag")
+        margin, unity = measure.phase_margin(frequency, ratio)
+        print(f"{label}: {margin:.1f} deg at {unity / 1e6:.3f} MHz, {20 * np.log10(abs(ratio[0])):.1f} dB at {frequency[0]:g} Hz", file=sys.stderr)
+        _print(name, margin)
+
+
+COMMANDS = {"channel": channel, "quadrature": quadrature, "surface": surface, "offset": offset, "startup": startup, "shaper": shaper, "loop": loop}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in COMMANDS:
+        print(f"usage: python3 -m luzquad.post {{{'|'.join(COMMANDS)}}} [arguments]", file=sys.stderr)
+        return 2
+    try:
+        COMMANDS[argv[0]](argv[1:])
+    except MeasureError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

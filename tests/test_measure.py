@@ -1,0 +1,240 @@
+# Bench measurement tests
+
+import math
+
+import numpy as np
+import pytest
+
+from luzquad import measure
+from luzquad.measure import MeasureError
+from luzquad.post import channel_error
+
+
+def tone(points=4000, cycles=4, frequency=1e3, amplitude=1.0, phase=0.0, offset=0.0):
+    time = np.linspace(0, cycles / frequency, points * cycles + 1)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + math.radians(phase)) + offset
+
+
+def test_cycle_mean_of_squared_sine():
+    time, value = tone(amplitude=2.0)
+    assert measure.cycle_mean(time, value ** 2, 0, 1e-3, 4) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_cycle_mean_refuses_odd_count_and_short_record():
+    time, value = tone()
+    with pytest.raises(MeasureError):
+        measure.cycle_mean(time, value, 0, 1e-3, 3)
+    with pytest.raises(MeasureError):
+        measure.cycle_mean(time, value, 0, 1e-3, 6)
+
+
+def test_window_mean_uneven_steps():
+    time = np.array([0.0, 0.1, 0.5, 1.0])
+    assert measure.window_mean(time, 3 * time, 0, 1) == pytest.approx(1.5)
+
+
+def test_fit_tone_amplitude_phase_and_reference():
+    time, value = tone(amplitude=0.5, phase=120.0, offset=0.1)
+    amplitude, phase, offset = measure.fit_tone(time, value, 1e3, 0, 4e-3)
+    assert amplitude == pytest.approx(0.5, rel=1e-6)
+    assert phase == pytest.approx(120.0, abs=1e-4)
+    assert offset == pytest.approx(0.1, abs=1e-6)
+    shifted = measure.fit_tone(time, value, 1e3, 1e-3, 3e-3, reference=0.25e-3)[1]
+    assert shifted == pytest.approx(120.0 + 90.0 - 360.0, abs=1e-4)
+
+
+def test_fit_tone_sign():
+    time, value = tone(phase=0.0)
+    assert measure.fit_tone(time, -value, 1e3, 0, 4e-3)[1] == pytest.approx(180.0, abs=1e-4)
+
+
+def test_thd_known_third_harmonic():
+    theta = 2 * np.pi * np.arange(256) / 256
+    assert measure.thd_percent(np.sin(theta) + 0.01 * np.sin(3 * theta)) == pytest.approx(1.0, rel=1e-9)
+    assert measure.thd_percent(2 * np.sin(theta) + 0.01 * np.sin(3 * theta)) == pytest.approx(0.5, rel=1e-9)
+    assert measure.thd_percent(np.sin(theta) + 0.003 * np.cos(2 * theta) + 0.004 * np.sin(10 * theta)) == pytest.approx(0.5)
+    assert measure.thd_percent(np.sin(theta) + 0.01 * np.sin(11 * theta)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_thd_refuses_short_or_flat_record():
+    with pytest.raises(MeasureError):
+        measure.thd_percent(np.ones(10))
+    with pytest.raises(MeasureError):
+        measure.thd_percent(np.zeros(64))
+
+
+def test_fundamental_phase_quadrature():
+    theta = 2 * np.pi * np.arange(64) / 64
+    assert measure.fundamental(np.sin(theta))[1] == pytest.approx(0.0, abs=1e-9)
+    assert measure.fundamental(np.cos(theta))[1] == pytest.approx(90.0, abs=1e-9)
+    assert measure.fundamental(-np.cos(theta))[1] == pytest.approx(-90.0, abs=1e-9)
+    assert measure.fundamental(3 * np.sin(theta + 0.1))[0] == pytest.approx(3.0)
+
+
+def test_inlf_offset_has_closed_form():
+    axis = np.linspace(-1, 1, 21)
+    gain, offset = 2.0, 0.01
+    surface = gain * np.outer(axis, axis) + offset
+    inlf, fitted = measure.inlf_2d_percent(axis, axis, surface)
+    assert fitted == pytest.approx(gain)
+    # integral of |c| is 4 c; integral of |K x y| over the square is K
+    assert inlf == pytest.approx(100 * 4 * offset / gain, rel=1e-9)
+
+
+def test_inlf_pure_product_and_sign():
+    axis = np.linspace(-1, 1, 11)
+    inlf, fitted = measure.inlf_2d_percent(axis, axis, -0.7 * np.outer(axis, axis))
+    assert inlf == pytest.approx(0.0, abs=1e-12)
+    assert fitted == pytest.approx(-0.7)
+
+
+def test_inlf_refuses_garbled_surface():
+    axis = np.linspace(-1, 1, 5)
+    with pytest.raises(MeasureError):
+        measure.inlf_2d_percent(axis, axis, np.zeros((4, 5)))
+    surface = np.outer(axis, axis)
+    surface[2, 2] = np.nan
+    with pytest.raises(MeasureError):
+        measure.inlf_2d_percent(axis, axis, surface)
+
+
+def two_pole(frequency, gain=1000.0, first=1e3, second=1e6):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_two_pole():
+    frequency = np.logspace(0, 9, 2000)
+    margin, unity = measure.phase_margin(frequency, two_pole(frequency))
+    # unity near 0.786 MHz for these poles; margin = 180 - atan(f/1k) - atan(f/1M)
+    expected_unity = 786151.0
+    expected = 180 - math.degrees(math.atan(expected_unity / 1e3)) - math.degrees(math.atan(expected_unity / 1e6))
+    assert unity == pytest.approx(expected_unity, rel=5e-3)
+    assert margin == pytest.approx(expected, abs=0.2)
+
+
+def test_phase_margin_reversed_probe_reads_negative():
+    frequency = np.logspace(0, 9, 2000)
+    margin, _ = measure.phase_margin(frequency, -two_pole(frequency))
+    assert margin < 0
+
+
+def test_phase_margin_with_open_loop_unstable_pole():
+    frequency = np.logspace(0, 9, 2000)
+    s = 1j * frequency
+    # T = -A / (1 - s/p1) / (1 + s/p2): starts at -180 and rises towards -90
+    ratio = -1000 / ((1 - s / 1e3) * (1 + s / 1e6))
+    margin, unity = measure.phase_margin(frequency, ratio)
+    expected_unity = 786151.0
+    assert unity == pytest.approx(expected_unity, rel=5e-3)
+    assert margin == pytest.approx(180 - 180 + math.degrees(math.atan(expected_unity / 1e3)) - math.degrees(math.atan(expected_unity / 1e6)), abs=0.2)
+
+
+def test_phase_margin_refuses_no_crossing_and_odd_start():
+    frequency = np.logspace(0, 9, 500)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency[:100], two_pole(frequency[:100]))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, 1j * two_pole(frequency))
+
+
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 100e-6, 100001)
+    value = 1 - np.exp(-time / 10e-6)
+    assert measure.settle_time(time, value, 0, 0.01, final=1.0) == pytest.approx(10e-6 * math.log(100), rel=1e-3)
+
+
+def test_settle_time_refuses_unsettled_record():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, time, 0, 0.01, final=2.0)
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" time v(a)\n 0 1\n 1e-6 2.5\n")
+    assert list(measure.read_wrdata(good)["v(a)"]) == [1.0, 2.5]
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" time v(a)\n 0 1\n 1e-6 x2.5\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(garbled)
+    short = tmp_path / "short.dat"
+    short.write_text(" time v(a)\n 0 1\n 1e-6\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(short)
+    headless = tmp_path / "headless.dat"
+    headless.write_text(" 0 1\n 1e-6 2\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(headless)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "missing.dat")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(good, ["v(b)"])
+
+
+def ideal_reading(gain, phase, amplitude=0.5, turn=0.0, q_offset=0.0):
+    scale = gain * amplitude / 0.5
+    return (scale * math.cos(math.radians(phase + turn)), scale * math.sin(math.radians(phase + turn)) + q_offset, amplitude, phase)
+
+
+def test_channel_error_ideal_and_known_offset():
+    error, gain, turn = channel_error([ideal_reading(1.0, -3.6), ideal_reading(1.0, 116.4)])
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert gain == pytest.approx(1.0)
+    error, _, _ = channel_error([ideal_reading(1.0, 0.0, q_offset=0.01), ideal_reading(1.0, 120.0)])
+    assert error == pytest.approx(1.0, rel=1e-6)
+
+
+def test_channel_error_worst_in_both_orders():
+    small = ideal_reading(1.0, 120.0, q_offset=0.002)
+    large = ideal_reading(1.0, 120.0, q_offset=0.02)
+    first = channel_error([ideal_reading(1.0, 0.0), small, large])[0]
+    second = channel_error([ideal_reading(1.0, 0.0), large, small])[0]
+    assert first == second == pytest.approx(2.0, rel=1e-6)
+
+
+def test_channel_error_common_turn_and_wrong_sign():
+    error, _, turn = channel_error([ideal_reading(1.0, 0.0, turn=1.0), ideal_reading(1.0, 120.0, turn=1.0)])
+    assert turn == pytest.approx(1.0, abs=1e-9)
+    assert error == pytest.approx(100 * math.sin(math.radians(1.0)), rel=0.05)
+    with pytest.raises(MeasureError):
+        channel_error([ideal_reading(-1.0, 0.0), ideal_reading(-1.0, 120.0)])
+    with pytest.raises(MeasureError):
+        channel_error([ideal_reading(1.0, 0.0)])
+
+
+def test_inlf_over_a_sampled_phase():
+    theta = 2 * np.pi * np.arange(256) / 256
+    inputs = np.linspace(-1, 1, 9)
+    weights = np.abs(np.cos(theta)) * (2 * np.pi / 256) / 2
+    gain, offset = 1.5, 0.006
+    surface = gain * np.outer(np.sin(theta), inputs) + offset
+    inlf, fitted = measure.inlf_2d_percent(inputs, np.sin(theta), surface, weights)
+    assert fitted == pytest.approx(gain, rel=1e-9)
+    assert inlf == pytest.approx(100 * 4 * offset / gain, rel=0.01)
+    with pytest.raises(MeasureError):
+        measure.inlf_2d_percent(inputs, np.sin(theta), surface, -weights)
+
+
+def test_quadrature_figures_known_skew_and_ratio():
+    from luzquad.post import quadrature_figures
+    theta = 2 * np.pi * np.arange(64) / 64
+    error, sine_phase, ratio = quadrature_figures(np.sin(theta + 0.01), 1.02 * np.cos(theta + 0.01 + math.radians(0.4)))
+    assert error == pytest.approx(0.4, abs=1e-9)
+    assert sine_phase == pytest.approx(math.degrees(0.01), abs=1e-9)
+    assert ratio == pytest.approx(1.02)
+    assert abs(quadrature_figures(np.sin(theta), -np.cos(theta))[0]) == pytest.approx(180.0, abs=1e-9)
+    assert quadrature_figures(np.sin(theta), np.cos(theta - math.radians(0.4)))[0] == pytest.approx(-0.4, abs=1e-9)
+
+
+def test_record_thd_sees_a_short_glitch():
+    period, width = 1e-3, 1e-6
+    time = np.concatenate((np.linspace(0, period - 20e-9, 2001), [period - 10e-9, period]))
+    assert measure.record_thd_percent(time, np.sin(2 * np.pi * time / period), 0, period) == pytest.approx(0.0, abs=1e-3)
+    # a rectangular glitch of height 1 and width w at T/2 adds 2 w / T to every harmonic
+    edges = [period / 2, period / 2 + 1e-12, period / 2 + width, period / 2 + width + 1e-12]
+    time = np.sort(np.concatenate((time, edges)))
+    glitch = ((time > period / 2) & (time <= period / 2 + width)).astype(float)
+    value = np.sin(2 * np.pi * time / period) + glitch
+    assert measure.record_harmonics(time, value, 0, period)[1] == pytest.approx(2 * width / period, rel=0.01)
+    assert measure.record_thd_percent(time, value, 0, period) == pytest.approx(100 * 3 * 2 * width / period, rel=0.02)
