@@ -3,7 +3,7 @@
 .include instruments.spice
 .include ../spice/luzquad_core.spice
 
-.param ramp_common=1.35 chop_state=0 input=0
+.param ramp_common=1.2 chop_state=0 input=0
 
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}

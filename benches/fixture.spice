@@ -3,7 +3,7 @@
 .include instruments.spice
 .include ../spice/luzquad.spice
 
-.param frequency=10k period={1/frequency} start=10u ramp_common=1.35
+.param frequency=10k period={1/frequency} start=10u ramp_common=1.2
 .param full_scale=0.5 amplitude=0.5 phase_first=0 phase_second=120 switch=1
 .param supply_start=1 supply_rise=1n
 
@@ -29,7 +29,9 @@ vreset rstn_source 0 pwl(0 {vdd_core} 1u {vdd_core} 1.002u 0 4u 0 4.002u {vdd_co
 rreset rstn_source rstn 50
 vref ref_source 0 pulse(0 {vdd_core} {start} 2n 2n {period/2-2n} {period})
 rref ref_source ref 50
-vsaw unit 0 pulse(-1 1 {start} {period-10n} 10n 0 {period})
+* A 1 ns top and foot keep the pulse corners apart: coincident breakpoints stop ngspice's
+* time step at the wrap.
+vsaw unit 0 pulse(-1 1 {start} {period-12n} 10n 1n {period})
 xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common}
 
 * pickup, phase counted from the reference edge; it steps from the first to the second phase at switch

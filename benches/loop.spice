@@ -4,7 +4,7 @@ luzquad loops: return ratio of each I/V amplifier loop, broken one at a time in 
 .include ../spice/luzquad_shaper.spice
 
 * which loop is broken: 1 and 2 differential (I, Q), 3 and 4 output common mode, 5 and 6 input common mode
-.param loop=1 ramp_common=1.35
+.param loop=1 ramp_common=1.2
 
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}

@@ -3,7 +3,7 @@ luzquad shaper: sine and cosine output currents over a 1 kHz and a 10 kHz ramp
 .include instruments.spice
 .include ../spice/luzquad_shaper.spice
 
-.param frequency=1k period={1/frequency} start=20u ramp_common=1.35
+.param frequency=1k period={1/frequency} start=20u ramp_common=1.2
 
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
@@ -28,7 +28,9 @@ vminus vin 0 0.95
 xvi vdd 0 vip vin ib_vi tsa tsb tca tcb vi_converter
 
 * ramp with a 10 ns flyback, span read from the replica
-vsaw unit 0 pulse(-1 1 {start} {period-10n} 10n 0 {period})
+* A 1 ns top and foot keep the pulse corners apart: coincident breakpoints stop ngspice's
+* time step at the wrap.
+vsaw unit 0 pulse(-1 1 {start} {period-12n} 10n 1n {period})
 xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common}
 
 xdut vdd 0 rampp rampn rspanp rspann ib_dac ib_cas

@@ -36,7 +36,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=BOT}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IB_CAS}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
-T {10 uA sink, matches MB0} 160 50 0 0 0.2 0.2 {}
+T {10 uA, chain plus ML} 160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MS2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=PB}
@@ -44,28 +44,28 @@ C {lab_pin.sym} 380 0 0 0 {name=l10 lab=IB_CAS}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VSS}
 T {5 uA to the PMOS mirror} 360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP1 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP1 l=4u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=27.2p ad=27.2p ps=160.68u pd=160.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 30 0 1 {name=l13 lab=PB}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 620 -30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VDD}
-T {low Vdsat for gate headroom} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP2 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+T {mirror diode, 5 uA} 560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP2 l=4u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=27.2p ad=27.2p ps=160.68u pd=160.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 30 0 1 {name=l17 lab=GC}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 820 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VDD}
-T {5 uA chain source} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MP3 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+T {5 uA chain, wide for low Vdsat at GC} 760 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MP3 l=4u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=27.2p ad=27.2p ps=160.68u pd=160.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 30 0 1 {name=l21 lab=FM}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 1020 -30 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=VDD}
-T {5 uA to the followers} 960 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP4 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+T {5 uA into FM} 960 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP4 l=4u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=27.2p ad=27.2p ps=160.68u pd=160.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 30 0 1 {name=l25 lab=FM}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=PB}
@@ -106,32 +106,32 @@ C {lab_pin.sym} 620 230 0 1 {name=l45 lab=BOT}
 C {lab_pin.sym} 580 200 0 0 {name=l46 lab=BOT}
 C {lab_pin.sym} 620 170 0 1 {name=l47 lab=FM}
 C {lab_pin.sym} 620 200 0 1 {name=l48 lab=FM}
-T {matches MF, 1.25 uA each} 560 250 0 0 0.2 0.2 {}
+T {undoes the follower Vsg, 1.25 uA} 560 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=ML2 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 230 0 1 {name=l49 lab=BOT}
 C {lab_pin.sym} 780 200 0 0 {name=l50 lab=BOT}
 C {lab_pin.sym} 820 170 0 1 {name=l51 lab=FM}
 C {lab_pin.sym} 820 200 0 1 {name=l52 lab=FM}
-T {matches MF, 1.25 uA each} 760 250 0 0 0.2 0.2 {}
+T {undoes the follower Vsg, 1.25 uA} 760 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=ML3 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 230 0 1 {name=l53 lab=BOT}
 C {lab_pin.sym} 980 200 0 0 {name=l54 lab=BOT}
 C {lab_pin.sym} 1020 170 0 1 {name=l55 lab=FM}
 C {lab_pin.sym} 1020 200 0 1 {name=l56 lab=FM}
-T {matches MF, 1.25 uA each} 960 250 0 0 0.2 0.2 {}
+T {undoes the follower Vsg, 1.25 uA} 960 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=ML4 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 230 0 1 {name=l57 lab=BOT}
 C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=BOT}
 C {lab_pin.sym} 1220 170 0 1 {name=l59 lab=FM}
 C {lab_pin.sym} 1220 200 0 1 {name=l60 lab=FM}
-T {matches MF, 1.25 uA each} 1160 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RO1 w=0.5e-6 l=280e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {undoes the follower Vsg, 1.25 uA} 1160 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RO1 w=0.5e-6 l=265e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 170 0 1 {name=l61 lab=TOP}
 C {lab_pin.sym} 1400 230 0 1 {name=l62 lab=BOT}
-T {146 kohm, PTAT collector-emitter voltage} 1360 250 0 0 0.2 0.2 {}
+T {135 kohm: 0.67 V collector offset at 27 C, PTAT} 1360 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MU1 l=0.6u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=5.1p ad=5.1p ps=30.68u pd=30.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 370 0 1 {name=l63 lab=GC}
@@ -283,5 +283,5 @@ C {capa.sym} 1200 1000 0 0 {name=CW17 value=50f}
 C {lab_pin.sym} 1200 970 0 1 {name=l141 lab=TCB}
 C {lab_pin.sym} 1200 1030 0 1 {name=l142 lab=VSS}
 T {wire load estimate} 1160 1050 0 0 0.2 0.2 {}
-T {emitter sense: MF gates draw no current;} -400 0 0 0 0.2 0.2 {}
+T {cascode gate follows the mean emitter, not the ramp} -400 0 0 0 0.2 0.2 {}
 T {ramp pins unused, kept for port order} -400 20 0 0 0.2 0.2 {}

@@ -93,8 +93,7 @@ echo "gate_mid_v = $&gate_v"
 echo "collector_offset_v = $&offset_v"
 echo "tail_mean_mid_v = $&tail_mean_v"
 echo "sense_error_mv = $&sense_error_mv"
-print v(ib_cas) v(xcas.pb) @n.xcas.xmp2.nsg13_hv_pmos[vds] @n.xcas.xmp2.nsg13_hv_pmos[vdss] v(xvi.ztsa) @n.xvi.xmmbtsa.nsg13_hv_nmos[vdss]
-print v(xcas.fm) v(xcas.bot) v(xcas.top) v(tsa) v(tsb) v(tca) v(tcb) v(sp) v(sn) v(cp) v(cn)
+print v(ib_cas) v(xcas.fm) v(xcas.bot) v(xcas.top) v(tsa) v(tsb) v(tca) v(tcb) v(sp) v(sn) v(cp) v(cn)
 
 * one ramp period, both pickup signs
 * min(a,b) = (a+b)/2 - |a-b|/2
@@ -169,6 +168,8 @@ foreach sign pos neg
     let r = $fig
     echo "{$fig}_{$sign}_v = $&r"
   end
+
+* pickup at minus full scale for the second pass
   alter @vvip[dc] = 0.95
   alter @vvin[dc] = 1.45
 end
