@@ -164,7 +164,6 @@ def offset(arguments):
 
 
 def startup(arguments):
-    ramp = float(arguments[0]) if arguments else 10e-6
     record = _record("startup.dat")
     time = _column(record, "time")
     tail = time >= time[-1] - 10e-6
@@ -173,8 +172,8 @@ def startup(arguments):
         if name == "time":
             continue
         final = float(np.mean(values[tail]))
-        settle = ramp + measure.settle_time(time, values, ramp, 0.01, final)
-        print(f"{name}: final {final:.4f} V, settled {1e6 * settle:.1f} us after the ramp starts", file=sys.stderr)
+        settle = measure.settle_time(time, values, 0.0, 0.01, final)
+        print(f"{name}: final {final:.4f} V, settled {1e6 * settle:.2f} us after the supply ramp starts", file=sys.stderr)
         if settle > worst:
             worst, slowest = settle, name
     if not slowest:

@@ -6,8 +6,9 @@
 + OUTIP OUTIN OUTQP OUTQN INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4
 
 * logic inputs
+* One threshold: an input between two thresholds reads X, and 0-X-1 counts as two rising edges.
 ainputs [RSTN REF] [rstn_d ref_d] luzquad_inputs
-.model luzquad_inputs adc_bridge(in_low={0.35*vdd_core} in_high={0.65*vdd_core} rise_delay=50p fall_delay=50p)
+.model luzquad_inputs adc_bridge(in_low={0.5*vdd_core} in_high={0.5*vdd_core} rise_delay=50p fall_delay=50p)
 
 * control logic in Icarus
 acontrol [rstn_d ref_d] [chop_d chopo_d] luzquad_control
