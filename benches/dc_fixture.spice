@@ -8,17 +8,7 @@
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 
-* mid codes until the trim procedure sets them
-vindex4 index4 0 {vdd}
-vindex3 index3 0 0
-vindex2 index2 0 0
-vindex1 index1 0 0
-vindex0 index0 0 0
-vquad4 quad4 0 {vdd}
-vquad3 quad3 0 0
-vquad2 quad2 0 0
-vquad1 quad1 0 0
-vquad0 quad0 0 0
+.include codes.spice
 
 * chop state, through the edge rate of a logic driver
 vchop chop_source 0 {chop_state*vdd}

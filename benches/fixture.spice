@@ -12,17 +12,7 @@ vdd vdd 0 pwl(0 {supply_start*vdd} {supply_rise} {vdd})
 vddd vddd 0 pwl(0 {supply_start*vdd_core} {supply_rise} {vdd_core})
 vbench bench 0 {vdd}
 
-* mid codes until the trim procedure sets them
-vindex4 index4 0 {vdd}
-vindex3 index3 0 0
-vindex2 index2 0 0
-vindex1 index1 0 0
-vindex0 index0 0 0
-vquad4 quad4 0 {vdd}
-vquad3 quad3 0 0
-vquad2 quad2 0 0
-vquad1 quad1 0 0
-vquad0 quad0 0 0
+.include codes.spice
 
 * reset pulse, reference and ramp, both wrapping at start + k period
 vreset rstn_source 0 pwl(0 {vdd_core} 1u {vdd_core} 1.002u 0 4u 0 4.002u {vdd_core})

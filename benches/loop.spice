@@ -9,21 +9,11 @@ luzquad loops: return ratio of each I/V amplifier loop, broken one at a time in 
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 
-* mid codes
-vindex4 index4 0 {vdd}
-vindex3 index3 0 0
-vindex2 index2 0 0
-vindex1 index1 0 0
-vindex0 index0 0 0
-vquad4 quad4 0 {vdd}
-vquad3 quad3 0 0
-vquad2 quad2 0 0
-vquad1 quad1 0 0
-vquad0 quad0 0 0
+.include codes.spice
 vchop chop 0 0
 
-* ramp at mid span, pickup at zero
-vunit unit 0 0
+* ramp at the wrap, pickup at zero
+vunit unit 0 -1
 xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common}
 vsignal signal 0 0
 xpickup signal inp inn pickup

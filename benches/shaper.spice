@@ -8,17 +8,7 @@ luzquad shaper: sine and cosine output currents over a 1 kHz and a 10 kHz ramp
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 
-* mid codes until the trim procedure sets them
-vindex4 index4 0 {vdd}
-vindex3 index3 0 0
-vindex2 index2 0 0
-vindex1 index1 0 0
-vindex0 index0 0 0
-vquad4 quad4 0 {vdd}
-vquad3 quad3 0 0
-vquad2 quad2 0 0
-vquad1 quad1 0 0
-vquad0 quad0 0 0
+.include codes.spice
 
 * bias and tails at full-scale DC input
 xiptat iptat bench 0 iptat_source

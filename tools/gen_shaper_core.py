@@ -30,6 +30,7 @@ PIN_OFFSETS = {
     "capa": {"p": (0, -30), "m": (0, 30)},
 }
 
+NPN_FORMAT = 'format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"'
 MOS_FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
 
 
@@ -92,7 +93,9 @@ class Sheet:
 
     def npn(self, name, c, b, e):
         x, y = self._place()
-        self.lines.append(f"C {{sg13g2_pr/npn13G2.sym}} {x} {y} 0 0 {{name={name} model=npn13G2 spiceprefix=X Nx=1}}")
+        # Self-heating off: at about 1 uA a device warms by 0.01 K, and the thermal node
+        # returns NaN at -40 C once a device is cut off.
+        self.lines.append(f"C {{sg13g2_pr/npn13G2.sym}} {x} {y} 0 0 {{name={name} model=npn13G2 spiceprefix=X Nx=1 selft=0\n{NPN_FORMAT}}}")
         self._labels("npn", x, y, {"C": c, "B": b, "E": e, "S": "VSS"})
 
     def rppd(self, name, p, m, w=UNIT_W, l=UNIT_L):

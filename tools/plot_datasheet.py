@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# Datasheet plots
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from luzquad import measure  # noqa: E402
+from luzquad.measure import MeasureError  # noqa: E402
+
+
+def plot_channel(record, output, plt):
+    time = record["time"] * 1e6
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
+    axes.plot(time, record["v(outip,outin)"], label="OUTIP-OUTIN", linewidth=0.8)
+    axes.plot(time, record["v(outqp,outqn)"], label="OUTQP-OUTQN", linewidth=0.8)
+    axes.plot(time, record["v(inp,inn)"], label="INP-INN", linewidth=0.8, color="grey")
+    axes.axvline(510, color="black", linewidth=0.5, linestyle=":")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("V, differential")
+    axes.set_title("Full-scale input at 10 kHz, 0 then 120 degrees (schematic, tt)", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def shape(folder, column):
+    parts = {}
+    for sign in ("plus", "minus"):
+        for state in (0, 1):
+            parts[sign, state] = measure.read_wrdata(os.path.join(folder, f"quadrature_{sign}_{state}.dat"))[column]
+    return ((parts["plus", 0] - parts["minus", 0]) + (parts["plus", 1] - parts["minus", 1])) / 4
+
+
+def plot_shapes(folder, output, plt):
+    sine = shape(folder, "v(outip,outin)")
+    cosine = shape(folder, "v(outqp,outqn)")
+    theta = 360 * np.arange(len(sine)) / len(sine)
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
+    axes.plot(theta, sine, "o-", markersize=2, linewidth=0.8, label="I shape")
+    axes.plot(theta, cosine, "o-", markersize=2, linewidth=0.8, label="Q shape")
+    axes.set_xlabel("ramp phase from the wrap (degrees)")
+    axes.set_ylabel("V, differential")
+    axes.set_title("DC shapes at full-scale input, both chop states (schematic, tt, mid codes)", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the datasheet's curves from bench records.")
+    parser.add_argument("--channel", required=True, help="channel.dat of the channel bench at tt")
+    parser.add_argument("--quadrature", required=True, help="run folder of the quadrature bench at tt")
+    parser.add_argument("--out", default="doc/img", help="folder for the PNG files")
+    arguments = parser.parse_args()
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        print("plot_datasheet: matplotlib is not installed", file=sys.stderr)
+        return 1
+    os.makedirs(arguments.out, exist_ok=True)
+    try:
+        print("drawing the channel waveforms")
+        plot_channel(measure.read_wrdata(arguments.channel, ["v(outip,outin)", "v(outqp,outqn)", "v(inp,inn)"]),
+                     os.path.join(arguments.out, "channel_tt.png"), plt)
+        print("drawing the DC shapes")
+        plot_shapes(arguments.quadrature, os.path.join(arguments.out, "shapes_tt.png"), plt)
+    except (MeasureError, KeyError) as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"plots written to {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
