@@ -46,7 +46,8 @@ def plot_shapes(folder, output, plt):
     axes.plot(theta, cosine, "o-", markersize=2, linewidth=0.8, label="Q shape")
     axes.set_xlabel("ramp phase from the wrap (degrees)")
     axes.set_ylabel("V, differential")
-    axes.set_title("DC shapes at full-scale input, both chop states (schematic, tt, mid codes)", fontsize=9)
+    run = os.path.basename(os.path.normpath(folder)).replace("_", " ")
+    axes.set_title(f"DC shapes at full-scale input, both chop states (schematic, {run}, mid codes)", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(linewidth=0.3)
     figure.tight_layout()
@@ -57,7 +58,7 @@ def plot_shapes(folder, output, plt):
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves from bench records.")
     parser.add_argument("--channel", required=True, help="channel.dat of the channel bench at tt")
-    parser.add_argument("--quadrature", required=True, help="run folder of the quadrature bench at tt")
+    parser.add_argument("--quadrature", required=True, help="run folder of the quadrature bench, such as spec/quadrature/tt_sample_1")
     parser.add_argument("--out", default="doc/img", help="folder for the PNG files")
     arguments = parser.parse_args()
     try:
