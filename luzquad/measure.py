@@ -86,14 +86,6 @@ def cycle_mean(t, v, start, period, cycles, even=True):
     return window_mean(t, v, start, start + cycles * period)
 
 
-def resample(t, v, start, period, cycles, points):
-    """Uniform samples over whole cycles, the last point left out."""
-    times = start + np.arange(points * cycles) * period / points
-    if times[0] < t[0] - 1e-15 or start + cycles * period > t[-1] * (1 + 1e-9) + 1e-15:
-        raise MeasureError("the cycles asked for lie outside the record")
-    return np.interp(times, t, v)
-
-
 def fit_tone(t, v, frequency, start, stop, reference=0.0):
     """Least-squares A sin(w (t - reference) + phase) + offset; phase in degrees."""
     times, values = _window(t, v, start, stop)

@@ -23,11 +23,14 @@ def _record(name):
     return measure.read_wrdata(os.path.join(_folder(), name))
 
 
-def _column(record, *names):
-    for name in names:
-        if name.lower() in record:
-            return record[name.lower()]
-    raise MeasureError(f"no column {names[0]} in the record")
+def _column(record, name):
+    if name.lower() not in record:
+        raise MeasureError(f"no column {name} in the record")
+    return record[name.lower()]
+
+
+def _wrap(angle):
+    return (angle + 180) % 360 - 180
 
 
 def _print(name, value):
@@ -66,7 +69,7 @@ def channel_error(readings):
     for out_i, out_q, amplitude, phase in readings:
         expected = gain * amplitude / FULL_SCALE
         errors += [abs(out_i - expected * math.cos(math.radians(phase))), abs(out_q - expected * math.sin(math.radians(phase)))]
-        turns.append((math.degrees(math.atan2(out_q, out_i)) - phase + 180) % 360 - 180)
+        turns.append(_wrap(math.degrees(math.atan2(out_q, out_i)) - phase))
     return 100 * max(errors) / gain, gain, float(np.mean(turns))
 
 
@@ -87,10 +90,6 @@ def channel(arguments):
     _print("phase_deg", turn)
     _print("vce_min_v", min(float(values.min()) for values in collectors))
     _print("vce_max_v", max(float(values.max()) for values in collectors))
-
-
-def _wrap(angle):
-    return (angle + 180) % 360 - 180
 
 
 def shapes(prefix, columns=("v(outip,outin)", "v(outqp,outqn)")):

@@ -238,3 +238,11 @@ def test_record_thd_sees_a_short_glitch():
     value = np.sin(2 * np.pi * time / period) + glitch
     assert measure.record_harmonics(time, value, 0, period)[1] == pytest.approx(2 * width / period, rel=0.01)
     assert measure.record_thd_percent(time, value, 0, period) == pytest.approx(100 * 3 * 2 * width / period, rel=0.02)
+
+
+def test_post_refuses_a_missing_record(tmp_path, monkeypatch, capsys):
+    from luzquad import post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["offset"]) == 1
+    assert "offset.dat" in capsys.readouterr().err
+    assert post.main(["nonsense"]) == 2

@@ -66,4 +66,5 @@ All figures are from the schematic (no layout yet), at mid codes, from one run o
 
 - Accuracy is stated for an untrimmed part at mid codes. The sine phase and the Q/I ratio move with mismatch, and neither is trimmed yet.
 - At slow_cold the DC benches (quadrature, surface) and the loop bench find no operating point once the input is off zero, so those rows carry no figure at that corner. The whole-channel transients run and meet their rows there.
+- The THD rows run without mismatch. The DC shapes of mismatch sample 1 at tt in the same run read 1.75 % (sine) and 0.61 % (cosine) at mid codes: mismatch leaves a step at the wrap, which the index trim is meant to remove once the trim procedure exists.
 - ngspice has no periodic noise analysis, and no noise figure is given yet.
