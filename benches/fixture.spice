@@ -19,9 +19,7 @@ vreset rstn_source 0 pwl(0 {vdd_core} 1u {vdd_core} 1.002u 0 4u 0 4.002u {vdd_co
 rreset rstn_source rstn 50
 vref ref_source 0 pulse(0 {vdd_core} {start} 2n 2n {period/2-2n} {period})
 rref ref_source ref 50
-* A 1 ns top and foot keep the pulse corners apart: coincident breakpoints stop ngspice's
-* time step at the wrap.
-vsaw unit 0 pulse(-1 1 {start} {period-12n} 10n 1n {period})
+xsaw unit sawtooth period={period} start={start}
 xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common}
 
 * pickup, phase counted from the reference edge; it steps from the first to the second phase at switch

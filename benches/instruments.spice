@@ -44,6 +44,12 @@ xcascode IPTAT cascode mid VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 vcascode cascode VSS 1.6
 .ends iptat_source
 
+* Unit sawtooth from -1 to +1 over each period from start, with a 10 ns flyback. A 1 ns top
+* and foot keep the pulse corners apart: coincident breakpoints stop ngspice's time step at the wrap.
+.subckt sawtooth UNIT period=100u start=10u
+vsaw UNIT 0 pulse(-1 1 {start} {period-12n} 10n 1n {period})
+.ends sawtooth
+
 * Output load: 10 pF per side, 200 kohm across
 .subckt output_load P N
 cplus P 0 10p

@@ -18,9 +18,7 @@ vminus vin 0 0.95
 xvi vdd 0 vip vin ib_vi tsa tsb tca tcb vi_converter
 
 * ramp with a 10 ns flyback, span read from the replica
-* A 1 ns top and foot keep the pulse corners apart: coincident breakpoints stop ngspice's
-* time step at the wrap.
-vsaw unit 0 pulse(-1 1 {start} {period-12n} 10n 1n {period})
+xsaw unit sawtooth period={period} start={start}
 xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common}
 
 xdut vdd 0 rampp rampn rspanp rspann ib_dac ib_cas

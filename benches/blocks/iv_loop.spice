@@ -15,8 +15,8 @@ Bic3 vdd ibc3 I = 10u*(temper+273.15)/300.15
 Vemitter emitter 0 1.05
 
 * ramp at its common mode
-Vrp rp 0 1.5
-Vrn rn 0 1.5
+Vrp rp 0 1.2
+Vrn rn 0 1.2
 Rrp1 rp rampp1 50
 Rrn1 rn rampn1 50
 Rrp2 rp rampp2 50

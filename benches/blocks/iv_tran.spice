@@ -11,8 +11,8 @@ Bic vddb ibc I = 10u*(temper+273.15)/300.15
 Vemitter emitter 0 1.05
 
 * ramp at its common mode
-Vrp rp 0 1.5
-Vrn rn 0 1.5
+Vrp rp 0 1.2
+Vrn rn 0 1.2
 Rrp rp rampp 50
 Rrn rn rampn 50
 
