@@ -1,25 +1,25 @@
-* luzquad DC fixture: luzquad_core with forced ramp points, input and chop state
+* luzquad DC fixture: luzquad_core started from a supply ramp, then held at forced ramp points,
+* input levels and chop states
 
 .include instruments.spice
 .include ../spice/luzquad_core.spice
 
-.param ramp_common=1.2 chop_state=0 input=0
+.param ramp_common=1.2
 
-vdd vdd 0 {vdd}
+* supply ramp, as in the start-up bench
+vdd vdd 0 pwl(0 0 20u {vdd})
 vbench bench 0 {vdd}
 
 .include codes.spice
 
 * chop state, through the edge rate of a logic driver
-vchop chop_source 0 {chop_state*vdd}
+bchop chop_source 0 v = {vdd}*v(state)
 rchop chop_source chop 1k
 
 * ramp point as a fraction of the span, sensed at the pins
-vfraction fraction 0 0
 bunit unit 0 v = 2*v(fraction)
 xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common}
 
-vsignal signal 0 {input}
 xpickup signal inp inn pickup
 
 xbias iptat bench 0 iptat_source

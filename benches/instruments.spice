@@ -56,3 +56,25 @@ cplus P 0 10p
 cminus N 0 10p
 racross P N 200k
 .ends output_load
+
+* Forced DC points, one stair each: the ramp point steps through its grid, then the input level,
+* then the chop state. Until start the ramp sits at its first point with the input at zero. From
+* then on FRACTION, SIGNAL and CHOP (0 or 1) move to each new stair over edge and hold for the
+* rest of it; stair n is settled at start + (n + 1) hold. The tick source puts a time point at
+* every edge and at every stair end.
+.subckt stairs FRACTION SIGNAL CHOP points=32 levels=2 first=0.5 step=-1 start=100u hold=100u edge=10u
+vtick tick 0 pulse(0 1 {start} {edge} {edge} {hold/2} {hold})
+rtick tick 0 1meg
+
+* Every output is a function of time alone. A stair index passed through a node lags by a Newton
+* iteration and makes the forced point jump within one time step.
+.func now() {max(floor((time - start)/hold), -1)}
+.func before() {max(now() - 1, -1)}
+.func part() {now() < 0 ? 1 : min(1, (time - start - now()*hold)/edge)}
+.func point(n) {n < 0 ? 0 : n - points*floor(n/points)}
+.func input(n) {n < 0 ? 0 : first + step*(floor(n/points) - levels*floor(n/(points*levels)))}
+.func state(n) {n < 0 ? 0 : floor(n/(points*levels))}
+bfraction FRACTION 0 v = -0.5 + (point(before()) + (point(now()) - point(before()))*part())/points
+bsignal SIGNAL 0 v = input(before()) + (input(now()) - input(before()))*part()
+bchop CHOP 0 v = state(before()) + (state(now()) - state(before()))*part()
+.ends stairs

@@ -2,17 +2,17 @@ luzquad surface: DC outputs over 32 ramp points and 9 input levels, both chop st
 
 .include dc_fixture.spice
 
+* The circuit starts up from a supply ramp, and the points are then stepped in the same transient
+* and read after 100 us of settling each. A DC sweep finds no operating point at slow_cold, even
+* when started from the solution.
+xstairs fraction signal state stairs points=32 levels=9 first=-0.5 step=0.125 start=100u hold=100u
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(fraction) v(signal) v(outip) v(outin) v(outqp) v(outqn)
-alterparam chop_state=0
-reset
-dc vfraction -0.5 0.46875 0.03125 vsignal -0.5 0.5 0.125
-wrdata surface_0.dat v(signal) v(outip,outin) v(outqp,outqn)
-alterparam chop_state=1
-reset
-dc vfraction -0.5 0.46875 0.03125 vsignal -0.5 0.5 0.125
-wrdata surface_1.dat v(signal) v(outip,outin) v(outqp,outqn)
+
+save v(fraction) v(signal) v(state) v(outip) v(outin) v(outqp) v(outqn)
+tran 10u 57.7m 0 50u
+wrdata surface.dat v(fraction) v(signal) v(state) v(outip,outin) v(outqp,outqn)
 .endc
 .end

@@ -71,6 +71,28 @@ def _window(t, v, start, stop):
     return times, values
 
 
+def stair_values(t, v, hold, count, start=0.0):
+    """Value of a stepped record at the end of each of count stairs of length hold, where stair n
+    ends at start + (n + 1) hold; the record must hold a time point within a thousandth of a stair
+    of each."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError("time and value records differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    if hold <= 0 or count < 1 or int(count) != count:
+        raise MeasureError("need a positive stair length and a whole number of stairs")
+    ends = start + hold * np.arange(1, int(count) + 1)
+    if ends[-1] > t[-1] + 1e-3 * hold:
+        raise MeasureError(f"the record stops at {t[-1]:g} s, before the last stair ends at {ends[-1]:g} s")
+    nearest = np.abs(t[np.clip(np.searchsorted(t, ends), 1, len(t) - 1)] - ends)
+    nearest = np.minimum(nearest, np.abs(t[np.clip(np.searchsorted(t, ends) - 1, 0, len(t) - 1)] - ends))
+    if np.any(nearest > 1e-3 * hold):
+        raise MeasureError("a stair end has no time point of its own in the record")
+    return np.interp(ends, t, v)
+
+
 def window_mean(t, v, start, stop):
     """Time average of a piecewise-linear record over a window."""
     times, values = _window(t, v, start, stop)

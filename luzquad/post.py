@@ -92,18 +92,29 @@ def channel(arguments):
     _print("vce_max_v", max(float(values.max()) for values in collectors))
 
 
-def shapes(prefix, columns=("v(outip,outin)", "v(outqp,outqn)")):
-    """Sine and cosine shapes from DC ramp points: the mean of both chop states removes the core
-    offset, the difference of both input signs removes the rest."""
-    records = {(sign, state): _record(f"{prefix}_{sign}_{state}.dat") for sign in ("plus", "minus") for state in (0, 1)}
-    lengths = {len(record[next(iter(record))]) for record in records.values()}
-    if len(lengths) != 1:
-        raise MeasureError("the four DC sweeps differ in length")
-    result = []
-    for column in columns:
-        plus_0, plus_1, minus_0, minus_1 = (_column(records[(sign, state)], column) for sign in ("plus", "minus") for state in (0, 1))
-        result.append(((plus_0 - minus_0) + (plus_1 - minus_1)) / 4)
-    return result
+def stairs(name, points, levels, first, step, hold, start):
+    """Outputs at every forced DC point of a stepped record, each of shape (2, levels, points): chop
+    state, input level, ramp point. The forced values themselves are read back and checked against
+    the grid, so a record out of step with its stairs fails."""
+    record = _record(name)
+    time = _column(record, "time")
+    count = 2 * levels * points
+    columns = ("v(fraction)", "v(signal)", "v(state)", "v(outip,outin)", "v(outqp,outqn)")
+    values = {column: measure.stair_values(time, _column(record, column), hold, count, start) for column in columns}
+    index = np.arange(count)
+    expected = {"v(fraction)": -0.5 + (index % points) / points,
+                "v(signal)": first + step * ((index // points) % levels),
+                "v(state)": index // (points * levels)}
+    for column, target in expected.items():
+        if np.max(np.abs(values[column] - target)) > 1e-6:
+            raise MeasureError(f"{name}: {column} is out of step with the stair grid")
+    return [values[column].reshape(2, levels, points) for column in columns[3:]]
+
+
+def shapes(outputs):
+    """Sine and cosine shapes from DC ramp points at plus and minus full scale: the mean of both chop
+    states removes the core offset, the difference of both input signs removes the rest."""
+    return [((output[0, 0] - output[0, 1]) + (output[1, 0] - output[1, 1])) / 4 for output in outputs]
 
 
 def quadrature_figures(sine, cosine):
@@ -116,7 +127,10 @@ def quadrature_figures(sine, cosine):
 
 
 def quadrature(arguments):
-    sine, cosine = shapes("quadrature")
+    points = int(arguments[0]) if arguments else 32
+    hold = float(arguments[1]) if len(arguments) > 1 else 100e-6
+    start = float(arguments[2]) if len(arguments) > 2 else 100e-6
+    sine, cosine = shapes(stairs("quadrature.dat", points, 2, FULL_SCALE, -2 * FULL_SCALE, hold, start))
     error, sine_phase, ratio = quadrature_figures(sine, cosine)
     print("codes at mid scale: the trim procedure is not built yet, so error_deg equals untrimmed_deg", file=sys.stderr)
     _print("error_deg", abs(error))
@@ -131,20 +145,19 @@ def quadrature(arguments):
 def surface(arguments):
     points = int(arguments[0]) if arguments else 32
     levels = int(arguments[1]) if len(arguments) > 1 else 9
-    states = [_record(f"surface_{state}.dat") for state in (0, 1)]
-    for record in states:
-        count = len(_column(record, "v(signal)"))
-        if count != points * levels:
-            raise MeasureError(f"a surface sweep holds {count} points, not {points} x {levels}")
+    hold = float(arguments[2]) if len(arguments) > 2 else 100e-6
+    start = float(arguments[3]) if len(arguments) > 3 else 100e-6
+    if levels < 2:
+        raise MeasureError("a surface needs two input levels or more")
+    step = 2 * FULL_SCALE / (levels - 1)
+    outputs = stairs("surface.dat", points, levels, -FULL_SCALE, step, hold, start)
     theta = 2 * np.pi * np.arange(points) / points
-    step = 2 * np.pi / points
-    # ngspice sweeps the first source inside the second: rows of one input level
-    inputs = _column(states[0], "v(signal)").reshape(levels, points)[:, 0] / FULL_SCALE
-    for column, name, ideal, slope in (("v(outip,outin)", "inlf_i_pct", np.sin(theta), np.abs(np.cos(theta))),
-                                       ("v(outqp,outqn)", "inlf_q_pct", np.cos(theta), np.abs(np.sin(theta)))):
-        surface_mean = (_column(states[0], column) + _column(states[1], column)).reshape(levels, points).T / 2
+    inputs = (-FULL_SCALE + step * np.arange(levels)) / FULL_SCALE
+    for output, name, ideal, slope in ((outputs[0], "inlf_i_pct", np.sin(theta), np.abs(np.cos(theta))),
+                                       (outputs[1], "inlf_q_pct", np.cos(theta), np.abs(np.sin(theta)))):
+        surface_mean = (output[0] + output[1]).T / 2
         # each y value is passed twice over a period, hence the half
-        inlf, gain = measure.inlf_2d_percent(inputs, ideal, surface_mean, slope * step / 2)
+        inlf, gain = measure.inlf_2d_percent(inputs, ideal, surface_mean, slope * (2 * np.pi / points) / 2)
         _print(name, inlf)
         print(f"{name}: fitted K = {gain:.5g} V", file=sys.stderr)
 

@@ -16,7 +16,7 @@ xcore VSS snear sfar cnear cfar st1 st2 st3 st4 ct1 ct2 ct3 ct4 TSA TSB TCA TCB 
 * span replica
 xspan VDD VSS ispan RSPANP RSPANN span_ref
 
-* collector cascodes and common-mode sources
-xcascode VDD VSS RAMPP RAMPN IB_CAS sp sn cp cn XSP XSN XCP XCN CMS CMC TSA TSB TCA TCB shaper_cascode
+* collector cascodes, common-mode sources and tail clamps
+xcascode VDD VSS RAMPP RAMPN IB_CAS sp sn cp cn XSP XSN XCP XCN CMS CMC TSA TSB TCA TCB st2 ct2 shaper_cascode
 
 .ends luzquad_shaper

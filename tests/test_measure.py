@@ -246,3 +246,78 @@ def test_post_refuses_a_missing_record(tmp_path, monkeypatch, capsys):
     assert post.main(["offset"]) == 1
     assert "offset.dat" in capsys.readouterr().err
     assert post.main(["nonsense"]) == 2
+
+
+def stepped_record(values, hold=100e-6, settle=5e-6, points_per_stair=20):
+    """A record that settles from each stair's value to the next, with a time point at every stair end."""
+    times, samples = [0.0], [values[0]]
+    for index, value in enumerate(values):
+        before = values[index - 1] if index else value
+        for step in range(1, points_per_stair + 1):
+            time = index * hold + hold * step / points_per_stair
+            times.append(time)
+            samples.append(value + (before - value) * math.exp(-(time - index * hold) / settle))
+    return np.array(times), np.array(samples)
+
+
+def test_stair_values_reads_each_stair_end():
+    values = [0.5, -1.25, 2.0, 0.0]
+    time, record = stepped_record(values)
+    assert measure.stair_values(time, record, 100e-6, 4) == pytest.approx(values, abs=1e-6)
+    assert measure.stair_values(time, record, 100e-6, 2) == pytest.approx(values[:2], abs=1e-6)
+    assert measure.stair_values(time + 30e-6, record, 100e-6, 4, start=30e-6) == pytest.approx(values, abs=1e-6)
+
+
+def test_stair_values_refuses_short_or_misaligned_records():
+    time, record = stepped_record([1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        measure.stair_values(time, record, 100e-6, 4)
+    with pytest.raises(MeasureError):
+        measure.stair_values(time, record, 72e-6, 3)
+    with pytest.raises(MeasureError):
+        measure.stair_values(time[::-1], record, 100e-6, 3)
+    with pytest.raises(MeasureError):
+        measure.stair_values(time, record[:-1], 100e-6, 3)
+
+
+def write_stepped_quadrature(path, skew_deg=0.0, ratio=1.0, signal_levels=(0.5, -0.5)):
+    points, hold = 32, 100e-6
+    fraction, signal, state, out_i, out_q = [], [], [], [], []
+    for chop in (0, 1):
+        for level in signal_levels:
+            for point in range(points):
+                theta = 2 * math.pi * point / points
+                core = 0.08 * (1 if chop == 0 else -1)
+                fraction.append(-0.5 + point / points)
+                signal.append(level)
+                state.append(chop)
+                out_i.append(2 * level * math.sin(theta) + core + 0.003)
+                out_q.append(2 * ratio * level * math.cos(theta + math.radians(skew_deg)) - core + 0.002)
+    columns = [stepped_record(column, hold) for column in (fraction, signal, state, out_i, out_q)]
+    names = ("time", "v(fraction)", "v(signal)", "v(state)", "v(outip,outin)", "v(outqp,outqn)")
+    rows = np.column_stack([columns[0][0]] + [record for _, record in columns])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def test_quadrature_from_a_stepped_record(tmp_path, monkeypatch, capsys):
+    from luzquad import post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_stepped_quadrature(tmp_path / "quadrature.dat", skew_deg=0.4, ratio=1.03)
+    assert post.main(["quadrature", "32", "100e-6", "0"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["skew_deg"]) == pytest.approx(0.4, abs=1e-4)
+    assert float(figures["error_deg"]) == pytest.approx(0.4, abs=1e-4)
+    assert float(figures["ratio_qi"]) == pytest.approx(1.03, abs=1e-5)
+    write_stepped_quadrature(tmp_path / "quadrature.dat", skew_deg=-0.4)
+    assert post.main(["quadrature", "32", "100e-6", "0"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["skew_deg"]) == pytest.approx(-0.4, abs=1e-4)
+
+
+def test_quadrature_refuses_a_record_out_of_step(tmp_path, monkeypatch, capsys):
+    from luzquad import post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_stepped_quadrature(tmp_path / "quadrature.dat", signal_levels=(-0.5, 0.5))
+    assert post.main(["quadrature", "32", "100e-6", "0"]) == 1
+    assert "out of step" in capsys.readouterr().err
+    assert post.main(["quadrature", "32", "50e-6", "0"]) == 1

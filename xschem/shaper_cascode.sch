@@ -23,6 +23,8 @@ C {iopin.sym} -400 -100 0 0 {name=p16 lab=TSA}
 C {iopin.sym} -400 -80 0 0 {name=p17 lab=TSB}
 C {iopin.sym} -400 -60 0 0 {name=p18 lab=TCA}
 C {iopin.sym} -400 -40 0 0 {name=p19 lab=TCB}
+C {iopin.sym} -400 -600 0 0 {name=p20 lab=SMID}
+C {iopin.sym} -400 -580 0 0 {name=p21 lab=CMID}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB_CAS}
@@ -283,5 +285,42 @@ C {capa.sym} 1200 1000 0 0 {name=CW17 value=50f}
 C {lab_pin.sym} 1200 970 0 1 {name=l141 lab=TCB}
 C {lab_pin.sym} 1200 1030 0 1 {name=l142 lab=VSS}
 T {wire load estimate} 1160 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MK1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1230 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} -20 1200 0 0 {name=l144 lab=SMID}
+C {lab_pin.sym} 20 1170 0 1 {name=l145 lab=TSA}
+C {lab_pin.sym} 20 1200 0 1 {name=l146 lab=TSA}
+T {tail clamp, off by Vbe + Vtp, body at source} -40 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1200 0 0 {name=MK2 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1230 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 180 1200 0 0 {name=l148 lab=SMID}
+C {lab_pin.sym} 220 1170 0 1 {name=l149 lab=TSB}
+C {lab_pin.sym} 220 1200 0 1 {name=l150 lab=TSB}
+T {tail clamp, off by Vbe + Vtp, body at source} 160 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MK3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 1230 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 380 1200 0 0 {name=l152 lab=CMID}
+C {lab_pin.sym} 420 1170 0 1 {name=l153 lab=TCA}
+C {lab_pin.sym} 420 1200 0 1 {name=l154 lab=TCA}
+T {tail clamp, off by Vbe + Vtp, body at source} 360 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=MK4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 1230 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 580 1200 0 0 {name=l156 lab=CMID}
+C {lab_pin.sym} 620 1170 0 1 {name=l157 lab=TCB}
+C {lab_pin.sym} 620 1200 0 1 {name=l158 lab=TCB}
+T {tail clamp, off by Vbe + Vtp, body at source} 560 1250 0 0 0.2 0.2 {}
+C {capa.sym} 800 1200 0 0 {name=CW18 value=50f}
+C {lab_pin.sym} 800 1170 0 1 {name=l159 lab=SMID}
+C {lab_pin.sym} 800 1230 0 1 {name=l160 lab=VSS}
+T {wire load estimate} 760 1250 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1200 0 0 {name=CW19 value=50f}
+C {lab_pin.sym} 1000 1170 0 1 {name=l161 lab=CMID}
+C {lab_pin.sym} 1000 1230 0 1 {name=l162 lab=VSS}
+T {wire load estimate} 960 1250 0 0 0.2 0.2 {}
+T {clamps reference the middle taps of the ladders} -400 40 0 0 0.2 0.2 {}
 T {cascode gate follows the mean emitter, not the ramp} -400 0 0 0 0.2 0.2 {}
 T {ramp pins unused, kept for port order} -400 20 0 0 0.2 0.2 {}

@@ -57,7 +57,7 @@ xcore 0 snear sfar cnear cfar st1 st2 st3 st4 ct1 ct2 ct3 ct4 tsa tsb tca tcb sp
 xstring vdd 0 rampp rampn snear sfar cnear cfar iq quad0 quad1 quad2 quad3 quad4 quad_string
 xdac vdd 0 ib_dac index0 index1 index2 index3 index4 st1 st2 st3 st4 ct1 ct2 ct3 ct4 iq cfar ispan index_dac
 xspan vdd 0 ispan rspanp rspann span_ref
-xcas vddc 0 rampp rampn ib_cas sp sn cp cn xsp xsn xcp xcn cms cmc tsa tsb tca tcb shaper_cascode
+xcas vddc 0 rampp rampn ib_cas sp sn cp cn xsp xsn xcp xcn cms cmc tsa tsb tca tcb st2 ct2 shaper_cascode
 
 .control
 set num_threads=1

@@ -11,8 +11,9 @@ Bic1 vdd ibc1 I = 10u*(temper+273.15)/300.15
 Bic2 vdd ibc2 I = 10u*(temper+273.15)/300.15
 Bic3 vdd ibc3 I = 10u*(temper+273.15)/300.15
 
-* core emitters at their typical level with the ramp common mode at 1.2 V
+* core emitters and ladder taps at their typical levels with the ramp common mode at 1.2 V
 Vemitter emitter 0 1.05
+Vbase base 0 1.8
 
 * ramp at its common mode
 Vrp rp 0 1.2
@@ -25,7 +26,7 @@ Rrp3 rp rampp3 50
 Rrn3 rn rampn3 50
 
 * differential loop broken at FBP and FBN
-Xcas1 vdd 0 rampp1 rampn1 ibc1 sp1 sn1 cp1 cn1 xsp1 xsn1 xcp1 xcn1 cms1 cmc1 emitter emitter emitter emitter shaper_cascode
+Xcas1 vdd 0 rampp1 rampn1 ibc1 sp1 sn1 cp1 cn1 xsp1 xsn1 xcp1 xcn1 cms1 cmc1 emitter emitter emitter emitter base base shaper_cascode
 Isp1 sp1 0 20u
 Isn1 sn1 0 20u
 Icp1 cp1 0 20u
@@ -46,7 +47,7 @@ Cl1qn oqn1 0 10p
 Rl1q oqp1 oqn1 200k
 
 * output common-mode loop broken at CMO and CMI
-Xcas2 vdd 0 rampp2 rampn2 ibc2 sp2 sn2 cp2 cn2 xsp2 xsn2 xcp2 xcn2 cms2 cmc2 emitter emitter emitter emitter shaper_cascode
+Xcas2 vdd 0 rampp2 rampn2 ibc2 sp2 sn2 cp2 cn2 xsp2 xsn2 xcp2 xcn2 cms2 cmc2 emitter emitter emitter emitter base base shaper_cascode
 Isp2 sp2 0 20u
 Isn2 sn2 0 20u
 Icp2 cp2 0 20u
@@ -64,7 +65,7 @@ Cl2qn oqn2 0 10p
 Rl2q oqp2 oqn2 200k
 
 * input common-mode loop broken at ICO
-Xcas3 vdd 0 rampp3 rampn3 ibc3 sp3 sn3 cp3 cn3 xsp3 xsn3 xcp3 xcn3 cms3 cmc3 emitter emitter emitter emitter shaper_cascode
+Xcas3 vdd 0 rampp3 rampn3 ibc3 sp3 sn3 cp3 cn3 xsp3 xsn3 xcp3 xcn3 cms3 cmc3 emitter emitter emitter emitter base base shaper_cascode
 Isp3 sp3 0 20u
 Isn3 sn3 0 20u
 Icp3 cp3 0 20u

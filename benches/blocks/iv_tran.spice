@@ -7,8 +7,9 @@ Bib1 vddb ibi I = 10u*(temper+273.15)/300.15
 Bib2 vddb ibq I = 10u*(temper+273.15)/300.15
 Bic vddb ibc I = 10u*(temper+273.15)/300.15
 
-* core emitters at their typical level with the ramp common mode at 1.2 V
+* core emitters and ladder taps at their typical levels with the ramp common mode at 1.2 V
 Vemitter emitter 0 1.05
+Vbase base 0 1.8
 
 * ramp at its common mode
 Vrp rp 0 1.2
@@ -26,7 +27,7 @@ Bcn cn 0 I = 20u - 4.7u*sin(2*pi*10k*time)*cos(2*pi*10k*time)
 Isw sp sn dc 0
 Iswr sn sp dc 0
 
-Xcas vddc 0 rampp rampn ibc sp sn cp cn xsp xsn xcp xcn cms cmc emitter emitter emitter emitter shaper_cascode
+Xcas vddc 0 rampp rampn ibc sp sn cp cn xsp xsn xcp xcn cms cmc emitter emitter emitter emitter base base shaper_cascode
 Xi vddi 0 ibi xsp xsn oip oin oip oin cmi cmi cms iv_amp
 Xq vddi 0 ibq xcp xcn oqp oqn oqp oqn cmq cmq cmc iv_amp
 
