@@ -86,8 +86,8 @@ def stair_values(t, v, hold, count, start=0.0):
     ends = start + hold * np.arange(1, int(count) + 1)
     if ends[-1] > t[-1] + 1e-3 * hold:
         raise MeasureError(f"the record stops at {t[-1]:g} s, before the last stair ends at {ends[-1]:g} s")
-    nearest = np.abs(t[np.clip(np.searchsorted(t, ends), 1, len(t) - 1)] - ends)
-    nearest = np.minimum(nearest, np.abs(t[np.clip(np.searchsorted(t, ends) - 1, 0, len(t) - 1)] - ends))
+    after = np.clip(np.searchsorted(t, ends), 0, len(t) - 1)
+    nearest = np.minimum(np.abs(t[after] - ends), np.abs(t[np.maximum(after - 1, 0)] - ends))
     if np.any(nearest > 1e-3 * hold):
         raise MeasureError("a stair end has no time point of its own in the record")
     return np.interp(ends, t, v)

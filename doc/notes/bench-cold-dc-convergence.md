@@ -16,7 +16,9 @@ The runs were made on the DC fixture at slow_cold without mismatch, one `op` or 
 
 The circuit gets a tail clamp. In shaper_cascode, one hv PMOS per tail (10u/2u, body at source, drain to VSS) has its gate on the middle tap of its ladder (ST2 for the sine tails, CT2 for the cosine tails). A tail can then rise only about a threshold above its bases, which bounds the emitter-base reverse bias at power-up and under overload. In normal operation the clamp is off by Vbe plus a threshold: it carries 0.2 pA at fast_hot and under 1e-21 A at slow_cold, and the outputs at full scale match the circuit without it to 0.1 uV at tt and fast_hot.
 
-The quadrature and surface benches take their operating point from a start-up at full supply (`optran 0 0 0 50n 60u 0`), so ngspice skips gmin and source stepping. With the clamp this start-up completes at all three corners for inputs of plus and minus full scale and ramp points of -0.5, 0 and 0.25 of the span, in 11 to 17 s; without it, it stopped at fast_hot. The benches then step the forced points (ramp point, input level, chop state) in one transient, 100 us a point with 10 us edges, and read each point at the end of its stair. At tt the stepped points agree with a DC sweep of the same points to 8 uV at 1.9 V. The stair instrument computes every output from time alone: an earlier version passed the stair index through nodes, and the forced point then jumped within a Newton iteration at every change of input level, which stopped the transient on 'timestep too small'.
+The quadrature and surface benches no longer use DC analyses. Each starts the circuit from a 20 us supply ramp, as the start-up bench does, and then steps the forced points (ramp point, input level, chop state) in the same transient, 100 us a point with 10 us edges, reading each point at the end of its stair. At tt the stepped points agree with a DC sweep of the same points to 8 uV at 1.9 V. Over the 20 mismatch samples at slow_cold every run completes. A start-up by ngspice's transient operating point at full supply (`optran`) was tried first: with the clamp it completed at all three corners without mismatch, but it stopped in 3 of the 20 samples at slow_cold, and a DC sweep after it still had to find its own first point. The stair instrument computes every output from time alone: an earlier version passed the stair index through nodes, and the forced point then jumped within a Newton iteration at every change of input level, which stopped the transient on 'timestep too small'.
+
+The quadrature bench now takes 32 points a period instead of 64, to keep the mismatch run within the CI time.
 
 The loop bench keeps ngspice's normal operating point, because its breakers (1 GH in series, 1 F to the injection) would be open and shorted in a start-up transient. With the clamp its operating point converges at slow_cold.
 
