@@ -92,11 +92,10 @@ def channel(arguments):
     _print("vce_max_v", max(float(values.max()) for values in collectors))
 
 
-def stairs(name, points, levels, first, step, hold, start):
+def stairs(record, points, levels, first, step, hold, start):
     """Outputs at every forced DC point of a stepped record, each of shape (2, levels, points): chop
     state, input level, ramp point. The forced values themselves are read back and checked against
     the grid, so a record out of step with its stairs fails."""
-    record = _record(name)
     time = _column(record, "time")
     count = 2 * levels * points
     columns = ("v(fraction)", "v(signal)", "v(state)", "v(outip,outin)", "v(outqp,outqn)")
@@ -107,7 +106,7 @@ def stairs(name, points, levels, first, step, hold, start):
                 "v(state)": index // (points * levels)}
     for column, target in expected.items():
         if np.max(np.abs(values[column] - target)) > 1e-6:
-            raise MeasureError(f"{name}: {column} is out of step with the stair grid")
+            raise MeasureError(f"{column} is out of step with the stair grid")
     return [values[column].reshape(2, levels, points) for column in columns[3:]]
 
 
@@ -130,7 +129,7 @@ def quadrature(arguments):
     points = int(arguments[0]) if arguments else 32
     hold = float(arguments[1]) if len(arguments) > 1 else 100e-6
     start = float(arguments[2]) if len(arguments) > 2 else 100e-6
-    sine, cosine = shapes(stairs("quadrature.dat", points, 2, FULL_SCALE, -2 * FULL_SCALE, hold, start))
+    sine, cosine = shapes(stairs(_record("quadrature.dat"), points, 2, FULL_SCALE, -2 * FULL_SCALE, hold, start))
     error, sine_phase, ratio = quadrature_figures(sine, cosine)
     print("codes at mid scale: the trim procedure is not built yet, so error_deg equals untrimmed_deg", file=sys.stderr)
     _print("error_deg", abs(error))
@@ -150,7 +149,7 @@ def surface(arguments):
     if levels < 2:
         raise MeasureError("a surface needs two input levels or more")
     step = 2 * FULL_SCALE / (levels - 1)
-    outputs = stairs("surface.dat", points, levels, -FULL_SCALE, step, hold, start)
+    outputs = stairs(_record("surface.dat"), points, levels, -FULL_SCALE, step, hold, start)
     theta = 2 * np.pi * np.arange(points) / points
     inputs = (-FULL_SCALE + step * np.arange(levels)) / FULL_SCALE
     for output, name, ideal, slope in ((outputs[0], "inlf_i_pct", np.sin(theta), np.abs(np.cos(theta))),

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from luzquad import measure  # noqa: E402
+from luzquad import measure, post  # noqa: E402
 from luzquad.measure import MeasureError  # noqa: E402
 
 
@@ -29,17 +29,9 @@ def plot_channel(record, output, plt):
     plt.close(figure)
 
 
-def shape(folder, column):
-    parts = {}
-    for sign in ("plus", "minus"):
-        for state in (0, 1):
-            parts[sign, state] = measure.read_wrdata(os.path.join(folder, f"quadrature_{sign}_{state}.dat"))[column]
-    return ((parts["plus", 0] - parts["minus", 0]) + (parts["plus", 1] - parts["minus", 1])) / 4
-
-
 def plot_shapes(folder, output, plt):
-    sine = shape(folder, "v(outip,outin)")
-    cosine = shape(folder, "v(outqp,outqn)")
+    record = measure.read_wrdata(os.path.join(folder, "quadrature.dat"))
+    sine, cosine = post.shapes(post.stairs(record, 32, 2, post.FULL_SCALE, -2 * post.FULL_SCALE, 100e-6, 100e-6))
     theta = 360 * np.arange(len(sine)) / len(sine)
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
     axes.plot(theta, sine, "o-", markersize=2, linewidth=0.8, label="I shape")
