@@ -5,7 +5,9 @@
 
 .param frequency=10k period={1/frequency} start=10u ramp_common=1.2
 .param full_scale=0.5 amplitude=0.5 phase_first=0 phase_second=120 switch=1
-.param supply_start=1 supply_rise=1n
+* start every run from a supply ramp, as the chip does
+* Gmin and source stepping stall at slow_cold on the way to a DC point at full supply.
+.param supply_start=0 supply_rise=10u
 
 * supplies
 vdd vdd 0 pwl(0 {supply_start*vdd} {supply_rise} {vdd})

@@ -93,6 +93,18 @@ def stair_values(t, v, hold, count, start=0.0):
     return np.interp(ends, t, v)
 
 
+def range_since(t, records, since):
+    """Least and greatest value of several records over the samples at or after since."""
+    t = np.asarray(t, float)
+    if not records:
+        raise MeasureError("no record to take a range of")
+    after = t >= since
+    if not np.any(after):
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before {since:g} s")
+    values = [np.asarray(record, float)[after] for record in records]
+    return float(min(value.min() for value in values)), float(max(value.max() for value in values))
+
+
 def window_mean(t, v, start, stop):
     """Time average of a piecewise-linear record over a window."""
     times, values = _window(t, v, start, stop)

@@ -88,8 +88,10 @@ def channel(arguments):
     _print("error_pct", error)
     _print("gain_v", gain)
     _print("phase_deg", turn)
-    _print("vce_min_v", min(float(values.min()) for values in collectors))
-    _print("vce_max_v", max(float(values.max()) for values in collectors))
+    # the supply ramp and the first cycle are start-up, not operation
+    least, greatest = measure.range_since(_column(record, "time"), collectors, start + period)
+    _print("vce_min_v", least)
+    _print("vce_max_v", greatest)
 
 
 def stairs(record, points, levels, first, step, hold, start):

@@ -321,3 +321,17 @@ def test_quadrature_refuses_a_record_out_of_step(tmp_path, monkeypatch, capsys):
     assert post.main(["quadrature", "32", "100e-6", "0"]) == 1
     assert "out of step" in capsys.readouterr().err
     assert post.main(["quadrature", "32", "50e-6", "0"]) == 1
+
+
+def test_range_since_skips_start_up_in_either_order():
+    time = np.linspace(0, 200e-6, 201)
+    first = np.where(time < 50e-6, -0.9, 0.6 + 0.1 * np.sin(2e5 * time))
+    second = np.where(time < 50e-6, 2.0, 0.65 + 0.05 * np.cos(2e5 * time))
+    least, greatest = measure.range_since(time, [first, second], 110e-6)
+    assert least == pytest.approx(0.5, abs=2e-3) and greatest == pytest.approx(0.7, abs=2e-3)
+    assert measure.range_since(time, [second, first], 110e-6) == (least, greatest)
+    assert measure.range_since(time, [first, second], 0)[0] == pytest.approx(-0.9)
+    with pytest.raises(MeasureError):
+        measure.range_since(time, [first], 300e-6)
+    with pytest.raises(MeasureError):
+        measure.range_since(time, [], 0)

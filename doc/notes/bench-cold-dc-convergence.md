@@ -4,7 +4,7 @@ At slow_cold the DC benches (quadrature, surface) and the loop bench found no op
 
 ## What the runs showed
 
-The runs were made on the DC fixture at slow_cold without mismatch, one `op` or `dc` each, with the ramp at a fixed point.
+The runs were scratch decks on the DC fixture at slow_cold without mismatch (not committed), one `op`, `dc` or transient each, with the ramp at a fixed point.
 
 - The point is hard to find, not hard to hold. With the solution at zero input given as a nodeset, `op` at 1 mV converges in one pass. Without it 1 mV already fails, and which points converge is erratic: 3.1 V converges and 3.2 V fails, a ramp common mode of 1.4 V converges and 1.05 V fails, and swapping the pickup's voltage source for a B source rescued one point and not another. With typical MOS models, at 27 C, or at 3.3 V the same points converge.
 - There is no second state. A 20 us and a 100 us supply ramp with full-scale DC input both end on the point that a slow input ramp from zero reaches (Q output 2.009 V), and a transient started from the state described below returns to that point within 2 us.
@@ -20,8 +20,10 @@ The quadrature and surface benches no longer use DC analyses. Each starts the ci
 
 The quadrature bench now takes 32 points a period instead of 64, to keep the mismatch run within the CI time.
 
+The whole-channel benches (channel, offset, supply) start from a 10 us supply ramp as well. With the clamp in place, the channel bench's operating point at full supply at t = 0 no longer converged at slow_cold in the first CI run of this change, so func had no figure there. Every measurement window of these benches opens at 110 us or later, 100 us after the start-up bench's 1 percent settling (10.3 us at slow_cold).
+
 The loop bench keeps ngspice's normal operating point, because its breakers (1 GH in series, 1 F to the injection) would be open and shorted in a start-up transient. With the clamp its operating point converges at slow_cold.
 
 ## Left as found
 
-At slow_cold the cores' quiescent tail current is 13.6 uA against 11.7 uA of signal at full scale, so at a full-scale DC input one core of each shaper runs at 1.9 uA. I0 follows IPTAT, which is PTAT over rppd, while the V/I transconductance is held constant. The channel still meets func there, but overload clips at about 0.58 V peak at that corner instead of 0.83 V.
+An operating point of vi_converter alone at slow_cold, with its four tails held at 0.85 V (a scratch run, not a committed bench), gives a quiescent tail current of 13.6 uA against 11.7 uA of signal at full scale, so at a full-scale DC input one core of each shaper runs at 1.9 uA. I0 follows IPTAT, which is PTAT over rppd, while the V/I transconductance is held constant. The channel still meets func there, but by the same ratio the cores would cut off at about 0.58 V peak at that corner, against the 0.83 V of the plan review. This is an estimate from the one operating point.
