@@ -14,6 +14,11 @@ vdd vdd 0 pwl(0 {supply_start*vdd} {supply_rise} {vdd})
 vddd vddd 0 pwl(0 {supply_start*vdd_core} {supply_rise} {vdd_core})
 vbench bench 0 {vdd}
 
+* Time points every 200 ns through the supply ramp. With only the 200 ns step limit, the cores'
+* start-up stopped on 'timestep too small' in 2 of 20 mismatch samples at tt.
+vrampclock rampclock 0 pulse(0 1 0 1n 1n 1n 200n {floor(supply_rise/200n + 0.5)})
+rrampclock rampclock 0 1meg
+
 .include codes.spice
 
 * reset pulse, reference and ramp, both wrapping at start + k period
