@@ -30,41 +30,41 @@ G is the in-phase mean at full scale and 0 degrees, nominally 1 V differential. 
 
 ![Channel waveforms](img/channel_tt.png)
 
-The channel bench at tt: full-scale input at 0 degrees, then at 120 degrees from 510 us on.
+The channel bench at tt: a 10 us supply ramp, then full-scale input at 0 degrees and at 120 degrees from 510 us on.
 
 ![DC shapes](img/shapes_tt.png)
 
-The I and Q shapes of mismatch sample 1 at tt from the quadrature bench: 64 DC ramp points, the mean of both chop states and the difference of both input signs.
+The I and Q shapes of mismatch sample 1 at tt from the quadrature bench: 32 DC ramp points, the mean of both chop states and the difference of both input signs.
 
 Both plots are drawn by tools/plot_datasheet.py from the records of the run named under Performance.
 
 ## Performance
 
-All figures are from the schematic (no layout yet), at mid codes, from one run of `signoff run signoff/luzquad.toml` on commit bf3eddf in a fresh clone (CI run of 2026-12-23, 36 minutes on 8 cores). A dash marks a corner that the row does not name; "no value" marks a run that did not converge.
+All figures are from the schematic (no layout yet), at mid codes, from one run of `.ci/run` (which runs `signoff run signoff/luzquad.toml`) on commit d2687bf in a fresh clone with an empty HOME (2026-12-23, 26 minutes on 8 cores, SIGNOFF OPEN). A dash marks a corner that the row does not name.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | channel error at full scale, 0 and 120 degrees (func_typ, func) | 1 % | 0.29 % | 0.30 % | 0.29 % | met |
 | in-phase reading G at full scale, 0 degrees (reported) | | 0.985 V | 1.007 V | 0.911 V | reported |
 | common phase of the channel (reported) | | -0.07 deg | -0.05 deg | -0.04 deg | reported |
-| npn13G2 collector-emitter voltage, least to greatest (reported) | 0.4 to 1.5 V | 0.60 to 0.73 V | 0.44 to 0.58 V | 0.80 to 0.96 V | reported |
+| npn13G2 collector-emitter voltage after start-up, least to greatest (reported) | 0.4 to 1.5 V | 0.60 to 0.73 V | 0.44 to 0.57 V | 0.80 to 0.96 V | reported |
 | sine THD at 1 kHz / 10 kHz (thd_sin_*) | 0.5 % | 0.11 / 0.22 % | 0.11 / 0.20 % | 0.12 / 0.25 % | met on the schematic |
 | cosine THD at 1 kHz / 10 kHz (thd_cos_*) | 0.5 % | 0.13 / 0.18 % | 0.13 / 0.19 % | 0.12 / 0.16 % | met on the schematic |
-| quadrature error at mid code, worst of 20 samples (quad, quad_untrimmed) | 0.5 deg after trim | 2.28 deg | no value | 2.15 deg | open: no trim yet |
-| sine phase, worst of 20 samples (reported) | | -1.25 to +1.72 deg | no value | -1.25 to +1.74 deg | reported |
-| Q/I ratio, least to greatest of 20 samples (reported) | | 0.964 to 1.042 | no value | 0.964 to 1.037 | reported |
-| 2D-INLF of I / Q (inlf_i, inlf_q) | 1 % | 0.19 / 0.40 % | no value | 0.17 / 0.47 % | open at slow_cold |
-| output offset I / Q, worst of 20 samples (offset_i, offset_q) | 10 mV | 5.7 / 4.4 mV | - | - | met |
-| one-cycle mean at zero input, worst of 20 samples (reported) | | 189 / 199 mV | - | - | reported |
-| differential phase margin of each I/V amplifier (pm_dm) | 55 deg | 72.7 deg | no value | 71.2 deg | open at slow_cold |
-| output and input common-mode loop margins (pm_aux) | 55 deg | 68.5 / 97.3 deg | no value | 66.9 / 96.2 deg | open at slow_cold |
-| start-up to 1 % of final (startup) | 100 us | 10.0 us | 11.1 us | 10.0 us | met |
+| quadrature error at mid code, worst of 20 samples (quad, quad_untrimmed) | 0.5 deg after trim | 2.33 deg | 2.59 deg | 2.22 deg | open: no trim yet |
+| sine phase over 20 samples (reported) | | -1.32 to +1.76 deg | -1.38 to +1.84 deg | -1.28 to +1.77 deg | reported |
+| Q/I ratio, least to greatest of 20 samples (reported) | | 0.964 to 1.041 | 0.963 to 1.048 | 0.964 to 1.036 | reported |
+| 2D-INLF of I / Q (inlf_i, inlf_q) | 1 % | 0.19 / 0.40 % | 0.18 / 0.50 % | 0.17 / 0.47 % | met on the schematic |
+| output offset I / Q, worst of 20 samples (offset_i, offset_q) | 10 mV | 4.3 / 3.9 mV | - | - | met |
+| one-cycle mean at zero input, worst of 20 samples (reported) | | 190 / 204 mV | - | - | reported |
+| differential phase margin of each I/V amplifier (pm_dm) | 55 deg | 72.7 deg | 73.6 deg | 71.2 deg | met on the schematic |
+| output and input common-mode loop margins, worst (pm_aux) | 55 deg | 68.5 deg | 69.8 deg | 66.9 deg | met on the schematic |
+| start-up to 1 % of final (startup) | 100 us | 10.0 us | 10.3 us | 10.0 us | met |
 | supply current (idd) | 2 mA | 1.21 mA | - | - | met |
 | vector magnitude error, model agreement, logic and flow rows | | | | | not built yet |
 
 ## Notes
 
 - Accuracy is stated for an untrimmed part at mid codes. The sine phase and the Q/I ratio move with mismatch, and neither is trimmed yet.
-- At slow_cold the DC benches (quadrature, surface) and the loop bench find no operating point once the input is off zero, so those rows carry no figure at that corner. The whole-channel transients run and meet their rows there.
-- The THD rows run without mismatch. The DC shapes of mismatch sample 1 at tt in the same run read 1.75 % (sine) and 0.61 % (cosine) at mid codes: mismatch leaves a step at the wrap, which the index trim is meant to remove once the trim procedure exists.
+- The DC figures (quadrature, 2D-INLF) are taken as a tester would take them: the part starts up from a supply ramp, and each forced point is read after 100 us of settling.
+- The THD rows run without mismatch. The DC shapes of mismatch sample 1 at tt in the same run read 1.79 % (sine) and 0.59 % (cosine) at mid codes: mismatch leaves a step at the wrap, which the index trim is meant to remove once the trim procedure exists.
 - ngspice has no periodic noise analysis, and no noise figure is given yet.
