@@ -291,28 +291,28 @@ C {lab_pin.sym} 20 1230 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} -20 1200 0 0 {name=l144 lab=SMID}
 C {lab_pin.sym} 20 1170 0 1 {name=l145 lab=TSA}
 C {lab_pin.sym} 20 1200 0 1 {name=l146 lab=TSA}
-T {tail clamp, off by Vbe + Vtp, body at source} -40 1250 0 0 0.2 0.2 {}
+T {tail clamp: 10u/2u sinks the 20 uA subtraction, off by Vbe + Vtp, body at source} -40 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1200 0 0 {name=MK2 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1230 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 180 1200 0 0 {name=l148 lab=SMID}
 C {lab_pin.sym} 220 1170 0 1 {name=l149 lab=TSB}
 C {lab_pin.sym} 220 1200 0 1 {name=l150 lab=TSB}
-T {tail clamp, off by Vbe + Vtp, body at source} 160 1250 0 0 0.2 0.2 {}
+T {tail clamp: 10u/2u sinks the 20 uA subtraction, off by Vbe + Vtp, body at source} 160 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MK3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1230 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 380 1200 0 0 {name=l152 lab=CMID}
 C {lab_pin.sym} 420 1170 0 1 {name=l153 lab=TCA}
 C {lab_pin.sym} 420 1200 0 1 {name=l154 lab=TCA}
-T {tail clamp, off by Vbe + Vtp, body at source} 360 1250 0 0 0.2 0.2 {}
+T {tail clamp: 10u/2u sinks the 20 uA subtraction, off by Vbe + Vtp, body at source} 360 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=MK4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 1230 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 580 1200 0 0 {name=l156 lab=CMID}
 C {lab_pin.sym} 620 1170 0 1 {name=l157 lab=TCB}
 C {lab_pin.sym} 620 1200 0 1 {name=l158 lab=TCB}
-T {tail clamp, off by Vbe + Vtp, body at source} 560 1250 0 0 0.2 0.2 {}
+T {tail clamp: 10u/2u sinks the 20 uA subtraction, off by Vbe + Vtp, body at source} 560 1250 0 0 0.2 0.2 {}
 C {capa.sym} 800 1200 0 0 {name=CW18 value=50f}
 C {lab_pin.sym} 800 1170 0 1 {name=l159 lab=SMID}
 C {lab_pin.sym} 800 1230 0 1 {name=l160 lab=VSS}
