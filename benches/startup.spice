@@ -2,7 +2,7 @@ luzquad start-up from a 10 us supply ramp
 
 .include fixture.spice
 
-.param supply_start=0 supply_rise=10u amplitude=0
+.param amplitude=0
 
 .control
 set wr_singlescale
