@@ -6,7 +6,7 @@
 
 .param ramp_common=1.2
 
-* supply ramp, as in the start-up bench
+* supply ramp of 20 us, so the run starts up as the chip does
 vdd vdd 0 pwl(0 0 20u {vdd})
 vbench bench 0 {vdd}
 

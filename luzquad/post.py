@@ -118,6 +118,12 @@ def shapes(outputs):
     return [((output[0, 0] - output[0, 1]) + (output[1, 0] - output[1, 1])) / 4 for output in outputs]
 
 
+def quadrature_shapes(record, points, hold, start):
+    """Sine and cosine shapes of the quadrature bench's stepped record: plus, then minus full
+    scale, in each chop state."""
+    return shapes(stairs(record, points, 2, FULL_SCALE, -2 * FULL_SCALE, hold, start))
+
+
 def quadrature_figures(sine, cosine):
     """Quadrature error, sine phase (degrees) and Q/I amplitude ratio of two shapes over one period."""
     sine_amplitude, sine_phase = measure.fundamental(sine)
@@ -131,7 +137,7 @@ def quadrature(arguments):
     points = int(arguments[0]) if arguments else 32
     hold = float(arguments[1]) if len(arguments) > 1 else 100e-6
     start = float(arguments[2]) if len(arguments) > 2 else 100e-6
-    sine, cosine = shapes(stairs(_record("quadrature.dat"), points, 2, FULL_SCALE, -2 * FULL_SCALE, hold, start))
+    sine, cosine = quadrature_shapes(_record("quadrature.dat"), points, hold, start)
     error, sine_phase, ratio = quadrature_figures(sine, cosine)
     print("codes at mid scale: the trim procedure is not built yet, so error_deg equals untrimmed_deg", file=sys.stderr)
     _print("error_deg", abs(error))

@@ -31,7 +31,7 @@ def plot_channel(record, output, plt):
 
 def plot_shapes(folder, output, plt):
     record = measure.read_wrdata(os.path.join(folder, "quadrature.dat"))
-    sine, cosine = post.shapes(post.stairs(record, 32, 2, post.FULL_SCALE, -2 * post.FULL_SCALE, 100e-6, 100e-6))
+    sine, cosine = post.quadrature_shapes(record, 32, 100e-6, 100e-6)
     theta = 360 * np.arange(len(sine)) / len(sine)
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
     axes.plot(theta, sine, "o-", markersize=2, linewidth=0.8, label="I shape")
