@@ -1,12 +1,16 @@
 # luzquad build
 
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all netlists cosim test clean
+PEX := build/layout/shaper_core.pex.spice
 
-all: netlists cosim
+.PHONY: all netlists cosim layout extracted test clean crossings channel-mismatch
+
+all: netlists cosim layout extracted
 
 # Netlist every leaf schematic
 netlists: $(NETLISTS)
@@ -23,8 +27,32 @@ build/cosim/luzquad_ctrl.vvp: rtl/luzquad_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# Drawn shaper core, from its KLayout script
+layout: build/layout/shaper_core.gds
+
+build/layout/shaper_core.gds: layout/shaper_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) $< --output $@
+
+# Simulation netlist of the drawn core, from signoff's extraction
+extracted: $(PEX)
+
+$(PEX): build/layout/shaper_core.gds build/schematic/shaper_core.spice tools/core_netlist.py
+	signoff extract layout/extract.toml shaper_core
+	python3 tools/core_netlist.py build/extracted/shaper_core.spice $@
+
 clean:
 	rm -rf build
+
+# Records outside CI, each written to its own folder under build/records
+JOBS ?= 4
+CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
+BLOCK_BENCHES := vi_dc chop_tran cascode_core iv_loop iv_tran ls_tran
+
+crossings: all
+	signoff sim -j $(JOBS) --out build/records/crossings benches/records.toml startup shaper $(BLOCK_BENCHES) --corner $(CROSSINGS)
+
+channel-mismatch: all
+	signoff sim -j $(JOBS) --out build/records/channel benches/records.toml channel --corner tt --samples 20
 
 # Unit tests, then the sign-off of every configuration
 test: all
@@ -34,5 +62,8 @@ test: all
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    start=$$(date +%s); status=0; \
+	    signoff run $$config || status=$$?; \
+	    echo "== $$config: $$(( $$(date +%s) - start )) s wall"; \
+	    [ $$status -eq 0 ] || exit $$status; \
 	done

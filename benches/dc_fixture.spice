@@ -25,7 +25,8 @@ xpickup signal inp inn pickup
 xbias iptat bench 0 iptat_source
 
 xdut vdd 0 inp inn rampp rampn rspanp rspann iptat outip outin outqp outqn
-+ index0 index1 index2 index3 index4 quad0 quad1 quad2 quad3 quad4 chop luzquad_core
++ index0 index1 index2 index3 index4 quad0 quad1 quad2 quad3 quad4
++ phase0 phase1 phase2 phase3 phase4 phase5 qgain0 qgain1 qgain2 qgain3 qgain4 chop luzquad_core
 
 xloadi outip outin output_load
 xloadq outqp outqn output_load

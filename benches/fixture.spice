@@ -7,7 +7,7 @@
 .param full_scale=0.5 amplitude=0.5 phase_first=0 phase_second=120 switch=1
 * start every run from a supply ramp, as the chip does
 * Gmin and source stepping stall at slow_cold on the way to a DC point at full supply.
-.param supply_start=0 supply_rise=10u
+.param supply_start=0 supply_rise=10u supply_points={floor(supply_rise/200n + 0.5)}
 
 * supplies
 vdd vdd 0 pwl(0 {supply_start*vdd} {supply_rise} {vdd})
@@ -16,7 +16,7 @@ vbench bench 0 {vdd}
 
 * Time points every 200 ns through the supply ramp. With only the 200 ns step limit, the cores'
 * start-up stopped on 'timestep too small' in 2 of 20 mismatch samples at tt.
-vrampclock rampclock 0 pulse(0 1 0 1n 1n 1n 200n {floor(supply_rise/200n + 0.5)})
+vrampclock rampclock 0 pulse(0 1 0 1n 1n 1n 200n {supply_points})
 rrampclock rampclock 0 1meg
 
 .include codes.spice
@@ -24,19 +24,31 @@ rrampclock rampclock 0 1meg
 * reset pulse, reference and ramp, both wrapping at start + k period
 vreset rstn_source 0 pwl(0 {vdd_core} 1u {vdd_core} 1.002u 0 4u 0 4.002u {vdd_core})
 rreset rstn_source rstn 50
-vref ref_source 0 pulse(0 {vdd_core} {start} 2n 2n {period/2-2n} {period})
+* Both clocks start after the run in tester mode, because their edges would cut the time step.
+vref ref_clock 0 pulse(0 {vdd_core} {tester ? 1 : start} 2n 2n {period/2-2n} {period})
+xsaw sawtooth_unit sawtooth period={period} start={tester ? 1 : start}
+
+* tester mode: forced DC ramp points and input levels, one REF edge to change the chop state
+.param tester=0 stair_points=16 stair_levels=2 stair_first=0.5 stair_step=-1 stair_start=100u stair_hold=100u stair_edge=10u
+xstairs fraction level state stairs points={stair_points} levels={stair_levels} first={stair_first}
++ step={stair_step} start={stair_start} hold={stair_hold} edge={stair_edge}
+* the REF edge in tester mode sits in the middle of the change of chop state, with 2 ns edges
+.param tester_edge={stair_start + stair_points*stair_levels*stair_hold + stair_edge/2}
+vref_tester ref_tester 0 pwl(0 0 {tester_edge} 0 {tester_edge + 2n} {vdd_core})
+bref ref_source 0 v = tester ? v(ref_tester) : v(ref_clock)
 rref ref_source ref 50
-xsaw unit sawtooth period={period} start={start}
-xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common}
+bunit unit 0 v = tester ? 2*v(fraction) : v(sawtooth_unit)
+xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common} rise={supply_rise}
 
 * pickup, phase counted from the reference edge; it steps from the first to the second phase at switch
-bsignal signal 0 v = amplitude*sin(2*pi*frequency*(time-start) + pi/180*(time < switch ? phase_first : phase_second))
-xpickup signal inp inn pickup
+bsignal signal 0 v = tester ? v(level) : amplitude*sin(2*pi*frequency*(time-start) + pi/180*(time < switch ? phase_first : phase_second))
+xpickup signal inp inn pickup rise={supply_rise}
 
 xbias iptat bench 0 iptat_source
 
 xdut vdd 0 vddd inp inn rampp rampn rspanp rspann iptat ref rstn chopo
-+ outip outin outqp outqn index0 index1 index2 index3 index4 quad0 quad1 quad2 quad3 quad4 luzquad
++ outip outin outqp outqn index0 index1 index2 index3 index4 quad0 quad1 quad2 quad3 quad4
++ phase0 phase1 phase2 phase3 phase4 phase5 qgain0 qgain1 qgain2 qgain3 qgain4 luzquad
 
 xloadi outip outin output_load
 xloadq outqp outqn output_load

@@ -2,9 +2,11 @@
 
 * Pickup: 500 ohm per leg, 1 nF across, common mode 1.2 V.
 * SIGNAL carries the differential source voltage against ground.
-.subckt pickup SIGNAL INP INN
-bplus splus 0 v = 1.2 + v(SIGNAL)/2
-bminus sminus 0 v = 1.2 - v(SIGNAL)/2
+.subckt pickup SIGNAL INP INN rise=0
+* Its bias comes up with the supply over rise, as the chip's own input bias would.
+.func up() {rise > 0 ? min(1, time/rise) : 1}
+bplus splus 0 v = 1.2*up() + v(SIGNAL)/2
+bminus sminus 0 v = 1.2*up() - v(SIGNAL)/2
 rplus splus INP 500
 rminus sminus INN 500
 cacross INP INN 1n
@@ -14,9 +16,11 @@ cacross INP INN 1n
 * RSPANP-RSPANN and regulates the voltage at the ramp pins to it, so the 50 ohm per pin and
 * the ladder load do not shorten the span; the correction is low-passed at 1 us, so the
 * 10 ns flyback still sees the 50 ohm.
-.subckt ramp_source UNIT RSPANP RSPANN RAMPP RAMPN common=1.5
-bplus tplus 0 v = {common} + v(UNIT)*v(RSPANP,RSPANN)/4
-bminus tminus 0 v = {common} - v(UNIT)*v(RSPANP,RSPANN)/4
+.subckt ramp_source UNIT RSPANP RSPANN RAMPP RAMPN common=1.5 rise=0
+* The generator shares the supply, so its common mode comes up with it over rise.
+.func up() {rise > 0 ? min(1, time/rise) : 1}
+bplus tplus 0 v = {common}*up() + v(UNIT)*v(RSPANP,RSPANN)/4
+bminus tminus 0 v = {common}*up() - v(UNIT)*v(RSPANP,RSPANN)/4
 bdriveplus dplus 0 v = v(tplus) + 50*v(lplus)
 bdriveminus dminus 0 v = v(tminus) + 50*v(lminus)
 vsenseplus dplus oplus 0
@@ -63,7 +67,9 @@ racross P N 200k
 * rest of it; stair n is settled at start + (n + 1) hold. The tick source puts a time point at
 * every edge and at every stair end.
 .subckt stairs FRACTION SIGNAL CHOP points=32 levels=2 first=0.5 step=-1 start=100u hold=100u edge=10u
-vtick tick 0 pulse(0 1 {start} {edge} {edge} {hold/2} {hold})
+
+* breakpoints at both ends of every step's edge, and no others
+vtick tick 0 pulse(0 1 {start} {edge} 1n {hold-edge-1n} {hold})
 rtick tick 0 1meg
 
 * Every output is a function of time alone. A stair index passed through a node lags by a Newton
@@ -74,7 +80,8 @@ rtick tick 0 1meg
 .func point(n) {n < 0 ? 0 : n - points*floor(n/points)}
 .func input(n) {n < 0 ? 0 : first + step*(floor(n/points) - levels*floor(n/(points*levels)))}
 .func state(n) {n < 0 ? 0 : floor(n/(points*levels))}
-bfraction FRACTION 0 v = -0.5 + (point(before()) + (point(now()) - point(before()))*part())/points
+* Points sit at half steps, so that none falls on the ramp's wrap
+bfraction FRACTION 0 v = -0.5 + (0.5 + point(before()) + (point(now()) - point(before()))*part())/points
 bsignal SIGNAL 0 v = input(before()) + (input(now()) - input(before()))*part()
 bchop CHOP 0 v = state(before()) + (state(now()) - state(before()))*part()
 .ends stairs

@@ -1,18 +1,19 @@
-luzquad quadrature: 32 DC ramp points over one period, both input signs and chop states
+luzquad quadrature: 16 DC ramp points at the pins, plus and minus full scale, both chop states
 
-.include dc_fixture.spice
+.include fixture.spice
 
-* The circuit starts up from a supply ramp, and the points are then stepped in the same transient
-* and read after 100 us of settling each. A DC sweep finds no operating point at slow_cold, even
-* when started from the solution.
-xstairs fraction signal state stairs points=32 levels=2 first=0.5 step=-1 start=100u hold=100u
+* The points are stepped in one transient after start-up from the supply ramp, and each is read
+* at the end of its stair. A DC sweep finds no operating point at slow_cold.
+.param tester=1 stair_points=16 stair_levels=2 stair_first=0.5 stair_step=-1 stair_hold=40u stair_edge=2u
+
+* Newton tolerance relaxed for the stairs: the points read 20 uV from those at reltol=1e-4, in half the time
+.options reltol=1e-3
 
 .control
 set wr_singlescale
 set wr_vecnames
-
-save v(fraction) v(signal) v(state) v(outip) v(outin) v(outqp) v(outqn)
-tran 10u 12.9m 0 50u
-wrdata quadrature.dat v(fraction) v(signal) v(state) v(outip,outin) v(outqp,outqn)
+save v(fraction) v(level) v(chopo) v(outip) v(outin) v(outqp) v(outqn)
+tran 10u 2.66m 0 20u
+wrdata quadrature.dat v(fraction) v(level) v(chopo) v(outip,outin) v(outqp,outqn)
 .endc
 .end

@@ -1,18 +1,16 @@
-luzquad surface: DC outputs over 32 ramp points and 9 input levels, both chop states
+luzquad surface: DC outputs over 16 ramp points and 9 input levels at the pins, both chop states
 
-.include dc_fixture.spice
+.include fixture.spice
 
-* The circuit starts up from a supply ramp, and the points are then stepped in the same transient
-* and read after 100 us of settling each. A DC sweep finds no operating point at slow_cold, even
-* when started from the solution.
-xstairs fraction signal state stairs points=32 levels=9 first=-0.5 step=0.125 start=100u hold=100u
+* stepped as in the quadrature bench, from minus to plus full scale
+.param tester=1 stair_points=16 stair_levels=9 stair_first=-0.5 stair_step=0.125 stair_hold=40u stair_edge=2u
+.options reltol=1e-3
 
 .control
 set wr_singlescale
 set wr_vecnames
-
-save v(fraction) v(signal) v(state) v(outip) v(outin) v(outqp) v(outqn)
-tran 10u 57.7m 0 50u
-wrdata surface.dat v(fraction) v(signal) v(state) v(outip,outin) v(outqp,outqn)
+save v(fraction) v(level) v(chopo) v(outip) v(outin) v(outqp) v(outqn)
+tran 10u 11.62m 0 20u
+wrdata surface.dat v(fraction) v(level) v(chopo) v(outip,outin) v(outqp,outqn)
 .endc
 .end

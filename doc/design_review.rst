@@ -105,9 +105,10 @@ A second reading of the plan found three more cases. Nothing was simulated for i
      - blocks the 1 percent statement
      - A phase trim on the sine ladder and a gain trim on the Q path, set by the trim procedure,
        and a channel row over mismatch.
-     - pending: the trims, the trim procedure and the channel run over mismatch are not built
-       yet. The quadrature bench already prints the untrimmed sine phase and Q/I ratio of every
-       sample.
+     - PHASE (6 bits) and QGAIN (5 bits) trims set by luzquad/trim.py. The quadrature bench
+       trims every sample and prints its error at the pins (row pins, every corner, 20 samples).
+       The whole-channel transient over the samples is the make target channel-mismatch, not
+       run yet (pending).
    * - S2
      - The ramp source's 50 ohm against the ladder load shortens the span by 0.5 percent or more,
        and a code trimmed through the bench model differs from one found on a tester.
@@ -115,7 +116,7 @@ A second reading of the plan found three more cases. Nothing was simulated for i
      - The span is defined at the RAMPP/RAMPN pins; the ramp generator senses the pins and
        regulates the span there.
      - The bench ramp model senses its pins and regulates the span at them (bench instruments).
-       The trim procedure will force the same pin voltages (pending).
+       The tester's pass forces the same pin voltages through that model.
    * - S3
      - Phase zero, the sawtooth direction and the signs of I and Q were not defined, and two
        natural readings differ by 180 degrees.
@@ -125,3 +126,59 @@ A second reading of the plan found three more cases. Nothing was simulated for i
        I = G (A/FS) cos phi and Q = G (A/FS) sin phi.
      - channel bench (its figure uses exactly these equations, so a sign or 180 degree error
        fails func); the DC shapes of the quadrature bench give the sine phase against the ramp.
+
+Review of the trim plan
+-----------------------
+
+After the first channel the trim plan gained the PHASE and QGAIN trims and a trim run inside
+every bench taken after trim. A reviewer worked that revision with short DC sweeps of the
+quadrature bench on the first channel's netlists and small numerical models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Codes set at 27 C drift by 125 C. At ff the skew of one sample moved by -0.55 degree and,
+       without mismatch, by -0.33 degree, because the string's short fine units are mostly
+       contact resistance and the quadrature-current mirrors lose gm/ID when hot.
+     - blocks quad at fast_hot
+     - Fine tap units long enough to carry the ladder's share of contact resistance, offset
+       current sources and returns of large area at low gm/ID, QGAIN copies of four times the
+       plain area.
+     - quad row after trim at every corner (trim at 27 C and 3.3 V, measured at the corner); the
+       quadrature bench prints drift_deg, and row quad_drift reports it without mismatch.
+   * - T2
+     - The cosine's error against REF is the sine's residual plus the quadrature residual, so
+       the first allocation left Q at 0 degrees at 1.19 percent of G.
+     - blocks the 1 percent statement
+     - PHASE of 6 bits (0.095 degree), 0.12 degree for the sine and 0.28 degree for the
+       quadrature.
+     - row pins (quasi-static I and Q error at 0 and 120 degrees of every trimmed sample); make
+       channel-mismatch for the whole-channel transient (not run yet).
+   * - T3
+     - Two passes of four 32-point sweeps for every trim take CI to about 48 minutes.
+     - blocks CI at 30 minutes
+     - 16 half-step points and one pass; every quadrature figure from one trim and one
+       evaluation.
+     - .ci/run prints the wall time of each configuration and of the whole run.
+   * - T4
+     - The sine's span error over mismatch has a sigma of 1.28 percent, 2.3 sigma of a plus or
+       minus 3 percent INDEX range.
+     - blocks trim on some parts
+     - INDEX range plus or minus 4.5 percent; the DC-shape THD over the mismatch run is reported
+       as a distribution.
+     - trim pytest at both ends of every code; the quadrature bench prints the INDEX code and
+       the DC-shape THD of both shapers per sample (rows thd_sin_dc_mismatch,
+       thd_cos_dc_mismatch).
+   * - T5
+     - A point on the wrap biases the sine's phase by 2 pi e/N, up to 0.26 degree at 32 points.
+     - costs estimator budget
+     - Points at (k + 0.5)/N - 0.5 of the span, 16 points, no second pass.
+     - trim pytest with a 2.4 percent span error; the tester's stairs and the post read back the
+       half-step grid and fail off it.

@@ -79,7 +79,7 @@ def channel(arguments):
     period = 1 / frequency
     record = _record("channel.dat")
     readings = [channel_reading(record, frequency, start + (1 + 5 * run) * period, 4, start) for run in range(2)]
-    collectors = [values for key, values in record.items() if key.startswith("v(xdut.xcore.xshaper.")]
+    collectors = [values for key, values in record.items() if key.startswith("v(xdut.xcore.xopen.xshaper.")]
     if len(collectors) != 8:
         raise MeasureError(f"the channel record holds {len(collectors)} of the 8 collector-emitter voltages")
     error, gain, turn = channel_error(readings)
@@ -94,22 +94,42 @@ def channel(arguments):
     _print("vce_max_v", greatest)
 
 
-def stairs(record, points, levels, first, step, hold, start):
-    """Outputs at every forced DC point of a stepped record, each of shape (2, levels, points): chop
-    state, input level, ramp point. The forced values themselves are read back and checked against
-    the grid, so a record out of step with its stairs fails."""
+LOGIC_LOW = 0.3
+LOGIC_HIGH = 0.9
+
+
+def half_step_fractions(points):
+    """Ramp points of the tester's grid, as fractions of the span: half steps, so none is on the wrap."""
+    return (np.arange(points) + 0.5) / points - 0.5
+
+
+def chop_states(values):
+    """Chop states read from CHOPO at 1.2 V logic; a level between the thresholds fails."""
+    values = np.asarray(values, float)
+    undecided = (values > LOGIC_LOW) & (values < LOGIC_HIGH)
+    if np.any(undecided):
+        raise MeasureError(f"CHOPO reads {values[undecided][0]:.3f} V, neither low nor high")
+    return (values >= LOGIC_HIGH).astype(float)
+
+
+def stair_points(record, points, levels, first, step, hold, start):
+    """Rows (fraction, signal, chop, out_i, out_q) at the end of every stair of a tester-mode record.
+    The forced values are read back and checked against the grid, and the chop state is read from
+    CHOPO, so a record out of step with its stairs, or a chop that did not toggle, fails."""
     time = _column(record, "time")
     count = 2 * levels * points
-    columns = ("v(fraction)", "v(signal)", "v(state)", "v(outip,outin)", "v(outqp,outqn)")
+    columns = ("v(fraction)", "v(level)", "v(chopo)", "v(outip,outin)", "v(outqp,outqn)")
     values = {column: measure.stair_values(time, _column(record, column), hold, count, start) for column in columns}
     index = np.arange(count)
-    expected = {"v(fraction)": -0.5 + (index % points) / points,
-                "v(signal)": first + step * ((index // points) % levels),
-                "v(state)": index // (points * levels)}
+    expected = {"v(fraction)": half_step_fractions(points)[index % points],
+                "v(level)": first + step * ((index // points) % levels)}
     for column, target in expected.items():
         if np.max(np.abs(values[column] - target)) > 1e-6:
             raise MeasureError(f"{column} is out of step with the stair grid")
-    return [values[column].reshape(2, levels, points) for column in columns[3:]]
+    chop = chop_states(values["v(chopo)"])
+    if np.all(chop == chop[0]):
+        raise MeasureError("the chop state never changed during the record")
+    return np.column_stack([values["v(fraction)"], values["v(level)"], chop, values["v(outip,outin)"], values["v(outqp,outqn)"]])
 
 
 def shapes(outputs):
@@ -118,50 +138,37 @@ def shapes(outputs):
     return [((output[0, 0] - output[0, 1]) + (output[1, 0] - output[1, 1])) / 4 for output in outputs]
 
 
-def quadrature_shapes(record, points, hold, start):
-    """Sine and cosine shapes of the quadrature bench's stepped record: plus, then minus full
-    scale, in each chop state."""
-    return shapes(stairs(record, points, 2, FULL_SCALE, -2 * FULL_SCALE, hold, start))
-
-
-def quadrature_figures(sine, cosine):
-    """Quadrature error, sine phase (degrees) and Q/I amplitude ratio of two shapes over one period."""
-    sine_amplitude, sine_phase = measure.fundamental(sine)
-    cosine_amplitude, cosine_phase = measure.fundamental(cosine)
-    if sine_amplitude <= 0:
-        raise MeasureError("the sine shape has no fundamental")
-    return _wrap(cosine_phase - sine_phase - 90), sine_phase, cosine_amplitude / sine_amplitude
-
-
-def quadrature(arguments):
-    points = int(arguments[0]) if arguments else 32
-    hold = float(arguments[1]) if len(arguments) > 1 else 100e-6
-    start = float(arguments[2]) if len(arguments) > 2 else 100e-6
-    sine, cosine = quadrature_shapes(_record("quadrature.dat"), points, hold, start)
-    error, sine_phase, ratio = quadrature_figures(sine, cosine)
-    print("codes at mid scale: the trim procedure is not built yet, so error_deg equals untrimmed_deg", file=sys.stderr)
-    _print("error_deg", abs(error))
-    _print("untrimmed_deg", abs(error))
-    _print("skew_deg", error)
-    _print("sine_phase_deg", sine_phase)
-    _print("ratio_qi", ratio)
-    _print("thd_sin_dc_pct", measure.thd_percent(sine))
-    _print("thd_cos_dc_pct", measure.thd_percent(cosine))
+def pins_error(sine, cosine, phases=(0.0, 120.0)):
+    """Quasi-static I and Q error at full scale, percent of the part's own in-phase reading at
+    0 degrees, from shapes on the half-step grid. An input A sin(theta + phase) that moves slowly
+    through the shapes gives I = mean(sine(theta) sin(theta + phase)), and Q likewise."""
+    sine, cosine = np.asarray(sine, float), np.asarray(cosine, float)
+    theta = 2 * np.pi * (half_step_fractions(len(sine)) + 0.5)
+    readings = [(np.mean(sine * np.sin(theta + math.radians(phase))), np.mean(cosine * np.sin(theta + math.radians(phase))))
+                for phase in phases]
+    gain = readings[0][0] / math.cos(math.radians(phases[0]))
+    if gain <= 0:
+        raise MeasureError("the in-phase reading at 0 degrees is not positive")
+    errors = [max(abs(out_i - gain * math.cos(math.radians(phase))), abs(out_q - gain * math.sin(math.radians(phase))))
+              for (out_i, out_q), phase in zip(readings, phases)]
+    return 100 * max(errors) / gain
 
 
 def surface(arguments):
-    points = int(arguments[0]) if arguments else 32
+    points = int(arguments[0]) if arguments else 16
     levels = int(arguments[1]) if len(arguments) > 1 else 9
-    hold = float(arguments[2]) if len(arguments) > 2 else 100e-6
+    hold = float(arguments[2]) if len(arguments) > 2 else 40e-6
     start = float(arguments[3]) if len(arguments) > 3 else 100e-6
-    if levels < 2:
-        raise MeasureError("a surface needs two input levels or more")
+    if levels < 3:
+        raise MeasureError("a surface needs three input levels or more")
     step = 2 * FULL_SCALE / (levels - 1)
-    outputs = stairs(_record("surface.dat"), points, levels, -FULL_SCALE, step, hold, start)
-    theta = 2 * np.pi * np.arange(points) / points
+    rows = stair_points(_record("surface.dat"), points, levels, -FULL_SCALE, step, hold, start)
+    theta = 2 * np.pi * (half_step_fractions(points) + 0.5)
     inputs = (-FULL_SCALE + step * np.arange(levels)) / FULL_SCALE
-    for output, name, ideal, slope in ((outputs[0], "inlf_i_pct", np.sin(theta), np.abs(np.cos(theta))),
-                                       (outputs[1], "inlf_q_pct", np.cos(theta), np.abs(np.sin(theta)))):
+    for column, name, ideal, slope in ((3, "inlf_i_pct", np.sin(theta), np.abs(np.cos(theta))),
+                                       (4, "inlf_q_pct", np.cos(theta), np.abs(np.sin(theta)))):
+        # mean of both chop states, rows by ramp point
+        output = rows[:, column].reshape(2, levels, points)
         surface_mean = (output[0] + output[1]).T / 2
         # each y value is passed twice over a period, hence the half
         inlf, gain = measure.inlf_2d_percent(inputs, ideal, surface_mean, slope * (2 * np.pi / points) / 2)
@@ -203,7 +210,6 @@ def startup(arguments):
 
 def shaper(arguments):
     start = float(arguments[0]) if arguments else 20e-6
-    print("codes at mid scale: the trim procedure is not built yet", file=sys.stderr)
     for frequency, label in ((1e3, "1k"), (10e3, "10k")):
         record = _record(f"shaper_{label}.dat")
         time = _column(record, "time")
@@ -227,20 +233,24 @@ def loop(arguments):
         _print(name, margin)
 
 
-COMMANDS = {"channel": channel, "quadrature": quadrature, "surface": surface, "offset": offset, "startup": startup, "shaper": shaper, "loop": loop}
+COMMANDS = {"channel": channel, "surface": surface, "offset": offset, "startup": startup, "shaper": shaper, "loop": loop}
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in COMMANDS:
-        print(f"usage: python3 -m luzquad.post {{{'|'.join(COMMANDS)}}} [arguments]", file=sys.stderr)
+def run_command(commands, program, argv):
+    """Run the named command of a table; a measurement error exits 1, a usage error 2."""
+    if not argv or argv[0] not in commands:
+        print(f"usage: python3 -m {program} {{{'|'.join(commands)}}} [arguments]", file=sys.stderr)
         return 2
     try:
-        COMMANDS[argv[0]](argv[1:])
+        commands[argv[0]](argv[1:])
     except MeasureError as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return run_command(COMMANDS, "luzquad.post", sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

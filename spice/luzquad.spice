@@ -4,6 +4,7 @@
 
 .subckt luzquad VDD VSS VDDD INP INN RAMPP RAMPN RSPANP RSPANN IPTAT REF RSTN CHOPO
 + OUTIP OUTIN OUTQP OUTQN INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4
++ PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 QGAIN0 QGAIN1 QGAIN2 QGAIN3 QGAIN4
 
 * logic inputs
 * One threshold: an input between two thresholds reads X, and 0-X-1 counts as two rising edges.
@@ -12,11 +13,15 @@ ainputs [RSTN REF] [rstn_d ref_d] luzquad_inputs
 
 * control logic in Icarus
 acontrol [rstn_d ref_d] [chop_d chopo_d] luzquad_control
-.model luzquad_control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/luzquad_ctrl.vvp"] delay=200p
+* The output delay must outlast the analog step that follows a REF edge. With a shorter one, d_cosim
+* cuts that step back behind the time Icarus has already reached, and the shim stops on 'time reversal'.
+.model luzquad_control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/luzquad_ctrl.vvp"] delay=2n
 
 * logic outputs through the kit's buffers
+* Bridge edges of 1 ns: at 100 ps the level shifter's latch stopped on 'timestep too small' at the
+* first chop edge of a tt run, which the buffers' own edges then sharpen anyway.
 aoutputs [chop_d chopo_d] [chop_l chopo_l] luzquad_outputs
-.model luzquad_outputs dac_bridge(out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=100p t_fall=100p)
+.model luzquad_outputs dac_bridge(out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=1n t_fall=1n)
 xbufchop chop_b chop_l VDDD VSS sg13g2_buf_1
 xbufchopo CHOPO chopo_l VDDD VSS sg13g2_buf_1
 
@@ -24,6 +29,7 @@ xbufchopo CHOPO chopo_l VDDD VSS sg13g2_buf_1
 xshift VDD VSS VDDD chop_b chop chop_n level_shift
 
 xcore VDD VSS INP INN RAMPP RAMPN RSPANP RSPANN IPTAT OUTIP OUTIN OUTQP OUTQN
-+ INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4 chop luzquad_core
++ INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4
++ PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 QGAIN0 QGAIN1 QGAIN2 QGAIN3 QGAIN4 chop luzquad_core
 
 .ends luzquad

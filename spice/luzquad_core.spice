@@ -2,8 +2,12 @@
 
 .include luzquad_shaper.spice
 
-.subckt luzquad_core VDD VSS INP INN RAMPP RAMPN RSPANP RSPANN IPTAT OUTIP OUTIN OUTQP OUTQN
-+ INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4 CHOP
+* Every loop of the I/V amplifiers is open at its own pair of ports here, so that the loop bench
+* breaks them in the product's own netlist; luzquad_core below closes them.
+.subckt luzquad_core_open VDD VSS INP INN RAMPP RAMPN RSPANP RSPANN IPTAT OUTIP OUTIN OUTQP OUTQN
++ INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4
++ PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 QGAIN0 QGAIN1 QGAIN2 QGAIN3 QGAIN4 CHOP
++ FBIP FBIN FBQP FBQN CMOI CMII CMOQ CMIQ CMS_OUT CMS_IN CMC_OUT CMC_IN
 
 * bias distribution
 xbias VDD VSS IPTAT ib_dac ib_cas ib_ivi ib_ivq ib_vi bias
@@ -12,16 +16,29 @@ xbias VDD VSS IPTAT ib_dac ib_cas ib_ivi ib_ivq ib_vi bias
 xchopper VDD VSS CHOP INP INN vip vin xsp xsn xcp xcn isp isn iqp iqn chopper
 
 * tail currents
-xvi VDD VSS vip vin ib_vi tsa tsb tca tcb vi_converter
+xvi VDD VSS vip vin ib_vi tsa tsb tca tcb ga gb vcn pc vi_converter
 
 * shapers
 xshaper VDD VSS RAMPP RAMPN RSPANP RSPANN ib_dac ib_cas
 + INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4
-+ tsa tsb tca tcb xsp xsn xcp xcn cms cmc luzquad_shaper
++ PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 QGAIN0 QGAIN1 QGAIN2 QGAIN3 QGAIN4
++ tsa tsb tca tcb ga gb vcn pc xsp xsn xcp xcn CMS_IN CMC_IN luzquad_shaper
 
-* I/V amplifiers, loops closed here
+* I/V amplifiers
 * Inputs cross over so that OUTI follows +sin and OUTQ +cos of the ramp phase from the REF edge.
-xampi VDD VSS ib_ivi isn isp OUTIP OUTIN OUTIP OUTIN cmfbi cmfbi cms iv_amp
-xampq VDD VSS ib_ivq iqn iqp OUTQP OUTQN OUTQP OUTQN cmfbq cmfbq cmc iv_amp
+xampi VDD VSS ib_ivi isn isp OUTIP OUTIN FBIP FBIN CMOI CMII CMS_OUT iv_amp
+xampq VDD VSS ib_ivq iqn iqp OUTQP OUTQN FBQP FBQN CMOQ CMIQ CMC_OUT iv_amp
+
+.ends luzquad_core_open
+
+.subckt luzquad_core VDD VSS INP INN RAMPP RAMPN RSPANP RSPANN IPTAT OUTIP OUTIN OUTQP OUTQN
++ INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4
++ PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 QGAIN0 QGAIN1 QGAIN2 QGAIN3 QGAIN4 CHOP
+
+* feedback, output and input common-mode loops closed
+xopen VDD VSS INP INN RAMPP RAMPN RSPANP RSPANN IPTAT OUTIP OUTIN OUTQP OUTQN
++ INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4
++ PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 QGAIN0 QGAIN1 QGAIN2 QGAIN3 QGAIN4 CHOP
++ OUTIP OUTIN OUTQP OUTQN cmfbi cmfbi cmfbq cmfbq cms cms cmc cmc luzquad_core_open
 
 .ends luzquad_core

@@ -216,15 +216,24 @@ def test_inlf_over_a_sampled_phase():
         measure.inlf_2d_percent(inputs, np.sin(theta), surface, -weights)
 
 
-def test_quadrature_figures_known_skew_and_ratio():
-    from luzquad.post import quadrature_figures
-    theta = 2 * np.pi * np.arange(64) / 64
-    error, sine_phase, ratio = quadrature_figures(np.sin(theta + 0.01), 1.02 * np.cos(theta + 0.01 + math.radians(0.4)))
-    assert error == pytest.approx(0.4, abs=1e-9)
-    assert sine_phase == pytest.approx(math.degrees(0.01), abs=1e-9)
-    assert ratio == pytest.approx(1.02)
-    assert abs(quadrature_figures(np.sin(theta), -np.cos(theta))[0]) == pytest.approx(180.0, abs=1e-9)
-    assert quadrature_figures(np.sin(theta), np.cos(theta - math.radians(0.4)))[0] == pytest.approx(-0.4, abs=1e-9)
+def test_pins_error_of_a_turned_sine_and_a_ratio_error():
+    from luzquad.post import half_step_fractions, pins_error
+    theta = 2 * np.pi * (half_step_fractions(16) + 0.5)
+    assert pins_error(2 * np.sin(theta), 2 * np.cos(theta)) == pytest.approx(0.0, abs=1e-9)
+    # a Q/I ratio of 1.01 reads 1 percent of G at 120 degrees, as 0.866 of it
+    assert pins_error(2 * np.sin(theta), 2.02 * np.cos(theta)) == pytest.approx(0.866, rel=1e-3)
+    # a common turn of 0.573 degree reads 1 percent in Q at 0 degrees
+    turn = math.radians(0.573)
+    assert pins_error(2 * np.sin(theta + turn), 2 * np.cos(theta + turn)) == pytest.approx(1.0, rel=2e-3)
+    with pytest.raises(MeasureError):
+        pins_error(-2 * np.sin(theta), 2 * np.cos(theta))
+
+
+def test_chop_states_read_logic_levels():
+    from luzquad.post import chop_states
+    assert list(chop_states([0.0, 1.2, 0.05, 1.08])) == [0, 1, 0, 1]
+    with pytest.raises(MeasureError):
+        chop_states([0.0, 0.6])
 
 
 def test_record_thd_sees_a_short_glitch():
@@ -280,47 +289,50 @@ def test_stair_values_refuses_short_or_misaligned_records():
         measure.stair_values(time, record[:-1], 100e-6, 3)
 
 
-def write_stepped_quadrature(path, skew_deg=0.0, ratio=1.0, signal_levels=(0.5, -0.5)):
-    points, hold = 32, 100e-6
+def write_tester_record(path, skew_deg=0.0, ratio=1.0, signal_levels=(0.5, -0.5), chop_levels=(0.0, 1.2), offset=0.0):
+    points, hold = 16, 40e-6
     fraction, signal, state, out_i, out_q = [], [], [], [], []
-    for chop in (0, 1):
+    for chop, chop_level in zip((0, 1), chop_levels):
         for level in signal_levels:
             for point in range(points):
-                theta = 2 * math.pi * point / points
+                theta = 2 * math.pi * (point + 0.5) / points
                 core = 0.08 * (1 if chop == 0 else -1)
-                fraction.append(-0.5 + point / points)
+                fraction.append((point + 0.5) / points - 0.5 + offset)
                 signal.append(level)
-                state.append(chop)
+                state.append(chop_level)
                 out_i.append(2 * level * math.sin(theta) + core + 0.003)
                 out_q.append(2 * ratio * level * math.cos(theta + math.radians(skew_deg)) - core + 0.002)
-    columns = [stepped_record(column, hold) for column in (fraction, signal, state, out_i, out_q)]
-    names = ("time", "v(fraction)", "v(signal)", "v(state)", "v(outip,outin)", "v(outqp,outqn)")
+    columns = [stepped_record(column, hold, settle=2e-6) for column in (fraction, signal, state, out_i, out_q)]
+    names = ("time", "v(fraction)", "v(level)", "v(chopo)", "v(outip,outin)", "v(outqp,outqn)")
     rows = np.column_stack([columns[0][0]] + [record for _, record in columns])
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
 
-def test_quadrature_from_a_stepped_record(tmp_path, monkeypatch, capsys):
+def read_tester_rows(path):
     from luzquad import post
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_stepped_quadrature(tmp_path / "quadrature.dat", skew_deg=0.4, ratio=1.03)
-    assert post.main(["quadrature", "32", "100e-6", "0"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["skew_deg"]) == pytest.approx(0.4, abs=1e-4)
-    assert float(figures["error_deg"]) == pytest.approx(0.4, abs=1e-4)
-    assert float(figures["ratio_qi"]) == pytest.approx(1.03, abs=1e-5)
-    write_stepped_quadrature(tmp_path / "quadrature.dat", skew_deg=-0.4)
-    assert post.main(["quadrature", "32", "100e-6", "0"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["skew_deg"]) == pytest.approx(-0.4, abs=1e-4)
+    return post.stair_points(measure.read_wrdata(path), 16, 2, 0.5, -1.0, 40e-6, 0)
 
 
-def test_quadrature_refuses_a_record_out_of_step(tmp_path, monkeypatch, capsys):
-    from luzquad import post
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_stepped_quadrature(tmp_path / "quadrature.dat", signal_levels=(-0.5, 0.5))
-    assert post.main(["quadrature", "32", "100e-6", "0"]) == 1
-    assert "out of step" in capsys.readouterr().err
-    assert post.main(["quadrature", "32", "50e-6", "0"]) == 1
+def test_tester_record_gives_the_trim_its_points(tmp_path):
+    from luzquad import trim
+    write_tester_record(tmp_path / "quadrature.dat", skew_deg=0.4, ratio=1.03)
+    rows = read_tester_rows(tmp_path / "quadrature.dat")
+    assert rows.shape == (64, 5)
+    assert list(rows[:, 2]) == [0] * 32 + [1] * 32
+    _, _, sine_phase, _, skew, ratio = trim.shape_figures(rows)
+    assert skew == pytest.approx(0.4, abs=1e-4)
+    assert sine_phase == pytest.approx(0.0, abs=1e-4)
+    assert ratio == pytest.approx(1.03, abs=1e-5)
+    write_tester_record(tmp_path / "quadrature.dat", skew_deg=-0.4)
+    assert trim.shape_figures(read_tester_rows(tmp_path / "quadrature.dat"))[4] == pytest.approx(-0.4, abs=1e-4)
+
+
+def test_tester_record_out_of_step_or_without_a_chop(tmp_path):
+    for arguments, words in (({"signal_levels": (-0.5, 0.5)}, "out of step"), ({"offset": 0.5 / 16}, "out of step"),
+                             ({"chop_levels": (0.0, 0.0)}, "never changed"), ({"chop_levels": (0.0, 0.6)}, "neither")):
+        write_tester_record(tmp_path / "quadrature.dat", **arguments)
+        with pytest.raises(MeasureError, match=words):
+            read_tester_rows(tmp_path / "quadrature.dat")
 
 
 def test_range_since_skips_start_up_in_either_order():

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from luzquad import measure, post  # noqa: E402
+from luzquad import measure, post, trim  # noqa: E402
 from luzquad.measure import MeasureError  # noqa: E402
 
 
@@ -21,7 +21,7 @@ def plot_channel(record, output, plt):
     axes.axvline(510, color="black", linewidth=0.5, linestyle=":")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V, differential")
-    axes.set_title("Full-scale input at 10 kHz, 0 then 120 degrees (schematic, tt)", fontsize=9)
+    axes.set_title("Full-scale input at 10 kHz, 0 then 120 degrees (extracted core, tt, trimmed codes)", fontsize=9)
     axes.legend(fontsize=7, loc="lower right")
     axes.grid(linewidth=0.3)
     figure.tight_layout()
@@ -31,15 +31,16 @@ def plot_channel(record, output, plt):
 
 def plot_shapes(folder, output, plt):
     record = measure.read_wrdata(os.path.join(folder, "quadrature.dat"))
-    sine, cosine = post.quadrature_shapes(record, 32, 100e-6, 100e-6)
-    theta = 360 * np.arange(len(sine)) / len(sine)
+    rows = post.stair_points(record, trim.POINTS, 2, post.FULL_SCALE, -2 * post.FULL_SCALE, 40e-6, 100e-6)
+    sine, cosine = trim.shape_figures(rows)[:2]
+    theta = np.degrees(trim.ANGLES)
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
     axes.plot(theta, sine, "o-", markersize=2, linewidth=0.8, label="I shape")
     axes.plot(theta, cosine, "o-", markersize=2, linewidth=0.8, label="Q shape")
     axes.set_xlabel("ramp phase from the wrap (degrees)")
     axes.set_ylabel("V, differential")
     run = os.path.basename(os.path.normpath(folder)).replace("_", " ")
-    axes.set_title(f"DC shapes at full-scale input, both chop states (schematic, {run}, mid codes)", fontsize=9)
+    axes.set_title(f"DC shapes at full-scale input, both chop states (extracted core, {run}, trimmed codes)", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(linewidth=0.3)
     figure.tight_layout()

@@ -92,3 +92,11 @@ C {capa.sym} 800 200 0 0 {name=CW3 value=30f}
 C {lab_pin.sym} 800 170 0 1 {name=l45 lab=YB}
 C {lab_pin.sym} 800 230 0 1 {name=l46 lab=VSS}
 T {wire load estimate} 760 250 0 0 0.2 0.2 {}
+C {capa.sym} 1000 200 0 0 {name=CW4 value=5f}
+C {lab_pin.sym} 1000 170 0 1 {name=l47 lab=Q}
+C {lab_pin.sym} 1000 230 0 1 {name=l48 lab=VSS}
+T {latch wire load estimate} 960 250 0 0 0.2 0.2 {}
+C {capa.sym} 1200 200 0 0 {name=CW5 value=5f}
+C {lab_pin.sym} 1200 170 0 1 {name=l49 lab=QB}
+C {lab_pin.sym} 1200 230 0 1 {name=l50 lab=VSS}
+T {latch wire load estimate} 1160 250 0 0 0.2 0.2 {}

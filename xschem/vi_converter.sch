@@ -13,6 +13,10 @@ C {iopin.sym} -400 -850 0 0 {name=p5 lab=TSA}
 C {iopin.sym} -400 -820 0 0 {name=p6 lab=TSB}
 C {iopin.sym} -400 -790 0 0 {name=p7 lab=TCA}
 C {iopin.sym} -400 -760 0 0 {name=p8 lab=TCB}
+C {iopin.sym} -400 -730 0 0 {name=p9 lab=GA}
+C {iopin.sym} -400 -700 0 0 {name=p10 lab=GB}
+C {iopin.sym} -400 -670 0 0 {name=p11 lab=VCN}
+C {iopin.sym} -400 -640 0 0 {name=p12 lab=PC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNREF l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB_VI}
@@ -47,98 +51,84 @@ C {lab_pin.sym} 20 670 0 1 {name=l17 lab=S}
 C {lab_pin.sym} -20 640 0 0 {name=l18 lab=PG}
 C {lab_pin.sym} 20 610 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 640 0 1 {name=l20 lab=VDD}
-T {tail unit, no cascode for headroom} 40 675 0 0 0.15 0.15 {}
+T {PTAT tail unit, 10 uA at 27 C, no cascode for headroom} 40 675 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MTAIL1 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 830 0 1 {name=l21 lab=S}
 C {lab_pin.sym} -20 800 0 0 {name=l22 lab=PG}
 C {lab_pin.sym} 20 770 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 800 0 1 {name=l24 lab=VDD}
-T {tail unit, no cascode for headroom} 40 835 0 0 0.15 0.15 {}
+T {PTAT tail unit, 10 uA at 27 C, no cascode for headroom} 40 835 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MTAIL2 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 990 0 1 {name=l25 lab=S}
 C {lab_pin.sym} -20 960 0 0 {name=l26 lab=PG}
 C {lab_pin.sym} 20 930 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 20 960 0 1 {name=l28 lab=VDD}
-T {tail unit, no cascode for headroom} 40 995 0 0 0.15 0.15 {}
+T {PTAT tail unit, 10 uA at 27 C, no cascode for headroom} 40 995 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1120 0 0 {name=MTAIL3 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1150 0 1 {name=l29 lab=S}
 C {lab_pin.sym} -20 1120 0 0 {name=l30 lab=PG}
 C {lab_pin.sym} 20 1090 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 20 1120 0 1 {name=l32 lab=VDD}
-T {tail unit, no cascode for headroom} 40 1155 0 0 0.15 0.15 {}
+T {PTAT tail unit, 10 uA at 27 C, no cascode for headroom} 40 1155 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1280 0 0 {name=MTAIL4 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1310 0 1 {name=l33 lab=S}
 C {lab_pin.sym} -20 1280 0 0 {name=l34 lab=PG}
 C {lab_pin.sym} 20 1250 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 1280 0 1 {name=l36 lab=VDD}
-T {tail unit, no cascode for headroom} 40 1315 0 0 0.15 0.15 {}
+T {PTAT tail unit, 10 uA at 27 C, no cascode for headroom} 40 1315 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1440 0 0 {name=MTAIL5 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1470 0 1 {name=l37 lab=S}
-C {lab_pin.sym} -20 1440 0 0 {name=l38 lab=PG}
+C {lab_pin.sym} -20 1440 0 0 {name=l38 lab=PGC}
 C {lab_pin.sym} 20 1410 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 20 1440 0 1 {name=l40 lab=VDD}
-T {tail unit, no cascode for headroom} 40 1475 0 0 0.15 0.15 {}
+T {Vbe/R tail unit, 10 uA at 27 C, no cascode for headroom} 40 1475 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MTAIL6 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1630 0 1 {name=l41 lab=S}
-C {lab_pin.sym} -20 1600 0 0 {name=l42 lab=PG}
+C {lab_pin.sym} -20 1600 0 0 {name=l42 lab=PGC}
 C {lab_pin.sym} 20 1570 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 20 1600 0 1 {name=l44 lab=VDD}
-T {tail unit, no cascode for headroom} 40 1635 0 0 0.15 0.15 {}
+T {Vbe/R tail unit, 10 uA at 27 C, no cascode for headroom} 40 1635 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MTAIL7 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1790 0 1 {name=l45 lab=S}
-C {lab_pin.sym} -20 1760 0 0 {name=l46 lab=PG}
+C {lab_pin.sym} -20 1760 0 0 {name=l46 lab=PGC}
 C {lab_pin.sym} 20 1730 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 20 1760 0 1 {name=l48 lab=VDD}
-T {tail unit, no cascode for headroom} 40 1795 0 0 0.15 0.15 {}
+T {Vbe/R tail unit, 10 uA at 27 C, no cascode for headroom} 40 1795 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1920 0 0 {name=MTAIL8 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1950 0 1 {name=l49 lab=S}
-C {lab_pin.sym} -20 1920 0 0 {name=l50 lab=PG}
+C {lab_pin.sym} -20 1920 0 0 {name=l50 lab=PGC}
 C {lab_pin.sym} 20 1890 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 20 1920 0 1 {name=l52 lab=VDD}
-T {tail unit, no cascode for headroom} 40 1955 0 0 0.15 0.15 {}
+T {Vbe/R tail unit, 10 uA at 27 C, no cascode for headroom} 40 1955 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MTAIL9 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2110 0 1 {name=l53 lab=S}
-C {lab_pin.sym} -20 2080 0 0 {name=l54 lab=PG}
+C {lab_pin.sym} -20 2080 0 0 {name=l54 lab=PGC}
 C {lab_pin.sym} 20 2050 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 20 2080 0 1 {name=l56 lab=VDD}
-T {tail unit, no cascode for headroom} 40 2115 0 0 0.15 0.15 {}
+T {Vbe/R tail unit, 10 uA at 27 C, no cascode for headroom} 40 2115 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2240 0 0 {name=MTAIL10 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2270 0 1 {name=l57 lab=S}
-C {lab_pin.sym} -20 2240 0 0 {name=l58 lab=PG}
+C {lab_pin.sym} -20 2240 0 0 {name=l58 lab=PGC}
 C {lab_pin.sym} 20 2210 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 20 2240 0 1 {name=l60 lab=VDD}
-T {tail unit, no cascode for headroom} 40 2275 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MTAIL11 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2430 0 1 {name=l61 lab=S}
-C {lab_pin.sym} -20 2400 0 0 {name=l62 lab=PG}
-C {lab_pin.sym} 20 2370 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 20 2400 0 1 {name=l64 lab=VDD}
-T {tail unit, no cascode for headroom} 40 2435 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 0 0 0 {name=MTAIL12 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 30 0 1 {name=l65 lab=S}
-C {lab_pin.sym} 300 0 0 0 {name=l66 lab=PG}
-C {lab_pin.sym} 340 -30 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 340 0 0 1 {name=l68 lab=VDD}
-T {tail unit, no cascode for headroom} 360 35 0 0 0.15 0.15 {}
+T {Vbe/R tail unit, 10 uA at 27 C, no cascode for headroom} 40 2275 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 160 0 0 {name=MSUB0 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 190 0 1 {name=l69 lab=Y0}
-C {lab_pin.sym} 300 160 0 0 {name=l70 lab=PG}
+C {lab_pin.sym} 300 160 0 0 {name=l70 lab=PGC}
 C {lab_pin.sym} 340 130 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 340 160 0 1 {name=l72 lab=VDD}
-T {subtract unit} 360 195 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 195 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 320 0 0 {name=MSUBC0 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 350 0 1 {name=l73 lab=TSA}
@@ -149,10 +139,10 @@ T {cascode} 360 355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 480 0 0 {name=MSUB1 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 510 0 1 {name=l77 lab=Y1}
-C {lab_pin.sym} 300 480 0 0 {name=l78 lab=PG}
+C {lab_pin.sym} 300 480 0 0 {name=l78 lab=PGC}
 C {lab_pin.sym} 340 450 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 340 480 0 1 {name=l80 lab=VDD}
-T {subtract unit} 360 515 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 640 0 0 {name=MSUBC1 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 670 0 1 {name=l81 lab=TSA}
@@ -163,10 +153,10 @@ T {cascode} 360 675 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 800 0 0 {name=MSUB2 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 830 0 1 {name=l85 lab=Y2}
-C {lab_pin.sym} 300 800 0 0 {name=l86 lab=PG}
+C {lab_pin.sym} 300 800 0 0 {name=l86 lab=PGC}
 C {lab_pin.sym} 340 770 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 340 800 0 1 {name=l88 lab=VDD}
-T {subtract unit} 360 835 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 835 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 960 0 0 {name=MSUBC2 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 990 0 1 {name=l89 lab=TSA}
@@ -174,27 +164,13 @@ C {lab_pin.sym} 300 960 0 0 {name=l90 lab=PC}
 C {lab_pin.sym} 340 930 0 1 {name=l91 lab=Y2}
 C {lab_pin.sym} 340 960 0 1 {name=l92 lab=VDD}
 T {cascode} 360 995 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1120 0 0 {name=MSUB3 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 1150 0 1 {name=l93 lab=Y3}
-C {lab_pin.sym} 300 1120 0 0 {name=l94 lab=PG}
-C {lab_pin.sym} 340 1090 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 340 1120 0 1 {name=l96 lab=VDD}
-T {subtract unit} 360 1155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1280 0 0 {name=MSUBC3 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 1310 0 1 {name=l97 lab=TSA}
-C {lab_pin.sym} 300 1280 0 0 {name=l98 lab=PC}
-C {lab_pin.sym} 340 1250 0 1 {name=l99 lab=Y3}
-C {lab_pin.sym} 340 1280 0 1 {name=l100 lab=VDD}
-T {cascode} 360 1315 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1440 0 0 {name=MSUB4 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 1470 0 1 {name=l101 lab=Y4}
 C {lab_pin.sym} 300 1440 0 0 {name=l102 lab=PG}
 C {lab_pin.sym} 340 1410 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 340 1440 0 1 {name=l104 lab=VDD}
-T {half unit, 5 uA} 360 1475 0 0 0.15 0.15 {}
+T {PTAT half unit, 5 uA, leaves I0 = 2 PTAT units} 360 1475 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1600 0 0 {name=MSUBC4 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 1630 0 1 {name=l105 lab=TSA}
@@ -205,10 +181,10 @@ T {cascode} 360 1635 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1760 0 0 {name=MSUB5 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 1790 0 1 {name=l109 lab=Y5}
-C {lab_pin.sym} 300 1760 0 0 {name=l110 lab=PG}
+C {lab_pin.sym} 300 1760 0 0 {name=l110 lab=PGC}
 C {lab_pin.sym} 340 1730 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 340 1760 0 1 {name=l112 lab=VDD}
-T {subtract unit} 360 1795 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 1795 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1920 0 0 {name=MSUBC5 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 1950 0 1 {name=l113 lab=TSB}
@@ -219,10 +195,10 @@ T {cascode} 360 1955 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 2080 0 0 {name=MSUB6 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 2110 0 1 {name=l117 lab=Y6}
-C {lab_pin.sym} 300 2080 0 0 {name=l118 lab=PG}
+C {lab_pin.sym} 300 2080 0 0 {name=l118 lab=PGC}
 C {lab_pin.sym} 340 2050 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 340 2080 0 1 {name=l120 lab=VDD}
-T {subtract unit} 360 2115 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 2115 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 2240 0 0 {name=MSUBC6 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 2270 0 1 {name=l121 lab=TSB}
@@ -233,10 +209,10 @@ T {cascode} 360 2275 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 2400 0 0 {name=MSUB7 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 2430 0 1 {name=l125 lab=Y7}
-C {lab_pin.sym} 300 2400 0 0 {name=l126 lab=PG}
+C {lab_pin.sym} 300 2400 0 0 {name=l126 lab=PGC}
 C {lab_pin.sym} 340 2370 0 1 {name=l127 lab=VDD}
 C {lab_pin.sym} 340 2400 0 1 {name=l128 lab=VDD}
-T {subtract unit} 360 2435 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 2435 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 0 0 0 {name=MSUBC7 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 30 0 1 {name=l129 lab=TSB}
@@ -244,27 +220,13 @@ C {lab_pin.sym} 620 0 0 0 {name=l130 lab=PC}
 C {lab_pin.sym} 660 -30 0 1 {name=l131 lab=Y7}
 C {lab_pin.sym} 660 0 0 1 {name=l132 lab=VDD}
 T {cascode} 680 35 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 160 0 0 {name=MSUB8 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 190 0 1 {name=l133 lab=Y8}
-C {lab_pin.sym} 620 160 0 0 {name=l134 lab=PG}
-C {lab_pin.sym} 660 130 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 660 160 0 1 {name=l136 lab=VDD}
-T {subtract unit} 680 195 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 320 0 0 {name=MSUBC8 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 350 0 1 {name=l137 lab=TSB}
-C {lab_pin.sym} 620 320 0 0 {name=l138 lab=PC}
-C {lab_pin.sym} 660 290 0 1 {name=l139 lab=Y8}
-C {lab_pin.sym} 660 320 0 1 {name=l140 lab=VDD}
-T {cascode} 680 355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 480 0 0 {name=MSUB9 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 510 0 1 {name=l141 lab=Y9}
 C {lab_pin.sym} 620 480 0 0 {name=l142 lab=PG}
 C {lab_pin.sym} 660 450 0 1 {name=l143 lab=VDD}
 C {lab_pin.sym} 660 480 0 1 {name=l144 lab=VDD}
-T {half unit, 5 uA} 680 515 0 0 0.15 0.15 {}
+T {PTAT half unit, 5 uA, leaves I0 = 2 PTAT units} 680 515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 640 0 0 {name=MSUBC9 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 670 0 1 {name=l145 lab=TSB}
@@ -275,10 +237,10 @@ T {cascode} 680 675 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 800 0 0 {name=MSUB10 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 830 0 1 {name=l149 lab=Y10}
-C {lab_pin.sym} 620 800 0 0 {name=l150 lab=PG}
+C {lab_pin.sym} 620 800 0 0 {name=l150 lab=PGC}
 C {lab_pin.sym} 660 770 0 1 {name=l151 lab=VDD}
 C {lab_pin.sym} 660 800 0 1 {name=l152 lab=VDD}
-T {subtract unit} 680 835 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 680 835 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 960 0 0 {name=MSUBC10 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 990 0 1 {name=l153 lab=TCA}
@@ -289,10 +251,10 @@ T {cascode} 680 995 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1120 0 0 {name=MSUB11 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 1150 0 1 {name=l157 lab=Y11}
-C {lab_pin.sym} 620 1120 0 0 {name=l158 lab=PG}
+C {lab_pin.sym} 620 1120 0 0 {name=l158 lab=PGC}
 C {lab_pin.sym} 660 1090 0 1 {name=l159 lab=VDD}
 C {lab_pin.sym} 660 1120 0 1 {name=l160 lab=VDD}
-T {subtract unit} 680 1155 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 680 1155 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1280 0 0 {name=MSUBC11 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 1310 0 1 {name=l161 lab=TCA}
@@ -303,10 +265,10 @@ T {cascode} 680 1315 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1440 0 0 {name=MSUB12 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 1470 0 1 {name=l165 lab=Y12}
-C {lab_pin.sym} 620 1440 0 0 {name=l166 lab=PG}
+C {lab_pin.sym} 620 1440 0 0 {name=l166 lab=PGC}
 C {lab_pin.sym} 660 1410 0 1 {name=l167 lab=VDD}
 C {lab_pin.sym} 660 1440 0 1 {name=l168 lab=VDD}
-T {subtract unit} 680 1475 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 680 1475 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1600 0 0 {name=MSUBC12 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 1630 0 1 {name=l169 lab=TCA}
@@ -314,27 +276,13 @@ C {lab_pin.sym} 620 1600 0 0 {name=l170 lab=PC}
 C {lab_pin.sym} 660 1570 0 1 {name=l171 lab=Y12}
 C {lab_pin.sym} 660 1600 0 1 {name=l172 lab=VDD}
 T {cascode} 680 1635 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1760 0 0 {name=MSUB13 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 1790 0 1 {name=l173 lab=Y13}
-C {lab_pin.sym} 620 1760 0 0 {name=l174 lab=PG}
-C {lab_pin.sym} 660 1730 0 1 {name=l175 lab=VDD}
-C {lab_pin.sym} 660 1760 0 1 {name=l176 lab=VDD}
-T {subtract unit} 680 1795 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1920 0 0 {name=MSUBC13 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 1950 0 1 {name=l177 lab=TCA}
-C {lab_pin.sym} 620 1920 0 0 {name=l178 lab=PC}
-C {lab_pin.sym} 660 1890 0 1 {name=l179 lab=Y13}
-C {lab_pin.sym} 660 1920 0 1 {name=l180 lab=VDD}
-T {cascode} 680 1955 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 2080 0 0 {name=MSUB14 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 2110 0 1 {name=l181 lab=Y14}
 C {lab_pin.sym} 620 2080 0 0 {name=l182 lab=PG}
 C {lab_pin.sym} 660 2050 0 1 {name=l183 lab=VDD}
 C {lab_pin.sym} 660 2080 0 1 {name=l184 lab=VDD}
-T {half unit, 5 uA} 680 2115 0 0 0.15 0.15 {}
+T {PTAT half unit, 5 uA, leaves I0 = 2 PTAT units} 680 2115 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 2240 0 0 {name=MSUBC14 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 2270 0 1 {name=l185 lab=TCA}
@@ -345,10 +293,10 @@ T {cascode} 680 2275 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 2400 0 0 {name=MSUB15 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 2430 0 1 {name=l189 lab=Y15}
-C {lab_pin.sym} 620 2400 0 0 {name=l190 lab=PG}
+C {lab_pin.sym} 620 2400 0 0 {name=l190 lab=PGC}
 C {lab_pin.sym} 660 2370 0 1 {name=l191 lab=VDD}
 C {lab_pin.sym} 660 2400 0 1 {name=l192 lab=VDD}
-T {subtract unit} 680 2435 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 680 2435 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MSUBC15 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 30 0 1 {name=l193 lab=TCB}
@@ -359,10 +307,10 @@ T {cascode} 1000 35 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 160 0 0 {name=MSUB16 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 190 0 1 {name=l197 lab=Y16}
-C {lab_pin.sym} 940 160 0 0 {name=l198 lab=PG}
+C {lab_pin.sym} 940 160 0 0 {name=l198 lab=PGC}
 C {lab_pin.sym} 980 130 0 1 {name=l199 lab=VDD}
 C {lab_pin.sym} 980 160 0 1 {name=l200 lab=VDD}
-T {subtract unit} 1000 195 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 1000 195 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 320 0 0 {name=MSUBC16 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 350 0 1 {name=l201 lab=TCB}
@@ -373,10 +321,10 @@ T {cascode} 1000 355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 480 0 0 {name=MSUB17 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 510 0 1 {name=l205 lab=Y17}
-C {lab_pin.sym} 940 480 0 0 {name=l206 lab=PG}
+C {lab_pin.sym} 940 480 0 0 {name=l206 lab=PGC}
 C {lab_pin.sym} 980 450 0 1 {name=l207 lab=VDD}
 C {lab_pin.sym} 980 480 0 1 {name=l208 lab=VDD}
-T {subtract unit} 1000 515 0 0 0.15 0.15 {}
+T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 1000 515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 640 0 0 {name=MSUBC17 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 670 0 1 {name=l209 lab=TCB}
@@ -384,27 +332,13 @@ C {lab_pin.sym} 940 640 0 0 {name=l210 lab=PC}
 C {lab_pin.sym} 980 610 0 1 {name=l211 lab=Y17}
 C {lab_pin.sym} 980 640 0 1 {name=l212 lab=VDD}
 T {cascode} 1000 675 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=MSUB18 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 830 0 1 {name=l213 lab=Y18}
-C {lab_pin.sym} 940 800 0 0 {name=l214 lab=PG}
-C {lab_pin.sym} 980 770 0 1 {name=l215 lab=VDD}
-C {lab_pin.sym} 980 800 0 1 {name=l216 lab=VDD}
-T {subtract unit} 1000 835 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 960 0 0 {name=MSUBC18 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 990 0 1 {name=l217 lab=TCB}
-C {lab_pin.sym} 940 960 0 0 {name=l218 lab=PC}
-C {lab_pin.sym} 980 930 0 1 {name=l219 lab=Y18}
-C {lab_pin.sym} 980 960 0 1 {name=l220 lab=VDD}
-T {cascode} 1000 995 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1120 0 0 {name=MSUB19 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 1150 0 1 {name=l221 lab=Y19}
 C {lab_pin.sym} 940 1120 0 0 {name=l222 lab=PG}
 C {lab_pin.sym} 980 1090 0 1 {name=l223 lab=VDD}
 C {lab_pin.sym} 980 1120 0 1 {name=l224 lab=VDD}
-T {half unit, 5 uA} 1000 1155 0 0 0.15 0.15 {}
+T {PTAT half unit, 5 uA, leaves I0 = 2 PTAT units} 1000 1155 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1280 0 0 {name=MSUBC19 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 1310 0 1 {name=l225 lab=TCB}
@@ -586,13 +520,13 @@ C {lab_pin.sym} 1580 480 0 0 {name=l324 lab=VCN}
 C {lab_pin.sym} 1620 510 0 1 {name=l325 lab=ZGB}
 C {lab_pin.sym} 1620 480 0 1 {name=l326 lab=VSS}
 T {cascode} 1640 515 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 640 0 0 {name=MMBGB l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 640 0 0 {name=MMBGB l=2u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X as=1.67e-11 ad=1.52e-11 ps=9.668e-05 pd=8.608e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 610 0 1 {name=l327 lab=ZGB}
 C {lab_pin.sym} 1580 640 0 0 {name=l328 lab=GB}
-C {lab_pin.sym} 1620 670 0 1 {name=l329 lab=VSS}
+C {lab_pin.sym} 1620 670 0 1 {name=l329 lab=NGB}
 C {lab_pin.sym} 1620 640 0 1 {name=l330 lab=VSS}
-T {Vov 0.2 V for swing} 1640 675 0 0 0.15 0.15 {}
+T {upper of two in series, 16 fingers of 5u/2u, the tail copy unit} 1640 675 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 800 0 0 {name=MMCTSA l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 770 0 1 {name=l331 lab=TSA}
@@ -600,27 +534,13 @@ C {lab_pin.sym} 1580 800 0 0 {name=l332 lab=VCN}
 C {lab_pin.sym} 1620 830 0 1 {name=l333 lab=ZTSA}
 C {lab_pin.sym} 1620 800 0 1 {name=l334 lab=VSS}
 T {cascode} 1640 835 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 960 0 0 {name=MMBTSA l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 960 0 0 {name=MMBTSA l=2u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X as=1.67e-11 ad=1.52e-11 ps=9.668e-05 pd=8.608e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 930 0 1 {name=l335 lab=ZTSA}
 C {lab_pin.sym} 1580 960 0 0 {name=l336 lab=GB}
-C {lab_pin.sym} 1620 990 0 1 {name=l337 lab=VSS}
+C {lab_pin.sym} 1620 990 0 1 {name=l337 lab=NTSA}
 C {lab_pin.sym} 1620 960 0 1 {name=l338 lab=VSS}
-T {copy, matched to input} 1640 995 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1120 0 0 {name=MMCTCA l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 1090 0 1 {name=l339 lab=TCA}
-C {lab_pin.sym} 1580 1120 0 0 {name=l340 lab=VCN}
-C {lab_pin.sym} 1620 1150 0 1 {name=l341 lab=ZTCA}
-C {lab_pin.sym} 1620 1120 0 1 {name=l342 lab=VSS}
-T {cascode} 1640 1155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1280 0 0 {name=MMBTCA l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 1250 0 1 {name=l343 lab=ZTCA}
-C {lab_pin.sym} 1580 1280 0 0 {name=l344 lab=GB}
-C {lab_pin.sym} 1620 1310 0 1 {name=l345 lab=VSS}
-C {lab_pin.sym} 1620 1280 0 1 {name=l346 lab=VSS}
-T {copy, matched to input} 1640 1315 0 0 0.15 0.15 {}
+T {copy, two in series of 16 x 5u/2u like the input} 1640 995 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1440 0 0 {name=MMCGA l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 1410 0 1 {name=l347 lab=GA}
@@ -628,13 +548,13 @@ C {lab_pin.sym} 1580 1440 0 0 {name=l348 lab=VCN}
 C {lab_pin.sym} 1620 1470 0 1 {name=l349 lab=ZGA}
 C {lab_pin.sym} 1620 1440 0 1 {name=l350 lab=VSS}
 T {cascode} 1640 1475 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1600 0 0 {name=MMBGA l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1600 0 0 {name=MMBGA l=2u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X as=1.67e-11 ad=1.52e-11 ps=9.668e-05 pd=8.608e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 1570 0 1 {name=l351 lab=ZGA}
 C {lab_pin.sym} 1580 1600 0 0 {name=l352 lab=GA}
-C {lab_pin.sym} 1620 1630 0 1 {name=l353 lab=VSS}
+C {lab_pin.sym} 1620 1630 0 1 {name=l353 lab=NGA}
 C {lab_pin.sym} 1620 1600 0 1 {name=l354 lab=VSS}
-T {Vov 0.2 V for swing} 1640 1635 0 0 0.15 0.15 {}
+T {upper of two in series, 16 fingers of 5u/2u, the tail copy unit} 1640 1635 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1760 0 0 {name=MMCTSB l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 1730 0 1 {name=l355 lab=TSB}
@@ -642,27 +562,13 @@ C {lab_pin.sym} 1580 1760 0 0 {name=l356 lab=VCN}
 C {lab_pin.sym} 1620 1790 0 1 {name=l357 lab=ZTSB}
 C {lab_pin.sym} 1620 1760 0 1 {name=l358 lab=VSS}
 T {cascode} 1640 1795 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1920 0 0 {name=MMBTSB l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1920 0 0 {name=MMBTSB l=2u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X as=1.67e-11 ad=1.52e-11 ps=9.668e-05 pd=8.608e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 1890 0 1 {name=l359 lab=ZTSB}
 C {lab_pin.sym} 1580 1920 0 0 {name=l360 lab=GA}
-C {lab_pin.sym} 1620 1950 0 1 {name=l361 lab=VSS}
+C {lab_pin.sym} 1620 1950 0 1 {name=l361 lab=NTSB}
 C {lab_pin.sym} 1620 1920 0 1 {name=l362 lab=VSS}
-T {copy, matched to input} 1640 1955 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2080 0 0 {name=MMCTCB l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 2050 0 1 {name=l363 lab=TCB}
-C {lab_pin.sym} 1580 2080 0 0 {name=l364 lab=VCN}
-C {lab_pin.sym} 1620 2110 0 1 {name=l365 lab=ZTCB}
-C {lab_pin.sym} 1620 2080 0 1 {name=l366 lab=VSS}
-T {cascode} 1640 2115 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2240 0 0 {name=MMBTCB l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 2210 0 1 {name=l367 lab=ZTCB}
-C {lab_pin.sym} 1580 2240 0 0 {name=l368 lab=GA}
-C {lab_pin.sym} 1620 2270 0 1 {name=l369 lab=VSS}
-C {lab_pin.sym} 1620 2240 0 1 {name=l370 lab=VSS}
-T {copy, matched to input} 1640 2275 0 0 0.15 0.15 {}
+T {copy, two in series of 16 x 5u/2u like the input} 1640 1955 0 0 0.15 0.15 {}
 C {capa.sym} 1600 2400 0 0 {name=CW0 value=50f}
 C {lab_pin.sym} 1600 2370 0 1 {name=l371 lab=VIP}
 C {lab_pin.sym} 1600 2430 0 1 {name=l372 lab=VSS}
@@ -691,3 +597,95 @@ C {capa.sym} 1920 800 0 0 {name=CW6 value=50f}
 C {lab_pin.sym} 1920 770 0 1 {name=l383 lab=TCB}
 C {lab_pin.sym} 1920 830 0 1 {name=l384 lab=VSS}
 T {wire load estimate} 1960 835 0 0 0.15 0.15 {}
+C {capa.sym} 1920 960 0 0 {name=CW7 value=50f}
+C {lab_pin.sym} 1920 930 0 1 {name=l400 lab=GA}
+C {lab_pin.sym} 1920 990 0 1 {name=l401 lab=VSS}
+T {wire load estimate} 1960 995 0 0 0.15 0.15 {}
+C {capa.sym} 1920 1120 0 0 {name=CW8 value=50f}
+C {lab_pin.sym} 1920 1090 0 1 {name=l402 lab=GB}
+C {lab_pin.sym} 1920 1150 0 1 {name=l403 lab=VSS}
+T {wire load estimate} 1960 1155 0 0 0.15 0.15 {}
+C {capa.sym} 1920 1280 0 0 {name=CW9 value=50f}
+C {lab_pin.sym} 1920 1250 0 1 {name=l404 lab=VCN}
+C {lab_pin.sym} 1920 1310 0 1 {name=l405 lab=VSS}
+T {wire load estimate} 1960 1315 0 0 0.15 0.15 {}
+C {capa.sym} 1920 1440 0 0 {name=CW10 value=50f}
+C {lab_pin.sym} 1920 1410 0 1 {name=l406 lab=PC}
+C {lab_pin.sym} 1920 1470 0 1 {name=l407 lab=VSS}
+T {wire load estimate} 1960 1475 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 0 0 0 {name=MMBGBL l=2u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X as=1.67e-11 ad=1.52e-11 ps=9.668e-05 pd=8.608e-05
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 -30 0 1 {name=l500 lab=NGB}
+C {lab_pin.sym} 2220 0 0 0 {name=l501 lab=GB}
+C {lab_pin.sym} 2260 30 0 1 {name=l502 lab=VSS}
+C {lab_pin.sym} 2260 0 0 1 {name=l503 lab=VSS}
+T {lower of two in series, 16 fingers of 5u/2u} 2280 35 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 160 0 0 {name=MMBTSAL l=2u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X as=1.67e-11 ad=1.52e-11 ps=9.668e-05 pd=8.608e-05
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 130 0 1 {name=l504 lab=NTSA}
+C {lab_pin.sym} 2220 160 0 0 {name=l505 lab=GB}
+C {lab_pin.sym} 2260 190 0 1 {name=l506 lab=VSS}
+C {lab_pin.sym} 2260 160 0 1 {name=l507 lab=VSS}
+T {lower of two in series, 16 fingers of 5u/2u} 2280 195 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 320 0 0 {name=MMBGAL l=2u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X as=1.67e-11 ad=1.52e-11 ps=9.668e-05 pd=8.608e-05
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 290 0 1 {name=l508 lab=NGA}
+C {lab_pin.sym} 2220 320 0 0 {name=l509 lab=GA}
+C {lab_pin.sym} 2260 350 0 1 {name=l510 lab=VSS}
+C {lab_pin.sym} 2260 320 0 1 {name=l511 lab=VSS}
+T {lower of two in series, 16 fingers of 5u/2u} 2280 355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 480 0 0 {name=MMBTSBL l=2u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X as=1.67e-11 ad=1.52e-11 ps=9.668e-05 pd=8.608e-05
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 450 0 1 {name=l512 lab=NTSB}
+C {lab_pin.sym} 2220 480 0 0 {name=l513 lab=GA}
+C {lab_pin.sym} 2260 510 0 1 {name=l514 lab=VSS}
+C {lab_pin.sym} 2260 480 0 1 {name=l515 lab=VSS}
+T {lower of two in series, 16 fingers of 5u/2u} 2280 515 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 0 0 0 {name=MCQ l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2580 30 0 1 {name=l1001 lab=YCQ}
+C {lab_pin.sym} 2540 0 0 0 {name=l1002 lab=PG}
+C {lab_pin.sym} 2580 -30 0 1 {name=l1003 lab=VDD}
+C {lab_pin.sym} 2580 0 0 1 {name=l1004 lab=VDD}
+T {PTAT unit, collector bias of QC} 2600 35 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 160 0 0 {name=MCQC l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2580 190 0 1 {name=l1005 lab=NQC}
+C {lab_pin.sym} 2540 160 0 0 {name=l1006 lab=PC}
+C {lab_pin.sym} 2580 130 0 1 {name=l1007 lab=YCQ}
+C {lab_pin.sym} 2580 160 0 1 {name=l1008 lab=VDD}
+T {cascode} 2600 195 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 2560 320 0 0 {name=QC model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 2580 290 0 1 {name=l1009 lab=NQC}
+C {lab_pin.sym} 2540 320 0 0 {name=l1010 lab=NB}
+C {lab_pin.sym} 2580 350 0 1 {name=l1011 lab=VSS}
+C {lab_pin.sym} 2580 320 0 1 {name=l1012 lab=VSS}
+T {Vbe reference at 10 uA PTAT, self-heating off as in the cores} 2600 355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 480 0 0 {name=MNF l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2580 450 0 1 {name=l1013 lab=PGC}
+C {lab_pin.sym} 2540 480 0 0 {name=l1014 lab=NQC}
+C {lab_pin.sym} 2580 510 0 1 {name=l1015 lab=NB}
+C {lab_pin.sym} 2580 480 0 1 {name=l1016 lab=VSS}
+T {follower that forces Vbe across RC} 2600 515 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2560 640 0 0 {name=RC w=1e-6 l=280e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2560 610 0 1 {name=l1018 lab=NB}
+C {lab_pin.sym} 2560 670 0 1 {name=l1019 lab=VSS}
+T {Vbe/R of 10 uA at 27 C, long unit so the body TC dominates} 2600 675 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2440 640 0 0 {name=CNB model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2440 610 0 1 {name=l1026 lab=NB}
+C {lab_pin.sym} 2440 670 0 1 {name=l1027 lab=VSS}
+T {200 fF across RC, because the solver lost QC in the start-up without it} 2300 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 800 0 0 {name=MPGC l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2580 830 0 1 {name=l1020 lab=PGC}
+C {lab_pin.sym} 2540 800 0 0 {name=l1021 lab=PGC}
+C {lab_pin.sym} 2580 770 0 1 {name=l1022 lab=VDD}
+C {lab_pin.sym} 2580 800 0 1 {name=l1023 lab=VDD}
+T {Vbe/R diode, same unit as the tail} 2600 835 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2560 960 0 0 {name=CQC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2560 930 0 1 {name=l1024 lab=NQC}
+C {lab_pin.sym} 2560 990 0 1 {name=l1025 lab=VDD}
+T {1 pF dominant pole on the loop's collector node, to VDD so that NQC rises with the supply and the loop starts with it} 2600 995 0 0 0.15 0.15 {}

@@ -26,6 +26,13 @@ vquad1 quad1 0 0
 vquad2 quad2 0 0
 vquad3 quad3 0 0
 vquad4 quad4 0 {vdd}
+vphase0 phase0 0 0
+vphase1 phase1 0 0
+vphase2 phase2 0 0
+vphase3 phase3 0 0
+vphase4 phase4 0 0
+vphase5 phase5 0 {vdd}
+vqgain4 qgain4 0 {vdd}
 
 * ramp, 50 ohm per pin
 vcm rcm 0 {cm}
@@ -52,10 +59,13 @@ xrcm vdd qcm 0 rppd w=1e-6 l=9.6e-6 m=1 b=0
 vcmc cmc cms 0
 
 xbias vdd 0 iptat ib_dacx ib_cas ib_ivi ib_ivq ib_vi bias
-xvi vdd 0 vip vin ib_vi tsa tsb tca tcb vi_converter
+xvi vdd 0 vip vin ib_vi tsa tsb tca tcb ga gb vcn pc vi_converter
+xqgain vdd 0 ga gb vcn pc tca tcb 0 0 0 0 qgain4 qgain_trim
 xcore 0 snear sfar cnear cfar st1 st2 st3 st4 ct1 ct2 ct3 ct4 tsa tsb tca tcb sp sn cp cn shaper_core
-xstring vdd 0 rampp rampn snear sfar cnear cfar iq quad0 quad1 quad2 quad3 quad4 quad_string
-xdac vdd 0 ib_dac index0 index1 index2 index3 index4 st1 st2 st3 st4 ct1 ct2 ct3 ct4 iq cfar ispan index_dac
+xstring vdd 0 rampp rampn snear sfar cnear cfar iq ip ipmid quad0 quad1 quad2 quad3 quad4
++ phase0 phase1 phase2 phase3 phase4 phase5 quad_string
+xdac vdd 0 ib_dac index0 index1 index2 index3 index4 st1 st2 st3 st4 ct1 ct2 ct3 ct4
++ iq cfar ip ipmid snear sfar ispan index_dac
 xspan vdd 0 ispan rspanp rspann span_ref
 xcas vddc 0 rampp rampn ib_cas sp sn cp cn xsp xsn xcp xcn cms cmc tsa tsb tca tcb st2 ct2 shaper_cascode
 
@@ -66,8 +76,8 @@ let npoints = 32
 save all
 save @n.xcas.xmn1.nsg13_hv_nmos[vdss] @n.xcas.xmn2.nsg13_hv_nmos[vdss] @n.xcas.xmn3.nsg13_hv_nmos[vdss] @n.xcas.xmn4.nsg13_hv_nmos[vdss]
 save @n.xcas.xmp2.nsg13_hv_pmos[vdss] @n.xcas.xmp2.nsg13_hv_pmos[vds]
-save @n.xvi.xmmctsa.nsg13_hv_nmos[vdss] @n.xvi.xmmctsb.nsg13_hv_nmos[vdss] @n.xvi.xmmctca.nsg13_hv_nmos[vdss] @n.xvi.xmmctcb.nsg13_hv_nmos[vdss]
-save @n.xvi.xmmbtsa.nsg13_hv_nmos[vdss] @n.xvi.xmmbtsb.nsg13_hv_nmos[vdss] @n.xvi.xmmbtca.nsg13_hv_nmos[vdss] @n.xvi.xmmbtcb.nsg13_hv_nmos[vdss]
+save @n.xvi.xmmctsa.nsg13_hv_nmos[vdss] @n.xvi.xmmctsb.nsg13_hv_nmos[vdss] @n.xqgain.xmnfac.nsg13_hv_nmos[vdss] @n.xqgain.xmnfbc.nsg13_hv_nmos[vdss]
+save @n.xvi.xmmbtsa.nsg13_hv_nmos[vdss] @n.xvi.xmmbtsb.nsg13_hv_nmos[vdss] @n.xqgain.xmnfau.nsg13_hv_nmos[vdss] @n.xqgain.xmnfbu.nsg13_hv_nmos[vdss]
 save @n.xvi.xmsubc0.nsg13_hv_pmos[vdss] @n.xvi.xmsubc5.nsg13_hv_pmos[vdss] @n.xvi.xmsubc10.nsg13_hv_pmos[vdss] @n.xvi.xmsubc15.nsg13_hv_pmos[vdss]
 
 * operating point at mid ramp
@@ -138,19 +148,19 @@ foreach sign pos neg
   let gate_headroom = $supply - gate_max
   let chain_margin = vecmin(@n.xcas.xmp2.nsg13_hv_pmos[vds] - @n.xcas.xmp2.nsg13_hv_pmos[vdss])
 
-* V/I tail sinks: cascode and mirror device over saturation
+* V/I and Q gain tail sinks: cascode and mirror device over saturation
   let a = vecmin(v(tsa) - v(xvi.ztsa) - @n.xvi.xmmctsa.nsg13_hv_nmos[vdss])
   let b = vecmin(v(tsb) - v(xvi.ztsb) - @n.xvi.xmmctsb.nsg13_hv_nmos[vdss])
   let s = (a+b)/2 - abs(a-b)/2
-  let a = vecmin(v(tca) - v(xvi.ztca) - @n.xvi.xmmctca.nsg13_hv_nmos[vdss])
-  let b = vecmin(v(tcb) - v(xvi.ztcb) - @n.xvi.xmmctcb.nsg13_hv_nmos[vdss])
+  let a = vecmin(v(tca) - v(xqgain.zfa) - @n.xqgain.xmnfac.nsg13_hv_nmos[vdss])
+  let b = vecmin(v(tcb) - v(xqgain.zfb) - @n.xqgain.xmnfbc.nsg13_hv_nmos[vdss])
   let c = (a+b)/2 - abs(a-b)/2
   let sink_cas_margin = (s+c)/2 - abs(s-c)/2
   let a = vecmin(v(xvi.ztsa) - @n.xvi.xmmbtsa.nsg13_hv_nmos[vdss])
   let b = vecmin(v(xvi.ztsb) - @n.xvi.xmmbtsb.nsg13_hv_nmos[vdss])
   let s = (a+b)/2 - abs(a-b)/2
-  let a = vecmin(v(xvi.ztca) - @n.xvi.xmmbtca.nsg13_hv_nmos[vdss])
-  let b = vecmin(v(xvi.ztcb) - @n.xvi.xmmbtcb.nsg13_hv_nmos[vdss])
+  let a = vecmin(v(xqgain.zfa) - @n.xqgain.xmnfau.nsg13_hv_nmos[vdss])
+  let b = vecmin(v(xqgain.zfb) - @n.xqgain.xmnfbu.nsg13_hv_nmos[vdss])
   let c = (a+b)/2 - abs(a-b)/2
   let sink_mirror_margin = (s+c)/2 - abs(s-c)/2
 

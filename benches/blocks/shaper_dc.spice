@@ -20,6 +20,12 @@ vquad1 quad1 0 0
 vquad2 quad2 0 0
 vquad3 quad3 0 0
 vquad4 quad4 0 {vdd}
+vphase0 phase0 0 0
+vphase1 phase1 0 0
+vphase2 phase2 0 0
+vphase3 phase3 0 0
+vphase4 phase4 0 0
+vphase5 phase5 0 {vdd}
 
 * ramp, differential around cm
 vcm cm 0 {cm}
@@ -52,8 +58,10 @@ vmiq iqd iq 0
 vmspan ispand ispan 0
 
 xcore 0 snear sfar cnear cfar st1 st2 st3 st4 ct1 ct2 ct3 ct4 tsa tsb tca tcb sp sn cp cn shaper_core
-xstring vdd 0 rampp rampn snear sfar cnear cfar iq quad0 quad1 quad2 quad3 quad4 quad_string
-xdac vdd 0 ib_dac index0 index1 index2 index3 index4 st1d st2d st3d st4d ct1d ct2d ct3d ct4d iqd cfar ispand index_dac
+xstring vdd 0 rampp rampn snear sfar cnear cfar iq ip ipmid quad0 quad1 quad2 quad3 quad4
++ phase0 phase1 phase2 phase3 phase4 phase5 quad_string
+xdac vdd 0 ib_dac index0 index1 index2 index3 index4 st1d st2d st3d st4d ct1d ct2d ct3d ct4d
++ iqd cfar ip ipmid snear sfar ispand index_dac
 xspan vdd 0 ispan rspanp rspann span_ref
 
 .control

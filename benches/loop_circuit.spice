@@ -1,0 +1,47 @@
+* luzquad loops: the whole core with its loops open, each closed by a breaker, for benches/loop.spice
+* and benches/loop_start.spice; the including deck sets supply_rise
+.include instruments.spice
+.include ../spice/luzquad_core.spice
+
+.param ramp_common=1.2
+
+* The DC value serves the AC runs; the ramp serves the start-up that finds their operating point.
+vdd vdd 0 dc {vdd} pwl(0 0 20u {vdd})
+vbench bench 0 {vdd}
+
+.include codes.spice
+vchop chop 0 0
+
+* ramp at the wrap, pickup at zero
+vunit unit 0 -1
+xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common} rise={supply_rise}
+vsignal signal 0 0
+xpickup signal inp inn pickup rise={supply_rise}
+xiptat iptat bench 0 iptat_source
+
+* the product's core with its loops open, each closed here through a breaker
+xdut vdd 0 inp inn rampp rampn rspanp rspann iptat outip outin outqp outqn
++ index0 index1 index2 index3 index4 quad0 quad1 quad2 quad3 quad4
++ phase0 phase1 phase2 phase3 phase4 phase5 qgain0 qgain1 qgain2 qgain3 qgain4 chop
++ fbip fbin fbqp fbqn cmoi cmii cmoq cmiq cms_out cms_in cmc_out cmc_in luzquad_core_open
+
+* breakers: a short, or at AC a 1 GH series choke and a 1 F injection
+* loops: 1 and 2 differential (I, Q), 3 and 4 output common mode, 5 and 6 input common mode
+.subckt breaker FROM TO INJECT open=0
+lseries FROM TO {1e-9 + open*1e9}
+cinject TO INJECT {1e-15 + open}
+.ends breaker
+xbreak1 outip fbip injp breaker open={loop == 1}
+xbreak2 outin fbin injn breaker open={loop == 1}
+xbreak3 outqp fbqp injp breaker open={loop == 2}
+xbreak4 outqn fbqn injn breaker open={loop == 2}
+xbreak5 cmoi cmii injc breaker open={loop == 3}
+xbreak6 cmoq cmiq injc breaker open={loop == 4}
+xbreak7 cms_out cms_in injc breaker open={loop == 5}
+xbreak8 cmc_out cmc_in injc breaker open={loop == 6}
+vinjectp injp 0 dc 0 ac 0.5
+vinjectn injn 0 dc 0 ac -0.5
+vinjectc injc 0 dc 0 ac 1
+
+xloadi outip outin output_load
+xloadq outqp outqn output_load

@@ -1,0 +1,239 @@
+# Command benches: those taken after trim, and the loop bench, which starts from the supply ramp
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure, post, trim
+from .measure import MeasureError
+
+ROOT = Path.cwd()
+BENCHES = ROOT / "benches"
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# the tester's conditions
+TRIM_TEMP = 27
+TRIM_VDD = 3.3
+TRIM_VDD_CORE = 1.2
+
+# tester grid, as benches/quadrature.spice steps it
+POINTS = 16
+HOLD = 40e-6
+START = 100e-6
+
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.I)
+FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                     r"Timestep too small|no such command|^Undefined parameter|Unable to open input file", re.M)
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: run this as a signoff command bench")
+    return value
+
+
+def _flatten(path, seen=()):
+    """Deck text with every project .include inlined and $ROOT filled in, as signoff does for a
+    plain deck. The kit's .lib lines are left as they are."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    out = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(1)):
+            out += _flatten(path.parent / match.group(1), seen + (path,))
+        else:
+            out.append(line.replace("$ROOT", str(ROOT)))
+    return out
+
+
+def _header(tester):
+    """The corner's header, or for the tester's pass the same process at 27 C and 3.3 V."""
+    lines = Path(_environment("SIGNOFF_HEADER")).read_text().splitlines()
+    if not tester:
+        return lines
+    replaced = {".temp": f".temp {TRIM_TEMP}", ".param vdd=": f".param vdd={TRIM_VDD}",
+                ".param vdd_core=": f".param vdd_core={TRIM_VDD_CORE}"}
+    found = set()
+    for number, line in enumerate(lines):
+        for start, text in replaced.items():
+            if line.lower().startswith(start):
+                lines[number] = text
+                found.add(start)
+    missing = set(replaced) - found
+    if missing:
+        raise MeasureError(f"the header sets no {', '.join(sorted(missing))}")
+    return lines
+
+
+def _codes(codes):
+    return [f".param {name.lower()}_code={value}" for name, value in codes.items()]
+
+
+class SearchFailed(MeasureError):
+    """ngspice printed the line that a run was told to stop at."""
+
+
+def _run(path, log_path, stop_at):
+    """ngspice on one deck; with stop_at, the run is ended as soon as its log shows that line."""
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log, stderr=subprocess.STDOUT)
+        while True:
+            try:
+                return process.wait(timeout=1)
+            except subprocess.TimeoutExpired:
+                pass
+            if stop_at and stop_at.search(log_path.read_text(errors="replace")):
+                process.kill()
+                process.wait()
+                raise SearchFailed(f"{path.stem}: stopped at '{stop_at.pattern}', see {log_path.name}")
+
+
+def simulate(bench, name, codes, tester, extra=(), stop_at=None):
+    """Run one bench deck with the given codes and extra lines, at the corner or at the tester's
+    conditions, in SIGNOFF_DIR; a failed run raises, as does a log line that matches stop_at."""
+    folder = Path(_environment("SIGNOFF_DIR"))
+    body = _flatten(BENCHES / f"{bench}.spice")
+    title, body = body[0], body[1:]
+    end = max((number for number, line in enumerate(body) if line.strip().lower() == ".end"), default=None)
+    if end is None:
+        raise MeasureError(f"benches/{bench}.spice has no .end")
+
+    # codes last, so that they replace the defaults of codes.spice
+    pdk = _environment("PDK_ROOT")
+    deck = [f"{title} ({'tester pass at 27 C and 3.3 V' if tester else 'at the corner'})",
+            *_header(tester), f'.include "{_environment("SIGNOFF_NETLIST")}"', f'.include "{pdk}/{STANDARD_CELLS}"',
+            *body[:end], *_codes(codes), *extra, ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    print(f"{name}: simulating benches/{bench}.spice {'at 27 C and 3.3 V' if tester else 'at the corner'}", file=sys.stderr)
+    status = _run(path, folder / f"{name}.log", stop_at)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    failure = FAILURE.search(text)
+    if status or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {status}"
+        raise MeasureError(f"{name}: ngspice failed ({reason}), see {name}.log")
+
+
+def tester_points(name):
+    """Rows of the 64 tester points in a quadrature record."""
+    folder = Path(_environment("SIGNOFF_DIR"))
+    record = measure.read_wrdata(str(folder / "quadrature.dat"))
+    os.replace(folder / "quadrature.dat", folder / f"{name}.dat")
+    return post.stair_points(record, POINTS, 2, post.FULL_SCALE, -2 * post.FULL_SCALE, HOLD, START)
+
+
+def run_trim():
+    """Tester's pass at mid codes, and the codes it chooses."""
+    mid = {name: code.mid for name, code in trim.CODES.items()}
+    simulate("quadrature", "trim", mid, tester=True)
+    points = tester_points("trim")
+    # A part that can't be trimmed is measured at the ends of its codes, so that its rows fail
+    # with a figure instead of giving none.
+    try:
+        result = trim.codes_from_points(points, mid, clamp=True)
+    except trim.TrimError as error:
+        raise MeasureError(f"trim: {error}") from None
+    for reason in result.clamped:
+        print(f"trim: the part can't be trimmed: {reason}", file=sys.stderr)
+    for name, code in result.codes.items():
+        post._print(f"{name.lower()}_code", code)
+    post._print("codes_clamped", len(result.clamped))
+    return result
+
+
+def quadrature():
+    result = run_trim()
+    simulate("quadrature", "quadrature", result.codes, tester=False)
+    points = tester_points("quadrature")
+    sine, cosine, sine_phase, _, skew, ratio = trim.shape_figures(points)
+
+    # untrimmed figures from the tester's pass at mid codes
+    post._print("untrimmed_deg", abs(result.skew_deg))
+    post._print("untrimmed_sine_phase_deg", result.sine_phase_deg)
+    post._print("untrimmed_ratio_qi", result.ratio)
+    post._print("span_error_pct", result.span_error_pct)
+
+    # trimmed figures at the corner
+    post._print("error_deg", abs(skew))
+    post._print("skew_deg", skew)
+    post._print("sine_phase_deg", sine_phase)
+    post._print("ratio_qi", ratio)
+    post._print("trimmed_skew_27c_deg", result.residual_skew_deg)
+    post._print("drift_deg", skew - result.residual_skew_deg)
+    post._print("pins_error_pct", post.pins_error(sine, cosine))
+    # harmonics 2 to 7, all that 16 points hold
+    post._print("thd_sin_dc_pct", measure.thd_percent(sine, highest=7))
+    post._print("thd_cos_dc_pct", measure.thd_percent(cosine, highest=7))
+
+
+def after_trim(bench, arguments):
+    def run():
+        result = run_trim()
+        simulate(bench, bench, result.codes, tester=False)
+        post.COMMANDS[bench](arguments)
+    return run
+
+
+IC_LINE = re.compile(r"^\.ic\s+(v\([^)\s]+\))\s*=\s*(\S+)\s*$", re.I)
+
+
+def nodesets(path):
+    """The .ic lines that ngspice's wrnodev writes, as .nodeset lines."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    out = []
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC_LINE.match(line.strip())
+        if not match:
+            raise MeasureError(f"{path}: unexpected line {line!r}")
+        out.append(f".nodeset {match.group(1)}={match.group(2)}")
+    if not out:
+        raise MeasureError(f"{path} holds no node voltages")
+    return out
+
+
+# ngspice's last fallback in an operating-point search, after gmin and source stepping have failed
+SEARCH_FAILED = re.compile(r"^Note: Transient op started", re.M)
+
+
+def loop(arguments):
+    """Loop margins at mid codes. The loop deck first runs with ngspice's own operating-point
+    search; where that search fails, it runs again from the node voltages at the end of a start-up
+    from the supply ramp, given as nodesets."""
+    folder = Path(_environment("SIGNOFF_DIR"))
+    try:
+        simulate("loop", "loop", {}, tester=False, stop_at=SEARCH_FAILED)
+        return post.loop(arguments)
+    except SearchFailed as error:
+        print(f"loop: {error}; the search starts again from the start-up", file=sys.stderr)
+    simulate("loop_start", "loop_start", {}, tester=False)
+    simulate("loop", "loop_from_start", {}, tester=False, extra=nodesets(folder / "loop_start.ic"))
+    post.loop(arguments)
+
+
+BENCH_RUNS = {"loop": loop,
+              "quadrature": lambda arguments: quadrature(),
+              "channel": lambda arguments: after_trim("channel", arguments)(),
+              "shaper": lambda arguments: after_trim("shaper", arguments)(),
+              "surface": lambda arguments: after_trim("surface", arguments)()}
+
+
+def main(argv=None):
+    return post.run_command(BENCH_RUNS, "luzquad.trimmed", sys.argv[1:] if argv is None else argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

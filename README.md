@@ -7,7 +7,8 @@ The sine and cosine come from Gilbert multiple-differential-pair shapers of npn1
 ## Block diagram
 
 ```
- INP/INN --[chopper]--> vi_converter --(20 uA +/- Is, four tails)--------------+
+ INP/INN --[chopper]--> vi_converter --(20 uA +/- Is, sine tails)--------------+
+                             \--> qgain_trim --(cosine tails, QGAIN)-----------+
                                                                                |
  RAMPP/RAMPN --> quad_string --> shaper_core (sine A/B, cosine A/B) <----------+
                      ^               |  SP/SN, CP/CN
@@ -20,29 +21,27 @@ The sine and cosine come from Gilbert multiple-differential-pair shapers of npn1
 
 ## Results
 
-All figures are from the schematic (no layout yet), at mid codes, from one run of `.ci/run` (which runs `signoff run signoff/luzquad.toml`) on commit d2687bf in a fresh clone with an empty HOME (2026-12-23, 26 minutes on 8 cores, SIGNOFF OPEN). A dash marks a corner that the row does not name.
+The figures below are from one run of `.ci/run` on commit ddfe2bb in a fresh clone with an empty HOME (2026-12-23, 38 minutes for the spec checks of signoff/luzquad.toml on 8 cores), with the shaper core extracted from its layout and every other block from its schematic, after trim unless stated. In that run signoff/luzquad.toml ended in SIGNOFF OPEN: every row below was measured, and what failed are the rows of the model, the logic and its flow, which are not built yet and stand in signoff/pending.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| channel error at full scale, 0 and 120 degrees (func_typ, func) | 1 % | 0.29 % | 0.30 % | 0.29 % | met |
-| in-phase reading G at full scale, 0 degrees (reported) | | 0.985 V | 1.007 V | 0.911 V | reported |
-| common phase of the channel (reported) | | -0.07 deg | -0.05 deg | -0.04 deg | reported |
-| npn13G2 collector-emitter voltage after start-up, least to greatest (reported) | 0.4 to 1.5 V | 0.60 to 0.73 V | 0.44 to 0.57 V | 0.80 to 0.96 V | reported |
-| sine THD at 1 kHz / 10 kHz (thd_sin_*) | 0.5 % | 0.11 / 0.22 % | 0.11 / 0.20 % | 0.12 / 0.25 % | met on the schematic |
-| cosine THD at 1 kHz / 10 kHz (thd_cos_*) | 0.5 % | 0.13 / 0.18 % | 0.13 / 0.19 % | 0.12 / 0.16 % | met on the schematic |
-| quadrature error at mid code, worst of 20 samples (quad, quad_untrimmed) | 0.5 deg after trim | 2.33 deg | 2.59 deg | 2.22 deg | open: no trim yet |
-| sine phase over 20 samples (reported) | | -1.32 to +1.76 deg | -1.38 to +1.84 deg | -1.28 to +1.77 deg | reported |
-| Q/I ratio, least to greatest of 20 samples (reported) | | 0.964 to 1.041 | 0.963 to 1.048 | 0.964 to 1.036 | reported |
-| 2D-INLF of I / Q (inlf_i, inlf_q) | 1 % | 0.19 / 0.40 % | 0.18 / 0.50 % | 0.17 / 0.47 % | met on the schematic |
-| output offset I / Q, worst of 20 samples (offset_i, offset_q) | 10 mV | 4.3 / 3.9 mV | - | - | met |
-| one-cycle mean at zero input, worst of 20 samples (reported) | | 190 / 204 mV | - | - | reported |
-| differential phase margin of each I/V amplifier (pm_dm) | 55 deg | 72.7 deg | 73.6 deg | 71.2 deg | met on the schematic |
-| output and input common-mode loop margins, worst (pm_aux) | 55 deg | 68.5 deg | 69.8 deg | 66.9 deg | met on the schematic |
-| start-up to 1 % of final (startup) | 100 us | 10.0 us | 10.3 us | 10.0 us | met |
-| supply current (idd) | 2 mA | 1.21 mA | - | - | met |
-| vector magnitude error, model agreement, logic and flow rows | | | | | not built yet |
+| channel error at full scale, 0 and 120 degrees (func_typ, func) | 1 % | 0.24 % | 0.26 % | 0.21 % | met |
+| sine THD at 1 kHz / 10 kHz (thd_sin_*) | 0.5 % | 0.12 / 0.35 % | 0.14 / 0.36 % | 0.10 / 0.35 % | met |
+| cosine THD at 1 kHz / 10 kHz (thd_cos_*) | 0.5 % | 0.18 / 0.32 % | 0.19 / 0.33 % | 0.17 / 0.30 % | met |
+| quadrature error after trim, worst of 20 samples (quad) | 0.5 deg | 0.16 deg | 0.17 deg | 0.20 deg | met |
+| quadrature error at mid code, 27 C and 3.3 V, worst of 20 (quad_untrimmed) | | 1.84 deg | 1.85 deg | 1.85 deg | reported |
+| error at the pins from the trimmed DC shapes, worst of 20 (pins, own row) | 1 % | 0.31 % | 0.45 % | 0.49 % | met |
+| move of the trimmed quadrature error from 27 C, no mismatch (quad_drift) | | 0 | +0.021 deg | -0.019 deg | reported |
+| 2D-INLF of I / Q (inlf_i, inlf_q) | 1 % | 0.17 / 0.20 % | 0.22 / 0.25 % | 0.14 / 0.17 % | met |
+| output offset I / Q, worst of 20 samples, mid codes (offset_i, offset_q) | 10 mV | 6.7 / 3.6 mV | - | - | met |
+| phase margins, differential / worst other loop (pm_dm, pm_aux) | 55 deg | 72.7 / 68.5 deg | 73.6 / 69.8 deg | 71.2 / 66.9 deg | met |
+| start-up to 1 % of final (startup) | 100 us | 10.0 us | 10.0 us | 10.0 us | met |
+| supply current (idd) | 2 mA | 1.28 mA | - | - | met |
+| DC-shape THD over the mismatch run, sine / cosine, range of 20 (reported) | | 0.10 to 0.42 / 0.17 to 1.31 % | 0.12 to 0.58 / 0.19 to 1.28 % | 0.15 to 0.48 / 0.16 to 1.36 % | reported |
 
-The luzquad datasheet gives the operating conditions and the main curves. The design review keeps the cases found in the plan and the runs that cover them, and the design notes keep each design failure met, with its cause and fix. All three are under doc/.
+In the same run the planted circuit fault (the quadrature current returned through RAMPN instead of the cosine ladder's far end) was caught: the trim held QUAD at the end of its range and func_typ failed at 79.5 %. signoff/shaper_core.toml ended in SIGNOFF PASS in 20 s: no DRC error with the kit's KLayout deck (density and antenna rules not run on this cell), LVS match, capacitance extraction, both THD rows on the extracted block at every corner without mismatch, and the planted layout fault (two ladder taps crossed) caught by LVS. The whole run took 44 minutes on 8 cores, over the aim of 30 (see signoff/pending).
+
+The channel's in-phase reading G moves from tt by about -5 percent at fast_hot, past the plan's plus or minus 5 percent; the largest term is the rppd corner in the V/I's transconductance (see the channel gain spread note). Two records outside CI ran on the same commit. `make channel-mismatch` (the whole channel after trim over the 20 samples at tt) read 0.20 to 0.75 % in 19 samples and 1.12 % in sample 18, a miss of the 1 % row; most of it is that sample's 6.7 mV output offset, within its own row (see the note on the channel error over the mismatch run). `make crossings` met the shaper and start-up rows at all four crossings (worst THD 0.46 %, sine at 10 kHz at fast_hot_low; start-up 10.1 us), and the cascode block bench showed its gate-bias chain 86 mV into triode at fast_hot_low (see the note on the runs at the crossings). Both are listed in signoff/pending.
 
 ## Ports
 
@@ -59,7 +58,24 @@ The luzquad datasheet gives the operating conditions and the main curves. The de
 | CHOPO | output | 1.2 V logic, present chop phase |
 | OUTIP, OUTIN | output | I, 2 V peak differential full scale, common mode VDD/2 |
 | OUTQP, OUTQN | output | Q, as OUTI |
-| INDEX[4:0], QUAD[4:0] | input | index and quadrature codes at VDD logic, driven directly until the trim register exists |
+| INDEX[4:0], QUAD[4:0], PHASE[5:0], QGAIN[4:0] | input | trim codes at VDD logic, driven directly until the trim register exists |
+
+## Trim
+
+The four codes are set once, at 27 C and 3.3 V, and held over supply and temperature.
+
+| code | bits | moves | range | step |
+|---|---|---|---|---|
+| INDEX | 5 | tap currents, Iq and Ip together, so the ladder's period against RSPAN | plus or minus 4.5 % | 0.29 % |
+| PHASE | 6 | offset of the sine's ladder (Ip at a tap of its far string, an equal Ip at the middle of its near string) | plus or minus 3 deg | 0.095 deg |
+| QUAD | 5 | offset of the cosine's ladder against the sine's (Iq at a tap of its near string) | 90 plus or minus 4 deg | 0.26 deg |
+| QGAIN | 5 | ratio of the cosine cores' tail copies | plus or minus 6 % | 0.39 % |
+
+The tester forces 16 DC ramp points at (k + 0.5)/16 - 0.5 of the span at the RAMPP/RAMPN pins, a DC input of plus and minus full scale, and both chop states (one REF edge between them, read back on CHOPO), and reads both outputs. The trim procedure takes the 64 points and prints the codes:
+
+    python3 -m luzquad.trim POINTS_FILE [--used INDEX=16,PHASE=32,QUAD=16,QGAIN=16]
+
+The file holds one point a line, `fraction signal chop out_i out_q`. The procedure refuses a missing, repeated, non-finite or off-grid point, a level that is not full scale, a chop state other than 0 or 1, and a shape without a fundamental, and a part whose code would leave its range can't be trimmed. The benches measure such a part at the ends of its codes, so that its rows fail with a figure. Every bench taken after trim (quadrature, channel, shaper, surface) runs luzquad/trimmed.py, which simulates the tester's pass at 27 C and 3.3 V on the corner's process and sample, trims, and then simulates the bench at the corner with the codes it chose. The offset bench and the untrimmed quadrature figure stay at the mid codes.
 
 ## Phase and sign
 
@@ -72,16 +88,18 @@ where G is the in-phase mean at full scale and 0 degrees, nominally 1 V differen
 
 ## Building and testing
 
-You need the IHP SG13G2 kit under PDK_ROOT, xschem, ngspice with d_cosim and Icarus Verilog, Python 3 with NumPy, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner and the mismatch samples, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+You need the IHP SG13G2 kit under PDK_ROOT, xschem, ngspice with d_cosim and Icarus Verilog, Python 3 with NumPy, KLayout with its Python module (PYTHON_EXE names that Python), Magic, netgen and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner and the mismatch samples, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 The test command is
 
     make test
 
-It netlists every schematic with xschem, compiles the control logic for d_cosim, runs the unit tests with pytest, prints `signoff/pending` and then runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. To work on one bench at one corner, run for example
+It netlists every schematic with xschem, compiles the control logic for d_cosim, draws the shaper core with its KLayout script and writes the core's simulation netlist from signoff's extraction, runs the unit tests with pytest, prints `signoff/pending` and then runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. To work on one bench at one corner, run for example
 
     make all
     signoff sim signoff/luzquad.toml channel --corner tt
+
+Two configurations are signed off: signoff/luzquad.toml (kind models, the whole channel on transistors with the drawn core extracted) and signoff/shaper_core.toml (kind analog, the drawn core with DRC, LVS, extraction and its THD row). Records too long for CI are make targets: `make crossings` runs each block's shortest bench at the four crossings of the ranges in benches/records.toml, and `make channel-mismatch` runs the whole channel after trim over the 20 mismatch samples.
 
 ## Layout of the repository
 
@@ -91,8 +109,9 @@ It netlists every schematic with xschem, compiles the control logic for d_cosim,
 | spice/ | luzquad_shaper, luzquad_core and luzquad, the levels above the leaf cells |
 | rtl/ | luzquad_ctrl, the control logic in SystemVerilog |
 | benches/ | ngspice benches of the rows, their fixtures and bench instruments; benches/blocks/ holds the block design benches |
-| luzquad/ | measurement code that turns bench records into figures |
-| tests/ | pytest tests of the measurement code |
-| tools/ | the generator of the shaper array schematics |
+| luzquad/ | the trim procedure, the runner of the benches taken after trim, and the measurement code that turns bench records into figures |
+| tests/ | pytest tests of the trim procedure and the measurement code, and the planted faults |
+| layout/ | the KLayout script that draws shaper_core, and the configuration make extracts it with |
+| tools/ | the generator of the shaper array schematics, and the simulation netlist of the drawn core |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | doc/ | design review and design notes |

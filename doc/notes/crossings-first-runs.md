@@ -1,3 +1,11 @@
-# First runs at the crossings
+# Runs at the crossings
 
-The shaper and start-up benches at fast_hot with VDD at 3.0 V met their rows (worst THD 0.24 % at 10 kHz, start-up 10.0 us). The whole-channel bench at the same crossing stopped at 610 us: ngspice rejected a time step after the Icarus co-simulation had already advanced, and the co-simulation refused to step back ('time reversal in Icarus Shim VPI'). The whole-channel bench at slow_cold with VDD at 3.6 V found no operating point, the same failure as the DC benches at slow_cold. Neither is fixed yet; both stay on the list of open items.
+## First runs
+
+The shaper and start-up benches at fast_hot with VDD at 3.0 V met their rows (worst THD 0.24 % at 10 kHz, start-up 10.0 us). The whole-channel bench at the same crossing stopped at 610 us: ngspice rejected a time step after the Icarus co-simulation had already advanced, and the co-simulation refused to step back ('time reversal in Icarus Shim VPI'). The note on the co-simulation's time reversal has the cause and the fix. The whole-channel bench at slow_cold with VDD at 3.6 V found no operating point, the same failure as the DC benches at slow_cold; every whole-channel bench now starts from a supply ramp.
+
+## Run on ddfe2bb
+
+`make crossings` on the circuit of ddfe2bb ran the shaper, start-up and block benches at the four crossings of benches/records.toml, and every run completed. The shaper rows met at each crossing: the worst THD is 0.29 % (sine, 1 kHz) and 0.46 % (sine, 10 kHz) at fast_hot_low, and 0.20 % and 0.36 % for the cosine at fast_passives_slow. Start-up took 10.0 to 10.1 us.
+
+The cascode block bench shows one margin below zero. In the cascode gate-bias chain, xmp2 sits 86 mV into triode at fast_hot_low and 18 mV at fast_passives_slow (chain_margin), with the cascode gate 0.10 V and 0.17 V from its limit (gate_headroom). The shaper rows at those crossings are met, so the chain still sets a usable gate voltage there, but the margin is gone. It is listed as an open item; the fix (a lower chain current or a wider xmp2) has not been made.

@@ -4,6 +4,8 @@ The shaper array is four leaf cells: shaper_core (the four Gilbert cores and the
 
 ## Design
 
+The strings, the tap trees and the index DAC described below are those of the first channel. They have since been reworked for the PHASE and QGAIN trims, with 63 fine units of 16.6 ohm a string; the trim code note describes the present cells.
+
 Each ladder is five segments of 4 kohm, each segment two series units of 2 kohm (rppd, 2 um by 15.21 um, 0.19 percent sheet sigma per unit). Each end string is one unit at the ladder end, a fine block of 31 segments of 33.3 ohm (6 um by 0.5 um) and two units to the ramp pin, so Rs = 7.03 kohm and k = 5R/(5R+2Rs) = 0.587. All four strings and both string replicas in span_ref carry the same fine block, tapped or not, so they match in value and temperature coefficient.
 
 Iq is sourced into the cosine's near string at one of the 32 fine-block taps (QUAD = 0 is nearest RAMPP) through a five-level tree of hv PMOS switches, QUAD4 at the root. Its return IQRET sinks the same current from CFAR. The two halves turn the cosine ladder by +2.5 EB together and their common-mode lifts cancel. Only the source current flows through the switches, and the string resistance is the same at every code.

@@ -1,0 +1,19 @@
+# Operating point of the loop bench at slow_cold
+
+## What failed
+
+After the trim cells were added, the loop bench found no operating point at slow_cold: dynamic and true gmin stepping and source stepping failed, and ngspice's last fallback, a transient from its own start, had not finished after 8 minutes in the CI run of a782287, so pm_dm and pm_aux had no figure there. Opening all six loops on one operating point with `alter` (one search instead of six) did not help: the one search failed in the same way.
+
+## What the runs showed
+
+Single `op` runs of the loop circuit (scratch decks, not committed), one corner each, without mismatch:
+
+- At tt and fast_hot, ngspice's own search converges by dynamic gmin stepping in about 9 s. At slow_cold it passes through the unstarted circuit and fails, as in the note on the DC operating point of the whole core at slow_cold.
+- Nodesets taken from the end of a start-up transient let the search at slow_cold converge at once (6 s), but at tt the same search then needs 50 to 60 s, and at fast_hot its gmin stepping failed and it fell through to the transient fallback. This held even with nodesets written from a converged operating point, and with nodesets on subsets of the nodes (bias only, V/I only, everything outside the shaper, shaper and V/I): only the whole set converged at slow_cold, and every subset that held shaper nodes slowed or stopped the search at tt. ngspice re-initialises every junction at the start of each search, so a nodeset is a hint for the first iterations and not a starting point; why the direct iteration fails from the solution at tt was not found.
+- The first start-up deck ran with loop 1 open: its 1 GH choke and 1 F injection held the I amplifier's feedback nodes near 0 V through the whole transient, so its nodesets described another circuit. The start-up now closes every loop.
+- ngspice's `optran` with a 20 us supply ramp over 150 us, run as the search itself, had not finished after 2 minutes at tt and slow_cold.
+- The settled start-up at tt agrees with the operating point from ngspice's own search to 10 uV at every node except leakage-held ones (a NAND stack node in the chopper, and metal pieces of the extracted core that connect to nothing but capacitance).
+
+## Fix
+
+luzquad.trimmed loop runs benches/loop.spice with ngspice's own search first, one search for each loop as before. If the log shows that the search has reached the transient fallback, that run is ended and the deck runs again with the node voltages at the end of benches/loop_start.spice as nodesets: a 150 us transient from a 20 us supply ramp with all loops closed, as the chip starts. At tt and fast_hot the first run completes, in about 85 s; at slow_cold the second does, 164 s in all. Margins in these runs: pm_dm 72.7, 73.6 and 71.2 deg and pm_aux 68.5, 69.8 and 66.9 deg worst at tt, slow_cold and fast_hot (`signoff sim signoff/luzquad.toml loop` at each corner, on this commit's circuit).

@@ -1,0 +1,15 @@
+# Start of the V/I's Vbe/R loop
+
+## What failed
+
+The V/I's constant tail current comes from a Vbe/R loop: QC takes a PTAT current on its collector NQC, the follower MNF puts QC's Vbe across RC, and MPGC mirrors the current into the tails. In the CI run of a782287, 2 of the 60 quadrature runs stopped on 'timestep too small' in QC (slow_cold sample 14 in the supply ramp at 3.3 us, fast_hot sample 15 at the tester's REF edge). A 1 pF cap_cmim from NQC to VSS was then added. The next CI run stopped in another sample (tt sample 18) in the same device, at 5.04 us, and a tester pass at tt without mismatch stopped there at 730 us when the stair breakpoints were thinned.
+
+## Cause
+
+Through the supply ramp the PMOS that feeds NQC stays off until VDD is past about 1.7 V, so NQC sat at 30 mV on the capacitor to VSS with QC's base at 0 V and the loop unstarted, while the V/I's bias was already coming up. The loop then started late and fast, and the solver lost QC in that step (runs of tt sample 18 to 8 us, saving the loop's nodes).
+
+## Fix
+
+The 1 pF now goes from NQC to VDD. NQC rises with the supply, MNF turns on as soon as VDD passes its threshold, and the loop comes up with the bias instead of after it. For the loop's dynamics the capacitor still sits on NQC against an AC ground, and the operating point is unchanged. With it, tt sample 18, slow_cold sample 14 and fast_hot sample 15 completed both passes of the quadrature bench.
+
+That was not enough. The next CI run (on 7fd98a5) stopped in 3 of the 20 slow_cold samples (7, 13 and 16), again in QC during the start-up, between 3.1 and 8.1 us, with NB near 0.2 V and no fast change on any of the loop's nodes. The run of sample 7 to 4 us completes when RC, the 280 um rppd from NB to VSS, is replaced by an ideal 70 kohm resistor, or when 200 fF is added from NB to VSS, and still stops with QC's self-heating switched on. NB now has a 200 fF cap_cmim to VSS. It puts a pole near 160 MHz at the follower's source, far above the loop's crossover. With it, slow_cold samples 7, 13 and 16 and tt sample 18 complete both passes of the quadrature bench. Note that any added device moves the mismatch draws of every later instance, so a sample number names a different part after each netlist change.
