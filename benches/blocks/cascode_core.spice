@@ -5,13 +5,13 @@
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
-* PTAT bias, VT ln 8 over 5378 ohm
-bib vdd ib_dac i = 8.617333e-5*(temper+273.15)*2.0794415/5378
-biptat iptat 0 i = 8.617333e-5*(temper+273.15)*2.0794415/5378
+* PTAT bias, VT ln 8 over a kit rppd as in the channel benches, so that the collector offset
+* (IPTAT times an rppd) holds over the resistor corners as it does on the chip
+.include ../instruments.spice
+xiptat iptat vdd 0 iptat_source
 
 * unused bias outputs
 vdump dump 0 1.5
-vdumpa ib_dacx dump 0
 vdumpb ib_ivi dump 0
 vdumpc ib_ivq dump 0
 
@@ -58,7 +58,7 @@ xmcm cms cms qcm vdd sg13_hv_pmos w=40u l=2u ng=1 m=1 as=13.6p ad=13.6p ps=80.68
 xrcm vdd qcm 0 rppd w=1e-6 l=9.6e-6 m=1 b=0
 vcmc cmc cms 0
 
-xbias vdd 0 iptat ib_dacx ib_cas ib_ivi ib_ivq ib_vi bias
+xbias vdd 0 iptat ib_dac ib_cas ib_ivi ib_ivq ib_vi bias
 xvi vdd 0 vip vin ib_vi tsa tsb tca tcb ga gb vcn pc vi_converter
 xqgain vdd 0 ga gb vcn pc tca tcb 0 0 0 0 qgain4 qgain_trim
 xcore 0 snear sfar cnear cfar st1 st2 st3 st4 ct1 ct2 ct3 ct4 tsa tsb tca tcb sp sn cp cn shaper_core

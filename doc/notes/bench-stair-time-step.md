@@ -14,5 +14,9 @@ What was tried, each on one tester pass at tt:
 | raised-cosine edges without breakpoints | fewer | 'timestep too small' at the wrap step |
 | supply-ramp clock as a triangle instead of 1 ns pulses | 900 fewer | 'timestep too small' in the start-up of the whole-channel bench at tt |
 | stair tick as a triangle (breakpoints only at the ends of each edge, no 1 ns fall) | 2032 up to 730 us, where it stopped | 'timestep too small' at 730 us at tt in the V/I's Vbe/R loop device, with a step ceiling of 20 us, 10 us (in a shaper core device) and 5 us |
+| supply-ramp clock edges of 20 ns instead of 1 ns (start-up to 100 us only, 20 samples at tt) | 1613 to about 1435 up to 100 us | 'timestep too small' in 2 of 20 samples |
+| supply-ramp clock every 400 ns instead of 200 ns (same runs) | 1613 to about 1160 up to 100 us | 'timestep too small' in 1 of 20 samples |
 
 The stair decks therefore run with reltol 1e-3, 40 us a point and 2 us edges, and keep the 1 ns clock pulses through the supply ramp. KLU stays off, because it made the stair transient far slower.
+
+On the machine of the later runs one tester pass at tt took 148 s alone and about 300 s with eight passes at once (rusage: 4678 accepted time points, 13344 iterations, 10854 equations; 67 % of the time in device loading, 18 % in factoring). The first 10 us of supply ramp hold a third of the points.

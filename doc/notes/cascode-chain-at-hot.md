@@ -1,0 +1,27 @@
+# Cascode gate-bias chain at fast, hot and 3.0 V
+
+## What was seen
+`make crossings` on ddfe2bb found the chain's current source xmp2 86 mV into triode at fast_hot_low (ff, 125 C, 3.0 V) and 18 mV at fast_passives_slow (cascode_core chain_margin). The shaper rows there were met, but the cascode gate had lost its current source.
+
+## Causes
+- The collector offset was a 135 kohm rppd carrying the PTAT chain current, so it rose with temperature (0.67 V at 27 C, 0.89 V at 125 C), while the core transistors need less collector-emitter voltage when hot, because their Vbe falls. At 3.0 V the gate, one offset and one body-affected hv NMOS Vgs above the emitters, left xmp2 0.09 V of drain-source against a saturation voltage of 0.19 V (80 um by 4 um at 7 uA, 0.11 V over threshold).
+- The cascode block bench fed IPTAT from an ideal PTAT current over a fixed 5378 ohm, so the offset also moved with the rppd corner (0.47 to 1.00 V over the crossings), which the chip's PTAT reference, VT ln 8 over a kit rppd, does not do. The bench now takes the same PTAT source as the channel benches, and the bias block's own DAC current.
+
+## Fix
+- The offset is a diode-connected npn13G2 (Nx=8) in place of the rppd: it follows Vbe, 0.65 V at tt, 0.75 V at slow_cold, 0.51 V at fast_hot, so the collectors stay near the level of the bases at every temperature.
+- xmp1 to xmp4 are 160 um by 2 um (W/L 80, same area per device as before), which lowers the saturation voltage of xmp2.
+
+Cascode block bench, `signoff sim` at each corner on the schematic after the change (before it, with the same bench and PTAT source):
+
+| corner | collector offset V | vce_min V | chain_margin V |
+|---|---|---|---|
+| tt | 0.653 (0.666) | 0.578 (0.589) | 0.474 (0.433) |
+| slow_cold | 0.746 (0.507) | 0.666 (0.432) | 0.254 (0.511) |
+| fast_hot | 0.510 (0.885) | 0.429 (0.790) | 0.625 (0.162) |
+| fast_hot_low | 0.509 (0.725) | 0.412 (0.512) | 0.059 (-0.098) |
+| fast_passives_slow | 0.522 (0.892) | 0.443 (0.799) | 0.647 (0.195) |
+| slow_passives_fast | 0.739 (0.501) | 0.662 (0.430) | 0.249 (0.502) |
+
+At slow_cold_high the block bench's DC operating point is not found with the kit-rppd PTAT source (it was with the ideal source); the whole-channel benches start from a supply ramp and are not affected. The shaper bench after trim read THD 0.12/0.35 % (sine, 1 and 10 kHz) and 0.18/0.32 % (cosine) at tt, 0.13/0.36 and 0.18/0.32 % at slow_cold, and 0.29/0.46 and 0.12/0.22 % at fast_hot_low, the same as before the change within 0.01 %.
+
+Tried first, on the old rppd offset at fast_hot_low: xmp1 to xmp4 at 160/2, 320/2 and 320/1 um gave chain margins of -73, -71 and -68 mV, because xmp2 out of triode carries its full current and raises the gate again; a plain Nx=1 diode gave -44 mV, Nx=4 -3 mV, Nx=4 with the 160/2 um mirror +31 mV.
