@@ -182,3 +182,28 @@ quadrature bench on the first channel's netlists and small numerical models.
      - Points at (k + 0.5)/N - 0.5 of the span, 16 points, no second pass.
      - trim pytest with a 2.4 percent span error; the tester's stairs and the post read back the
        half-step grid and fail off it.
+
+Found in the project's own runs
+-------------------------------
+
+Cases that the crossings of the specification's ranges brought out on this project's netlists,
+each with its note under doc/notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A PTAT resistor offset for the core collectors rises with temperature while the cores
+       need less collector-emitter voltage when hot; at fast, hot and 3.0 V the cascode
+       gate-bias source went 86 mV into triode.
+     - margin at a crossing
+     - Collector offset from an npn13G2 diode (Nx=8), chain mirror at W/L 80; tried and
+       withdrawn until the V/I's Vbe/R loop starts in every mismatch draw (open).
+     - cascode block bench at the crossings (chain_margin, vce_min), run by make crossings;
+       not in CI.

@@ -8,4 +8,4 @@ The shaper and start-up benches at fast_hot with VDD at 3.0 V met their rows (wo
 
 `make crossings` on the circuit of ddfe2bb ran the shaper, start-up and block benches at the four crossings of benches/records.toml, and every run completed. The shaper rows met at each crossing: the worst THD is 0.29 % (sine, 1 kHz) and 0.46 % (sine, 10 kHz) at fast_hot_low, and 0.20 % and 0.36 % for the cosine at fast_passives_slow. Start-up took 10.0 to 10.1 us.
 
-The cascode block bench shows one margin below zero. In the cascode gate-bias chain, xmp2 sits 86 mV into triode at fast_hot_low and 18 mV at fast_passives_slow (chain_margin), with the cascode gate 0.10 V and 0.17 V from its limit (gate_headroom). The shaper rows at those crossings are met, so the chain still sets a usable gate voltage there, but the margin is gone. The cause and the fix (a Vbe diode in place of the PTAT offset resistor, a wider chain mirror) are in the note on the cascode gate-bias chain at fast, hot and 3.0 V; after it the chain margin is at least 59 mV at every crossing where the block bench finds its operating point. Of `make crossings`, only the cascode block bench, the shaper bench at fast_hot_low and the start-up bench at slow_cold_high (10.1 us) were run again on the changed circuit.
+The cascode block bench shows one margin below zero. In the cascode gate-bias chain, xmp2 sits 86 mV into triode at fast_hot_low and 18 mV at fast_passives_slow (chain_margin), with the cascode gate 0.10 V and 0.17 V from its limit (gate_headroom). The shaper rows at those crossings are met, so the chain still sets a usable gate voltage there, but the margin is gone. The causes and a fix (a Vbe diode in place of the PTAT offset resistor, a wider chain mirror) are in the note on the cascode gate-bias chain at fast, hot and 3.0 V; the fix met the margin at every crossing but was withdrawn, because with it two tester passes of the CI run stopped in the start-up of the V/I's Vbe/R loop. It is listed as an open item.
