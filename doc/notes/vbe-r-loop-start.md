@@ -15,3 +15,5 @@ The 1 pF now goes from NQC to VDD. NQC rises with the supply, MNF turns on as so
 That was not enough. The next CI run (on 7fd98a5) stopped in 3 of the 20 slow_cold samples (7, 13 and 16), again in QC during the start-up, between 3.1 and 8.1 us, with NB near 0.2 V and no fast change on any of the loop's nodes. The run of sample 7 to 4 us completes when RC, the 280 um rppd from NB to VSS, is replaced by an ideal 70 kohm resistor, or when 200 fF is added from NB to VSS, and still stops with QC's self-heating switched on. NB now has a 200 fF cap_cmim to VSS. It puts a pole near 160 MHz at the follower's source, far above the loop's crossover. With it, slow_cold samples 7, 13 and 16 and tt sample 18 complete both passes of the quadrature bench. Note that any added device moves the mismatch draws of every later instance, so a sample number names a different part after each netlist change.
 
 It is still not enough. In the CI run of 5040412, whose only circuit change was elsewhere (the cascode chain's collector offset from an npn13G2 diode, since withdrawn), the tester passes of fast_hot sample 7 and slow_cold sample 2 stopped in QC at 4.3 and 8.1 us of the supply ramp, both at 27 C and 3.3 V on their process. The fault is a start-up of this loop that fails in some mismatch draws; the runs so far point at QC with the rppd RC while NB sits near 0.2 V, and no fix that holds over every draw has been found. It is listed as an open item.
+
+Lead for the fix: the stair decks (quadrature and surface) relax reltol to 1e-3 for the whole transient, start-up included, while every other bench runs at the configuration's 1e-4. The two stopped passes of the CI run of 5040412, each rerun alone to 12 us on the same netlist and seed, stop again at 1e-3 (4.3 and 8.1 us, in QC) and complete at 1e-4. An `option reltol=1e-3` given between `stop` and `resume` after the start-up does not change the running transient's tolerance (a run to 400 us takes 3488 time points against 3512 at 1e-4 throughout), so the relaxed tolerance can't be limited to the stairs that way; a stair deck at 1e-4 throughout costs about twice the time points in the stairs. Not changed yet.
