@@ -11,7 +11,7 @@
 - The offset is a diode-connected npn13G2 (Nx=8) in place of the rppd: it follows Vbe, 0.65 V at tt, 0.75 V at slow_cold, 0.51 V at fast_hot, so the collectors stay near the level of the bases at every temperature.
 - xmp1 to xmp4 are 160 um by 2 um (W/L 80, same area per device as before), which lowers the saturation voltage of xmp2.
 
-Cascode block bench, `signoff sim` at each corner on the schematic after the change (before it, with the same bench and PTAT source):
+Cascode block bench, `signoff sim` at each corner on the schematic of 5040412, which held the change (in brackets, the same bench on the rppd offset):
 
 | corner | collector offset V | vce_min V | chain_margin V |
 |---|---|---|---|
@@ -22,9 +22,9 @@ Cascode block bench, `signoff sim` at each corner on the schematic after the cha
 | fast_passives_slow | 0.522 (0.892) | 0.443 (0.799) | 0.647 (0.195) |
 | slow_passives_fast | 0.739 (0.501) | 0.662 (0.430) | 0.249 (0.502) |
 
-At slow_cold_high the block bench's DC operating point is not found with the kit-rppd PTAT source (it was with the ideal source); the whole-channel benches start from a supply ramp and are not affected. The shaper bench after trim read THD 0.12/0.35 % (sine, 1 and 10 kHz) and 0.18/0.32 % (cosine) at tt, 0.13/0.36 and 0.18/0.32 % at slow_cold, and 0.29/0.46 and 0.12/0.22 % at fast_hot_low, the same as before the change within 0.01 %.
+At slow_cold_high the block bench's DC operating point is not found with the kit-rppd PTAT source (it was with the ideal source); the whole-channel benches start from a supply ramp and are not affected. The shaper bench after trim, on 5040412, read THD 0.12/0.35 % (sine, 1 and 10 kHz) and 0.18/0.32 % (cosine) at tt, 0.13/0.36 and 0.18/0.32 % at slow_cold, and 0.29/0.46 and 0.12/0.22 % at fast_hot_low, the same as before the change within 0.01 %.
 
 Tried first, on the old rppd offset at fast_hot_low: xmp1 to xmp4 at 160/2, 320/2 and 320/1 um gave chain margins of -73, -71 and -68 mV, because xmp2 out of triode carries its full current and raises the gate again; a plain Nx=1 diode gave -44 mV, Nx=4 -3 mV, Nx=4 with the 160/2 um mirror +31 mV.
 
 ## Why it was withdrawn
-In the CI run of 5040412, the commit with this change, two of the 60 mismatch tester passes of the quadrature bench stopped with 'timestep too small' in the supply ramp (at 4.3 and 8.1 us, fast_hot sample 7 and slow_cold sample 2), both in xqc, the npn13G2 of the V/I's Vbe/R loop. Adding a device shifts the mismatch draws, so the samples that meet the start-up of that loop change with any edit; the loop's start-up is therefore still fragile in some draws (see the note on the Vbe/R loop's start), and with the old chain the 60 passes of the CI run of ddfe2bb had all finished. The schematic is back at the rppd offset and the 80 um by 4 um mirror, so at fast_hot_low the chain sits 98 mV into triode (block bench with the chip's PTAT source), listed as open. The Vbe-diode chain goes back in once the Vbe/R loop starts in every draw.
+In the CI run of 5040412, the commit with this change, two of the 60 mismatch tester passes of the quadrature bench stopped with 'timestep too small' in the supply ramp (at 4.3 and 8.1 us, fast_hot sample 7 and slow_cold sample 2), both in xqc, the npn13G2 of the V/I's Vbe/R loop. Adding a device shifts the mismatch draws, so the samples that meet the start-up of that loop change with any edit; the loop's start-up is therefore still fragile in some draws (see the note on the Vbe/R loop's start), and with the old chain the 60 passes of the CI run of ddfe2bb had all finished. The schematic is back at the rppd offset and the 80 um by 4 um mirror, so at fast_hot_low the chain sits 98 mV into triode (block bench with the chip's PTAT source), listed as open. The Vbe-diode chain goes back in once the Vbe/R loop starts in every draw; the note on the Vbe/R loop's start has the lead (the stair decks' relaxed tolerance).
