@@ -8,8 +8,8 @@
 - The cascode block bench fed IPTAT from an ideal PTAT current over a fixed 5378 ohm, so the offset also moved with the rppd corner (0.47 to 1.00 V over the crossings), which the chip's PTAT reference, VT ln 8 over a kit rppd, does not do. The bench now takes the same PTAT source as the channel benches, and the bias block's own DAC current.
 
 ## Fix tried, then withdrawn
-- The offset is a diode-connected npn13G2 (Nx=8) in place of the rppd: it follows Vbe, 0.65 V at tt, 0.75 V at slow_cold, 0.51 V at fast_hot, so the collectors stay near the level of the bases at every temperature.
-- xmp1 to xmp4 are 160 um by 2 um (W/L 80, same area per device as before), which lowers the saturation voltage of xmp2.
+- The offset was a diode-connected npn13G2 (Nx=8) in place of the rppd: it follows Vbe, 0.65 V at tt, 0.75 V at slow_cold, 0.51 V at fast_hot, so the collectors stay near the level of the bases at every temperature.
+- xmp1 to xmp4 were 160 um by 2 um (W/L 80, same area per device as before), which lowers the saturation voltage of xmp2.
 
 Cascode block bench, `signoff sim` at each corner on the schematic of 5040412, which held the change (in brackets, the same bench on the rppd offset):
 
