@@ -1,4 +1,4 @@
-luzquad offset: zero input, means over four reference cycles at 10 kHz
+luzquad offset: zero input, means over two reference cycles at 10 kHz
 
 .include fixture.spice
 
@@ -8,8 +8,10 @@ luzquad offset: zero input, means over four reference cycles at 10 kHz
 set wr_singlescale
 set wr_vecnames
 save time v(outip) v(outin) v(outqp) v(outqn)
-* A 1 us step ceiling reads the means of a 200 ns one within 0.2 uV, in 28 percent fewer points
-tran 50n 510u 0 1u
+* A 1 us step ceiling reads the means of a 200 ns one within 0.2 uV, in 28 percent fewer points.
+* Two cycles, one of each chop state, read the four-cycle means of the 20 samples of the CI run of
+* 5040412 within 2 nV, from the same records.
+tran 50n 310u 0 1u
 wrdata offset.dat v(outip,outin) v(outqp,outqn)
 .endc
 .end

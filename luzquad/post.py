@@ -185,7 +185,8 @@ def offset(arguments):
     first = start + period
     for column, name in (("v(outip,outin)", "i"), ("v(outqp,outqn)", "q")):
         values = _column(record, column)
-        _print(f"{name}_mv", 1000 * abs(measure.cycle_mean(time, values, first, period, 4)))
+        # two cycles: one of each chop state
+        _print(f"{name}_mv", 1000 * abs(measure.cycle_mean(time, values, first, period, 2)))
         _print(f"{name}_one_cycle_mv", 1000 * abs(measure.cycle_mean(time, values, first, period, 1, even=False)))
 
 

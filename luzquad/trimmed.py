@@ -23,6 +23,10 @@ POINTS = 16
 HOLD = 40e-6
 START = 100e-6
 
+# the stair decks' own relaxed Newton tolerance
+RELAXED = re.compile(r"^\.options\s+reltol=1e-3\s*$", re.I)
+TIMESTEP = re.compile(r"Timestep too small")
+
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.I)
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                      r"Timestep too small|no such command|^Undefined parameter|Unable to open input file", re.M)
@@ -97,29 +101,50 @@ def _run(path, log_path, stop_at):
                 raise SearchFailed(f"{path.stem}: stopped at '{stop_at.pattern}', see {log_path.name}")
 
 
-def simulate(bench, name, codes, tester, extra=(), stop_at=None):
+def simulate(bench, name, codes, tester, extra=(), stop_at=None, strict_rerun=False):
     """Run one bench deck with the given codes and extra lines, at the corner or at the tester's
-    conditions, in SIGNOFF_DIR; a failed run raises, as does a log line that matches stop_at."""
+    conditions, in SIGNOFF_DIR; a failed run raises, as does a log line that matches stop_at.
+    With strict_rerun, a run that stops on 'timestep too small' under the deck's relaxed Newton
+    tolerance runs once more at the configuration's own, and says so."""
     folder = Path(_environment("SIGNOFF_DIR"))
     body = _flatten(BENCHES / f"{bench}.spice")
     title, body = body[0], body[1:]
     end = max((number for number, line in enumerate(body) if line.strip().lower() == ".end"), default=None)
     if end is None:
         raise MeasureError(f"benches/{bench}.spice has no .end")
+    relaxed = [number for number, line in enumerate(body) if RELAXED.match(line.strip())]
+    if strict_rerun and not relaxed:
+        raise MeasureError(f"benches/{bench}.spice relaxes no tolerance, so a rerun would change nothing")
 
     # codes last, so that they replace the defaults of codes.spice
     pdk = _environment("PDK_ROOT")
-    deck = [f"{title} ({'tester pass at 27 C and 3.3 V' if tester else 'at the corner'})",
-            *_header(tester), f'.include "{_environment("SIGNOFF_NETLIST")}"', f'.include "{pdk}/{STANDARD_CELLS}"',
-            *body[:end], *_codes(codes), *extra, ".end"]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(deck) + "\n")
-    print(f"{name}: simulating benches/{bench}.spice {'at 27 C and 3.3 V' if tester else 'at the corner'}", file=sys.stderr)
-    status = _run(path, folder / f"{name}.log", stop_at)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    failure = FAILURE.search(text)
-    if status or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {status}"
+    where = "at 27 C and 3.3 V" if tester else "at the corner"
+
+    def attempt(lines, log_name):
+        deck = [f"{title} ({'tester pass at 27 C and 3.3 V' if tester else 'at the corner'})",
+                *_header(tester), f'.include "{_environment("SIGNOFF_NETLIST")}"', f'.include "{pdk}/{STANDARD_CELLS}"',
+                *lines, *_codes(codes), *extra, ".end"]
+        path = folder / f"{log_name}.sp"
+        path.write_text("\n".join(deck) + "\n")
+        print(f"{log_name}: simulating benches/{bench}.spice {where}", file=sys.stderr)
+        status = _run(path, folder / f"{log_name}.log", stop_at)
+        text = (folder / f"{log_name}.log").read_text(errors="replace")
+        failure = FAILURE.search(text)
+        if status or failure:
+            return failure.group(0).strip() if failure else f"exit status {status}"
+        return None
+
+    reason = attempt(body[:end], name)
+    if reason and strict_rerun and TIMESTEP.search(reason):
+        # The start-up of the V/I's Vbe/R loop stops in some mismatch draws at the relaxed
+        # tolerance and completes at the configured one (note on the start of that loop).
+        print(f"{name}: stopped on '{reason}' at the deck's relaxed tolerance; run again at the configuration's",
+              file=sys.stderr)
+        strict = [f"* {line.strip()} left out for this run" if number in relaxed else line
+                  for number, line in enumerate(body[:end])]
+        reason = attempt(strict, f"{name}_strict")
+        name = f"{name}_strict"
+    if reason:
         raise MeasureError(f"{name}: ngspice failed ({reason}), see {name}.log")
 
 
@@ -134,7 +159,7 @@ def tester_points(name):
 def run_trim():
     """Tester's pass at mid codes, and the codes it chooses."""
     mid = {name: code.mid for name, code in trim.CODES.items()}
-    simulate("quadrature", "trim", mid, tester=True)
+    simulate("quadrature", "trim", mid, tester=True, strict_rerun=True)
     points = tester_points("trim")
     # A part that can't be trimmed is measured at the ends of its codes, so that its rows fail
     # with a figure instead of giving none.
@@ -152,7 +177,7 @@ def run_trim():
 
 def quadrature():
     result = run_trim()
-    simulate("quadrature", "quadrature", result.codes, tester=False)
+    simulate("quadrature", "quadrature", result.codes, tester=False, strict_rerun=True)
     points = tester_points("quadrature")
     sine, cosine, sine_phase, _, skew, ratio = trim.shape_figures(points)
 
@@ -178,7 +203,8 @@ def quadrature():
 def after_trim(bench, arguments):
     def run():
         result = run_trim()
-        simulate(bench, bench, result.codes, tester=False)
+        # the surface steps its points as the tester's pass does, at the same relaxed tolerance
+        simulate(bench, bench, result.codes, tester=False, strict_rerun=bench == "surface")
         post.COMMANDS[bench](arguments)
     return run
 
@@ -186,8 +212,8 @@ def after_trim(bench, arguments):
 IC_LINE = re.compile(r"^\.ic\s+(v\([^)\s]+\))\s*=\s*(\S+)\s*$", re.I)
 
 
-def nodesets(path):
-    """The .ic lines that ngspice's wrnodev writes, as .nodeset lines."""
+def node_voltages(path):
+    """(node, value) pairs of the .ic lines that ngspice's wrnodev writes, checked."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -199,10 +225,15 @@ def nodesets(path):
         match = IC_LINE.match(line.strip())
         if not match:
             raise MeasureError(f"{path}: unexpected line {line!r}")
-        out.append(f".nodeset {match.group(1)}={match.group(2)}")
+        out.append((match.group(1), match.group(2)))
     if not out:
         raise MeasureError(f"{path} holds no node voltages")
     return out
+
+
+def nodesets(path):
+    """The node voltages that ngspice's wrnodev writes, as .nodeset lines."""
+    return [f".nodeset {node}={value}" for node, value in node_voltages(path)]
 
 
 # ngspice's last fallback in an operating-point search, after gmin and source stepping have failed

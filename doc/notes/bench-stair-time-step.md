@@ -20,3 +20,26 @@ What was tried, each on one tester pass at tt:
 The stair decks therefore run with reltol 1e-3, 40 us a point and 2 us edges, and keep the 1 ns clock pulses through the supply ramp. KLU stays off, because it made the stair transient far slower.
 
 On the machine of the later runs one tester pass at tt took 148 s alone and about 300 s with eight passes at once (rusage: 4678 accepted time points, 13344 iterations, 10854 equations; 67 % of the time in device loading, 18 % in factoring). The first 10 us of supply ramp hold a third of the points.
+
+## Later attempts
+
+Each a scratch run on one tester pass at tt without mismatch unless said (decks not committed), on the machine of the CI run of 5040412:
+
+| change | result |
+|---|---|
+| DC sweep of the 64 points on the DC fixture (luzquad_core, chop driven), substeps between points | the first point needs ngspice's own operating-point search, which fails at slow_cold from scratch and failed at tt without mismatch; with rshunt 1e10 instead of 1e12 it converged at tt in 1750 iterations, then a point in the sweep fell back to gmin stepping; at slow_cold it failed |
+| the same, with the node voltages at the end of a start-up transient as nodesets | the operating point still fell back to gmin stepping, with KLU too ('singular matrix' at string taps behind open switches); the nodeset run took minutes |
+| one DC sweep with the supply stepped from 0 to VDD first, every bench source scaled with it | failed at 0.1 V of supply in the V/I's QC, at tt and slow_cold |
+| serpentine point order (no wrap step between stairs), raised-cosine edges without breakpoints, reltol 1e-3 | 3742 time points against 4612, the same 13262 iterations |
+| the same at the configuration's reltol 1e-4 | 6775 time points, 303 s |
+| trtol 40 | no change at all: with XSPICE devices in the circuit ngspice sets trtol to 1 ('Reducing trtol to 1 for xspice A devices'); `set xtrtol=7` restores 7, and the start-up then stopped at 7.5 us in QC |
+| start-up to 100 us alone at reltol 1e-4, with the ramp clock | 2264 time points, 8289 iterations, 88 s |
+| stairs restarted with 'uic' from the node voltages (wrnodev) that a start-up to 100 us wrote, reltol 1e-3 | 9180 iterations against 13344; the 64 points within 0.6 uV of the single run's |
+| the same restart with chgtol 1e-13 or 1e-12 | 8133 iterations, within 5.4 uV; 6809 iterations, within 50 uV |
+| 'uic' restart from the tester pass's last state (chop state 1, input at minus full scale) | stopped at its first time point in QC at tt; sample 2 at slow_cold and sample 7 at fast_hot ran |
+| 'uic' restart from a start-up to 99 us at reltol 1e-3 (slow_cold sample 2 and fast_hot sample 7 at 27 C) | both stopped at their first time point in QC; .ic lines on the devices' inner nodes are refused by ngspice ('IC on non-existent node') |
+| the state written at 99 us with `stop when`, `wrnodev`, `delete all` and `resume` in one run | the resumed run stopped at 740 us in QC at reltol 1e-3 at tt, where the run without the stop completes |
+| restart from the 99 us state with .ic lines and no 'uic' (ngspice solves with every node held, then lets go); start-up run plus both passes, 3 samples | slow_cold sample 2 read the single run's figures (quadrature error 0.119268 against 0.119267 degree) in 20622 iterations against about 26700; at tt and at fast_hot sample 7 the held solve fell back to gmin stepping, which took minutes for 149 iterations, more than the restart saves |
+| channel bench with a 1 us step ceiling instead of 200 ns (at mid codes) | error_pct 0.255 % against 0.244 %, gain within 20 uV, collector-emitter range within 5 uV, 428 s against 531 s |
+
+So the tester's pass stays one transient from the supply ramp. Every attempt that cut its time points further stopped somewhere in QC, the V/I's Vbe/R loop device (note on the start of that loop). The channel bench takes a 1 us step ceiling, and the offset bench reads two reference cycles instead of four.

@@ -17,3 +17,9 @@ That was not enough. The next CI run (on 7fd98a5) stopped in 3 of the 20 slow_co
 It is still not enough. In the CI run of 5040412, whose only circuit change was elsewhere (the cascode chain's collector offset from an npn13G2 diode, since withdrawn), the tester passes of fast_hot sample 7 and slow_cold sample 2 stopped in QC at 4.3 and 8.1 us of the supply ramp, both at 27 C and 3.3 V on their process. The fault is a start-up of this loop that fails in some mismatch draws; the runs so far point at QC with the rppd RC while NB sits near 0.2 V, and no fix that holds over every draw has been found. It is listed as an open item.
 
 Lead for the fix: the stair decks (quadrature and surface) relax reltol to 1e-3 for the whole transient, start-up included, while every other bench runs at the configuration's 1e-4. The two stopped passes of the CI run of 5040412, each rerun alone to 12 us on the same netlist and seed, stop again at 1e-3 (4.3 and 8.1 us, in QC) and complete at 1e-4. An `option reltol=1e-3` given between `stop` and `resume` after the start-up does not change the running transient's tolerance (a run to 400 us takes 3488 time points against 3512 at 1e-4 throughout), so the relaxed tolerance can't be limited to the stairs that way; a stair deck at 1e-4 throughout costs about twice the time points in the stairs. Not changed yet.
+
+## What the benches do now
+
+The quadrature and surface benches run again at the configuration's reltol 1e-4 a transient that stopped on 'timestep too small' at their own 1e-3, and say so in the command's log (luzquad.trimmed). On the netlist and seed of the CI run of 5040412, the tester pass of fast_hot sample 7 stopped at 4.33 us at 1e-3 and completed at 1e-4, giving the codes that the current netlist's sample 7 gets in one run (INDEX 17, PHASE 45, QUAD 15, QGAIN 16). A stopped pass costs about twice a plain one.
+
+Runs of this session point at QC again and again: in the supply ramp the stop of fast_hot sample 7 comes at a smooth point (VDD 1.43 V, NB 0.50 V rising at 0.3 V/us, NQC 50 mV below VDD, no fast change on any of the loop's nodes over the last 2 us), and every cheaper stepping of the tester's pass (note on the time step of the tester's stairs) stopped in QC first. The loop itself is not mended: the stop is in the simulator's Newton iteration on the kit's VBIC model at that bias, and no change to the circuit that holds over every draw has been found.
