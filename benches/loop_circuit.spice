@@ -6,7 +6,7 @@
 .param ramp_common=1.2
 
 * The DC value serves the AC runs; the ramp serves the start-up that finds their operating point.
-vdd vdd 0 dc {vdd} pwl(0 0 20u {vdd})
+vdd vdd 0 dc {vdd} pwl(0 0 {max(supply_rise, 1u)} {vdd})
 vbench bench 0 {vdd}
 
 .include codes.spice

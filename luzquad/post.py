@@ -78,7 +78,8 @@ def channel(arguments):
     start = float(arguments[1]) if len(arguments) > 1 else 10e-6
     period = 1 / frequency
     record = _record("channel.dat")
-    readings = [channel_reading(record, frequency, start + (1 + 5 * run) * period, 4, start) for run in range(2)]
+    # each phase: one settling cycle, then two measured ones (one of each chop state)
+    readings = [channel_reading(record, frequency, start + (1 + 3 * run) * period, 2, start) for run in range(2)]
     collectors = [values for key, values in record.items() if key.startswith("v(xdut.xcore.xopen.xshaper.")]
     if len(collectors) != 8:
         raise MeasureError(f"the channel record holds {len(collectors)} of the 8 collector-emitter voltages")

@@ -17,3 +17,7 @@ Single `op` runs of the loop circuit (scratch decks, not committed), one corner 
 ## Fix
 
 luzquad.trimmed loop runs benches/loop.spice with ngspice's own search first, one search for each loop as before. If the log shows that the search has reached the transient fallback, that run is ended and the deck runs again with the node voltages at the end of benches/loop_start.spice as nodesets: a 150 us transient from a 20 us supply ramp with all loops closed, as the chip starts. At tt and fast_hot the first run completes, in about 85 s; at slow_cold the second does, 164 s in all. Margins in these runs: pm_dm 72.7, 73.6 and 71.2 deg and pm_aux 68.5, 69.8 and 66.9 deg worst at tt, slow_cold and fast_hot (`signoff sim signoff/luzquad.toml loop` at each corner, on this commit's circuit).
+
+## Under load
+
+In the CI run of 19dcf2b on the slower machine (eight runs at once) the slow_cold path took longer than the bench's 6 minutes: the search ran 1 minute 17 before it reached the transient fallback, the start-up from the 20 us ramp to 150 us 2 minutes 50, and each of the six operating points from nodesets about 40 s, so the run was ended after the second loop and pm_dm and pm_aux had no figure at slow_cold. The start-up now takes the whole-channel fixture's 10 us ramp and ends 50 us after it (benches/loop_start.spice), five times the start-up bench's settling; the six searches from nodesets are as before.
