@@ -236,8 +236,11 @@ def nodesets(path):
     return [f".nodeset {node}={value}" for node, value in node_voltages(path)]
 
 
-# ngspice's last fallback in an operating-point search, after gmin and source stepping have failed
-SEARCH_FAILED = re.compile(r"^Note: Transient op started", re.M)
+# ngspice's operating-point search past its first fallback: at tt and fast_hot dynamic gmin
+# stepping completes; at slow_cold it fails, and true gmin stepping, source stepping and the
+# transient fallback failed after it too. There the run now ends 32 s after its start, against
+# 46 s at the transient fallback (two runs at once).
+SEARCH_FAILED = re.compile(r"^Warning: Dynamic gmin stepping failed", re.M)
 
 
 def loop(arguments):
