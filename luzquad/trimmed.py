@@ -101,11 +101,11 @@ def _run(path, log_path, stop_at):
                 raise SearchFailed(f"{path.stem}: stopped at '{stop_at.pattern}', see {log_path.name}")
 
 
-def simulate(bench, name, codes, tester, extra=(), stop_at=None, strict_rerun=False):
+def simulate(bench, name, codes, tester, extra=(), stop_at=None):
     """Run one bench deck with the given codes and extra lines, at the corner or at the tester's
     conditions, in SIGNOFF_DIR; a failed run raises, as does a log line that matches stop_at.
-    With strict_rerun, a run that stops on 'timestep too small' under the deck's relaxed Newton
-    tolerance runs once more at the configuration's own, and says so."""
+    A deck that relaxes the Newton tolerance and stops on 'timestep too small' runs once more at
+    the configuration's own, and says so."""
     folder = Path(_environment("SIGNOFF_DIR"))
     body = _flatten(BENCHES / f"{bench}.spice")
     title, body = body[0], body[1:]
@@ -113,8 +113,6 @@ def simulate(bench, name, codes, tester, extra=(), stop_at=None, strict_rerun=Fa
     if end is None:
         raise MeasureError(f"benches/{bench}.spice has no .end")
     relaxed = [number for number, line in enumerate(body) if RELAXED.match(line.strip())]
-    if strict_rerun and not relaxed:
-        raise MeasureError(f"benches/{bench}.spice relaxes no tolerance, so a rerun would change nothing")
 
     # codes last, so that they replace the defaults of codes.spice
     pdk = _environment("PDK_ROOT")
@@ -135,7 +133,7 @@ def simulate(bench, name, codes, tester, extra=(), stop_at=None, strict_rerun=Fa
         return None
 
     reason = attempt(body[:end], name)
-    if reason and strict_rerun and TIMESTEP.search(reason):
+    if reason and relaxed and TIMESTEP.search(reason):
         # The start-up of the V/I's Vbe/R loop stops in some mismatch draws at the relaxed
         # tolerance and completes at the configured one (note on the start of that loop).
         print(f"{name}: stopped on '{reason}' at the deck's relaxed tolerance; run again at the configuration's",
@@ -159,7 +157,7 @@ def tester_points(name):
 def run_trim():
     """Tester's pass at mid codes, and the codes it chooses."""
     mid = {name: code.mid for name, code in trim.CODES.items()}
-    simulate("quadrature", "trim", mid, tester=True, strict_rerun=True)
+    simulate("quadrature", "trim", mid, tester=True)
     points = tester_points("trim")
     # A part that can't be trimmed is measured at the ends of its codes, so that its rows fail
     # with a figure instead of giving none.
@@ -177,7 +175,7 @@ def run_trim():
 
 def quadrature():
     result = run_trim()
-    simulate("quadrature", "quadrature", result.codes, tester=False, strict_rerun=True)
+    simulate("quadrature", "quadrature", result.codes, tester=False)
     points = tester_points("quadrature")
     sine, cosine, sine_phase, _, skew, ratio = trim.shape_figures(points)
 
@@ -203,8 +201,7 @@ def quadrature():
 def after_trim(bench, arguments):
     def run():
         result = run_trim()
-        # the surface steps its points as the tester's pass does, at the same relaxed tolerance
-        simulate(bench, bench, result.codes, tester=False, strict_rerun=bench == "surface")
+        simulate(bench, bench, result.codes, tester=False)
         post.COMMANDS[bench](arguments)
     return run
 
@@ -212,8 +209,8 @@ def after_trim(bench, arguments):
 IC_LINE = re.compile(r"^\.ic\s+(v\([^)\s]+\))\s*=\s*(\S+)\s*$", re.I)
 
 
-def node_voltages(path):
-    """(node, value) pairs of the .ic lines that ngspice's wrnodev writes, checked."""
+def nodesets(path):
+    """The .ic lines that ngspice's wrnodev writes, as .nodeset lines."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -225,15 +222,10 @@ def node_voltages(path):
         match = IC_LINE.match(line.strip())
         if not match:
             raise MeasureError(f"{path}: unexpected line {line!r}")
-        out.append((match.group(1), match.group(2)))
+        out.append(f".nodeset {match.group(1)}={match.group(2)}")
     if not out:
         raise MeasureError(f"{path} holds no node voltages")
     return out
-
-
-def nodesets(path):
-    """The node voltages that ngspice's wrnodev writes, as .nodeset lines."""
-    return [f".nodeset {node}={value}" for node, value in node_voltages(path)]
 
 
 # ngspice's operating-point search past its first fallback: at tt and fast_hot dynamic gmin

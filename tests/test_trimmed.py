@@ -30,12 +30,12 @@ def test_garbled_node_files_are_refused(tmp_path, text, message):
     path = tmp_path / "loop_start.ic"
     path.write_text(text)
     with pytest.raises(MeasureError, match=message):
-        trimmed.node_voltages(path)
+        trimmed.nodesets(path)
 
 
 def test_a_missing_node_file_is_refused(tmp_path):
     with pytest.raises(MeasureError, match="No such file"):
-        trimmed.node_voltages(tmp_path / "absent.ic")
+        trimmed.nodesets(tmp_path / "absent.ic")
 
 
 def test_the_stair_decks_relax_the_tolerance_that_a_rerun_leaves_out():
