@@ -25,20 +25,25 @@ xdut vdd 0 inp inn rampp rampn rspanp rspann iptat outip outin outqp outqn
 + phase0 phase1 phase2 phase3 phase4 phase5 qgain0 qgain1 qgain2 qgain3 qgain4 chop
 + fbip fbin fbqp fbqn cmoi cmii cmoq cmiq cms_out cms_in cmc_out cmc_in luzquad_core_open
 
-* breakers: a short, or at AC a 1 GH series choke and a 1 F injection
+* breakers: a short, or at AC a 1 GH series choke and a 1 F injection; all closed here, and
+* benches/loop.spice opens one loop at a time with alter, which leaves the DC circuit as it is
 * loops: 1 and 2 differential (I, Q), 3 and 4 output common mode, 5 and 6 input common mode
-.subckt breaker FROM TO INJECT open=0
-lseries FROM TO {1e-9 + open*1e9}
-cinject TO INJECT {1e-15 + open}
-.ends breaker
-xbreak1 outip fbip injp breaker open={loop == 1}
-xbreak2 outin fbin injn breaker open={loop == 1}
-xbreak3 outqp fbqp injp breaker open={loop == 2}
-xbreak4 outqn fbqn injn breaker open={loop == 2}
-xbreak5 cmoi cmii injc breaker open={loop == 3}
-xbreak6 cmoq cmiq injc breaker open={loop == 4}
-xbreak7 cms_out cms_in injc breaker open={loop == 5}
-xbreak8 cmc_out cmc_in injc breaker open={loop == 6}
+lbreak1 outip fbip 1e-9
+cbreak1 fbip injp 1e-15
+lbreak2 outin fbin 1e-9
+cbreak2 fbin injn 1e-15
+lbreak3 outqp fbqp 1e-9
+cbreak3 fbqp injp 1e-15
+lbreak4 outqn fbqn 1e-9
+cbreak4 fbqn injn 1e-15
+lbreak5 cmoi cmii 1e-9
+cbreak5 cmii injc 1e-15
+lbreak6 cmoq cmiq 1e-9
+cbreak6 cmiq injc 1e-15
+lbreak7 cms_out cms_in 1e-9
+cbreak7 cms_in injc 1e-15
+lbreak8 cmc_out cmc_in 1e-9
+cbreak8 cmc_in injc 1e-15
 vinjectp injp 0 dc 0 ac 0.5
 vinjectn injn 0 dc 0 ac -0.5
 vinjectc injc 0 dc 0 ac 1

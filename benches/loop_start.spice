@@ -4,8 +4,8 @@ luzquad loops: start-up of the loop bench's circuit from a 10 us supply ramp, al
 * nodesets. Gmin and source stepping pass through an unstarted circuit that Newton can't follow
 * to the started one at slow_cold; this start-up is the path that the chip takes.
 .include loop_circuit.spice
-* every loop closed: an open breaker holds its feedback node on the 1 F injection through the start-up
-.param supply_rise=10u loop=0
+* every loop closed, as loop_circuit.spice leaves them
+.param supply_rise=10u
 
 * time points every 200 ns through the supply ramp, as in the whole-channel fixture
 vrampclock rampclock 0 pulse(0 1 0 1n 1n 1n 200n 50)

@@ -204,6 +204,6 @@ each with its note under doc/notes.
        gate-bias source went 86 mV into triode.
      - margin at a crossing
      - Collector offset from an npn13G2 diode (Nx=8), chain mirror at W/L 80; tried and
-       withdrawn until the V/I's Vbe/R loop starts in every mismatch draw (open).
+       withdrawn while tester passes stop in some mismatch draws (open; note on the Vbe/R loop's start).
      - cascode block bench at the crossings (chain_margin, vce_min), run by make crossings;
        not in CI.

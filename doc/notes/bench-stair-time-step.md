@@ -42,5 +42,7 @@ Each a scratch run on one tester pass at tt without mismatch unless said (decks 
 | restart from the 99 us state with .ic lines and no 'uic' (ngspice solves with every node held, then lets go); start-up run plus both passes, 3 samples | slow_cold sample 2 read the single run's figures (quadrature error 0.119268 against 0.119267 degree) in 20622 iterations against about 26700; at tt and at fast_hot sample 7 the held solve fell back to gmin stepping, which took minutes for 149 iterations, more than the restart saves |
 | the held restart at tt with itl1 1000 instead of 100, so that the held solve does not fall back to gmin stepping | not through its operating point after 10 minutes: each iteration of the held solve costs far more than one of the transient |
 | channel bench with a 1 us step ceiling instead of 200 ns (at mid codes) | error_pct 0.255 % against 0.244 %, gain within 20 uV, collector-emitter range within 5 uV, 428 s against 531 s |
+| stair tick with a fall as long as its edge, so that no two breakpoints sit 1 ns apart at a stair's end (scratch run of the tester pass at tt on 02bb587, two runs at once) | 4036 time points and 12417 iterations against 4611 and 13483, 147 s against 157 s; the 64 points within 13 uV; not taken, as the saving is 6 percent and every earlier change of the breakpoints met stops elsewhere |
+| `set xtrtol=7` on that pass, with the changes listed in the note on the Vbe/R loop's start | each stopped at 7.52 us (5.04 us with RC ideal); the stop is a NaN solution, see that note |
 
 So the tester's pass stays one transient from the supply ramp. Every attempt that cut its time points further stopped somewhere in QC, the V/I's Vbe/R loop device (note on the start of that loop). The channel bench takes a 1 us step ceiling, and the channel and offset benches read two reference cycles (one of each chop state) instead of four. In the CI run of 19dcf2b, with the step ceiling and four channel cycles, no tester pass stopped, and the channel bench still ran out of its 15 minutes at slow_cold with eight runs at once; the two-cycle channel run is shorter by 400 us of its 1010.

@@ -23,3 +23,19 @@ Lead for the fix: the stair decks (quadrature and surface) relax reltol to 1e-3 
 The quadrature and surface benches run again at the configuration's reltol 1e-4 a transient that stopped on 'timestep too small' at their own 1e-3, and say so in the command's log (luzquad.trimmed). On the netlist and seed of the CI run of 5040412, the tester pass of fast_hot sample 7 stopped at 4.33 us at 1e-3 and completed at 1e-4, giving the codes that the current netlist's sample 7 gets in one run (INDEX 17, PHASE 45, QUAD 15, QGAIN 16). A stopped pass costs about twice a plain one.
 
 Runs of this session point at QC again and again: in the supply ramp the stop of fast_hot sample 7 comes at a smooth point (VDD 1.43 V, NB 0.50 V rising at 0.3 V/us, NQC 50 mV below VDD, no fast change on any of the loop's nodes over the last 2 us), and every cheaper stepping of the tester's pass (note on the time step of the tester's stairs) stopped in QC first. The loop itself is not mended: the stop is in the simulator's Newton iteration on the kit's VBIC model at that bias, and no change to the circuit that holds over every draw has been found.
+
+## What the stops are
+
+A stop that ngspice reports as 'trouble with ... xqc' is not, by itself, a fault of QC. Scratch runs on the tester pass at tt without mismatch with `set xtrtol=7` (which stops at 7.523 us of the supply ramp, every time, in about a minute), on the circuit of 02bb587:
+
+| change to that run | where it stopped |
+|---|---|
+| none | 7.52312 us, 'trouble with' QC |
+| itl4 3, or itl4 50 | the same time point, the same 4803 iterations |
+| QC's quasi-saturation off (a copy of the kit's card with rci 0, or with qco and gamm 0) | the same time point |
+| 1 GOhm to VSS from each of 92 nodes of the strings' switch trees | 7.52309 us |
+| cshunt 1e-17 or 1e-16 F on every node, or rshunt 1e10 | 7.5203 to 7.5232 us |
+| no XSPICE devices (the logic and its bridges left out, chop held), so trtol is ngspice's 7 | 7.52312 us |
+| RC, QC's 280 um rppd, as an ideal 72.4 kOhm resistor | 5.04 us, 'trouble with' a shaper core HBT (x106) |
+
+With `set ngdebug` ngspice shows the solution of the failed step as NaN at every node. Runs with the processor's floating-point traps unmasked (a preloaded scratch library, not committed) found no overflow and no division by zero anywhere in the run, while invalid operations (comparisons on NaN, logarithms of negative numbers inside the kit's compiled PSP103 and R3_CMC models) occur all through runs that complete, so they do not point at the one that ends this run. The device that ngspice names is the first whose convergence test fails on an all-NaN solution; the iteration counts do not change with itl4, so the step is not lost to a slow Newton iteration. The source of the NaN was not found. What the note above and the note on the tester's stairs call a stop in QC is this kind of stop; whether the capacitors added on NQC and NB mend a cause in QC or only move the runs' time points is not shown by these runs.
