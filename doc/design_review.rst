@@ -207,3 +207,14 @@ each with its note under doc/notes.
        withdrawn while tester passes stop in some mismatch draws (open; note on the Vbe/R loop's start).
      - cascode block bench at the crossings (chain_margin, vce_min), run by make crossings;
        not in CI.
+   * - P2
+     - At power-up the V/I's subtraction sources, biased from the Vbe/R loop, conduct from about
+       1.7 V of supply, while the tail copies that sink the tail currents conduct only near
+       2.45 V; in between the four tail nodes were pushed to about 0.3 V below VDD, the core
+       HBTs' emitters about 1.2 V above their bases, and then fell at up to 70 V/us. In the
+       simulator that fall stopped a tester pass with a looser step control.
+     - reverse emitter-base bias at each power-up
+     - The subtraction current enters at the source of each copy's NMOS cascode, so that it has
+       no path while the copy is off (note on the tail nodes at power-up).
+     - startup_reverse_eb (own row, at most 1 V), the start-up bench at every corner in CI:
+       1.15 to 1.44 V before the fix, 0.30 V worst after it (fast_hot, at a ramp wrap).

@@ -208,6 +208,29 @@ def startup(arguments):
         raise MeasureError("the start-up record holds no node")
     print(f"slowest: {slowest}", file=sys.stderr)
     _print("settle_us", 1e6 * worst)
+    _print("reverse_eb_v", reverse_emitter_base(_record("startup_eb.dat")))
+
+
+SINE_BASES = ("snear", "st1", "st2", "st3", "st4", "sfar")
+COSINE_BASES = ("cnear", "ct1", "ct2", "ct3", "ct4", "cfar")
+
+
+def reverse_emitter_base(record):
+    """Largest emitter-over-base voltage of any core HBT over the record: each core's emitters
+    are its two tail nodes and its bases the taps of its own ladder."""
+    def nodes(names):
+        columns = []
+        for name in names:
+            found = [key for key in record if key.lower().endswith(f".{name})")]
+            if len(found) != 1:
+                raise MeasureError(f"the emitter-base record holds {len(found)} columns for {name}")
+            columns.append(np.asarray(record[found[0]], dtype=float))
+        return np.array(columns)
+    worst = -math.inf
+    for emitters, bases in ((("tsa", "tsb"), SINE_BASES), (("tca", "tcb"), COSINE_BASES)):
+        over = nodes(emitters).max(axis=0) - nodes(bases).min(axis=0)
+        worst = max(worst, float(over.max()))
+    return worst
 
 
 def shaper(arguments):

@@ -232,7 +232,9 @@ def nodesets(path):
 # stepping completes; at slow_cold it fails, and true gmin stepping, source stepping and the
 # transient fallback failed after it too. There the run now ends 32 s after its start, against
 # 46 s at the transient fallback (two runs at once).
-SEARCH_FAILED = re.compile(r"^Warning: Dynamic gmin stepping failed", re.M)
+# Not anchored at the line's start: the kit's models print their own warnings on the same stream,
+# and one of them can run into ngspice's line ("OSDIWarning: Dynamic gmin stepping failed").
+SEARCH_FAILED = re.compile(r"Warning: Dynamic gmin stepping failed")
 
 
 def loop(arguments):

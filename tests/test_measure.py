@@ -7,6 +7,7 @@ import pytest
 
 from luzquad import measure
 from luzquad.measure import MeasureError
+from luzquad import post
 from luzquad.post import channel_error
 
 
@@ -347,3 +348,28 @@ def test_range_since_skips_start_up_in_either_order():
         measure.range_since(time, [first], 300e-6)
     with pytest.raises(MeasureError):
         measure.range_since(time, [], 0)
+
+
+def _emitter_base_record(tail, bases):
+    prefix = "v(xdut.xcore.xopen"
+    record = {"time": np.array([0.0, 1e-6, 2e-6])}
+    for name in ("tsa", "tsb", "tca", "tcb"):
+        record[f"{prefix}.{name})"] = np.asarray(tail, dtype=float)
+    for name in post.SINE_BASES + post.COSINE_BASES:
+        record[f"{prefix}.xshaper.{name})"] = np.asarray(bases, dtype=float)
+    return record
+
+
+def test_reverse_emitter_base_takes_the_lowest_base_of_each_core():
+    record = _emitter_base_record([0.2, 2.1, 0.4], [1.0, 0.9, 1.2])
+    record["v(xdut.xcore.xopen.xshaper.st3)"] = np.array([1.0, 0.7, 1.2])
+    assert post.reverse_emitter_base(record) == pytest.approx(1.4)
+    # cores in operation: emitters a Vbe below their bases
+    assert post.reverse_emitter_base(_emitter_base_record([0.3, 0.3, 0.3], [1.0, 1.0, 1.0])) == pytest.approx(-0.7)
+
+
+def test_reverse_emitter_base_refuses_a_missing_node():
+    record = _emitter_base_record([0.3, 0.3, 0.3], [1.0, 1.0, 1.0])
+    del record["v(xdut.xcore.xopen.xshaper.ct2)"]
+    with pytest.raises(MeasureError):
+        post.reverse_emitter_base(record)

@@ -43,3 +43,9 @@ def test_the_stair_decks_relax_the_tolerance_that_a_rerun_leaves_out():
     for bench in ("quadrature", "surface"):
         lines = (trimmed.BENCHES / f"{bench}.spice").read_text().splitlines()
         assert sum(bool(trimmed.RELAXED.match(line.strip())) for line in lines) == 1
+
+
+def test_search_failure_is_found_inside_a_line_of_model_warnings():
+    assert trimmed.SEARCH_FAILED.search("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
+    assert trimmed.SEARCH_FAILED.search("OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage\nOSDIWarning: Dynamic gmin stepping failed\n")
+    assert not trimmed.SEARCH_FAILED.search("Note: Dynamic gmin stepping completed\n")
