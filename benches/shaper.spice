@@ -15,7 +15,7 @@ xiptat iptat bench 0 iptat_source
 xbias vdd 0 iptat ib_dac ib_cas ib_ivi ib_ivq ib_vi bias
 vplus vip 0 1.45
 vminus vin 0 0.95
-xvi vdd 0 vip vin ib_vi tsa tsb sca scb ga gb vcn pc vi_converter
+xvi vdd 0 vip vin ib_vi tsa tsb tca tcb ga gb vcn pc vi_converter
 
 * ramp with a 10 ns flyback, span read from the replica
 xsaw unit sawtooth period={period} start={start}
@@ -24,7 +24,7 @@ xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common}
 xdut vdd 0 rampp rampn rspanp rspann ib_dac ib_cas
 + index0 index1 index2 index3 index4 quad0 quad1 quad2 quad3 quad4
 + phase0 phase1 phase2 phase3 phase4 phase5 qgain0 qgain1 qgain2 qgain3 qgain4
-+ tsa tsb tca tcb sca scb ga gb vcn pc xsp xsn xcp xcn cms cmc luzquad_shaper
++ tsa tsb tca tcb ga gb vcn pc xsp xsn xcp xcn cms cmc luzquad_shaper
 
 * virtual grounds where the I/V amplifiers hold them, as ammeters
 vxsp xsp 0 {vdd-0.6}

@@ -214,7 +214,8 @@ each with its note under doc/notes.
        HBTs' emitters about 1.2 V above their bases, and then fell at up to 70 V/us. In the
        simulator that fall stopped a tester pass with a looser step control.
      - reverse emitter-base bias at each power-up
-     - The subtraction current enters at the source of each copy's NMOS cascode, so that it has
-       no path while the copy is off (note on the tail nodes at power-up).
+     - Tried: the subtraction current at the source of each copy's NMOS cascode; it removed the
+       reverse bias but made tester passes stop in the simulator, and was withdrawn (open; note
+       on the tail nodes at power-up).
      - startup_reverse_eb (own row, at most 1 V), the start-up bench at every corner in CI:
-       1.15 to 1.44 V before the fix, 0.30 V worst after it (fast_hot, at a ramp wrap).
+       1.15 to 1.44 V on the circuit in the tree, 0.30 V worst with the withdrawn fix.

@@ -15,15 +15,14 @@ xbias VDD VSS IPTAT ib_dac ib_cas ib_ivi ib_ivq ib_vi bias
 * input reversal and output swap
 xchopper VDD VSS CHOP INP INN vip vin xsp xsn xcp xcn isp isn iqp iqn chopper
 
-* tail currents: the sine tails, and the subtraction currents of the cosine tails, which the
-* shaper's tail copies take
-xvi VDD VSS vip vin ib_vi tsa tsb sca scb ga gb vcn pc vi_converter
+* tail currents
+xvi VDD VSS vip vin ib_vi tsa tsb tca tcb ga gb vcn pc vi_converter
 
 * shapers
 xshaper VDD VSS RAMPP RAMPN RSPANP RSPANN ib_dac ib_cas
 + INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4
 + PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 QGAIN0 QGAIN1 QGAIN2 QGAIN3 QGAIN4
-+ tsa tsb tca tcb sca scb ga gb vcn pc xsp xsn xcp xcn CMS_IN CMC_IN luzquad_shaper
++ tsa tsb tca tcb ga gb vcn pc xsp xsn xcp xcn CMS_IN CMC_IN luzquad_shaper
 
 * I/V amplifiers
 * Inputs cross over so that OUTI follows +sin and OUTQ +cos of the ramp phase from the REF edge.

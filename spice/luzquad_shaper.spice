@@ -3,7 +3,7 @@
 .subckt luzquad_shaper VDD VSS RAMPP RAMPN RSPANP RSPANN IB_DAC IB_CAS
 + INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4
 + PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 QGAIN0 QGAIN1 QGAIN2 QGAIN3 QGAIN4
-+ TSA TSB TCA TCB SCA SCB GA GB VCN PC XSP XSN XCP XCN CMS CMC
++ TSA TSB TCA TCB GA GB VCN PC XSP XSN XCP XCN CMS CMC
 
 * tap, offset and span currents
 xdac VDD VSS IB_DAC INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 st1 st2 st3 st4 ct1 ct2 ct3 ct4
@@ -13,9 +13,8 @@ xdac VDD VSS IB_DAC INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 st1 st2 st3 st4 ct1 ct2 c
 xstring VDD VSS RAMPP RAMPN snear sfar cnear cfar iq ip ipmid QUAD0 QUAD1 QUAD2 QUAD3 QUAD4
 + PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 quad_string
 
-* cosine tail copies with the Q gain trim; the V/I's subtraction for the cosine tails (SCA, SCB)
-* enters at the copies' cascode sources
-xqgain VDD VSS GA GB VCN PC TCA TCB QGAIN0 QGAIN1 QGAIN2 QGAIN3 QGAIN4 SCA SCB qgain_trim
+* cosine tail copies with the Q gain trim
+xqgain VDD VSS GA GB VCN PC TCA TCB QGAIN0 QGAIN1 QGAIN2 QGAIN3 QGAIN4 qgain_trim
 
 * sine and cosine cores
 xcore VSS snear sfar cnear cfar st1 st2 st3 st4 ct1 ct2 ct3 ct4 TSA TSB TCA TCB sp sn cp cn shaper_core

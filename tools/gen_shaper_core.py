@@ -385,8 +385,7 @@ def qgain_trim():
     sheet = Sheet("Q gain trim of the cosine tails")
     generated_note(sheet)
     bits = [f"QGAIN{k}" for k in range(5)]
-    # SCA and SCB take the V/I's subtraction current for each cosine tail at the fixed copy's cascode source
-    ports = ["VDD", "VSS", "GA", "GB", "VCN", "PC", "TCA", "TCB"] + bits + ["SCA", "SCB"]
+    ports = ["VDD", "VSS", "GA", "GB", "VCN", "PC", "TCA", "TCB"] + bits
     sheet.ports(ports)
     sheet.text("Each tail sinks 17/16 of the quad output and takes back (32 - code)/256 through a PMOS copy of a 1/8 branch,", -300, -80)
     sheet.text("so the cosine tail is (240 + code)/256 of the sine tail. Every NMOS here, the quad output diodes and the sine", -300, -60)
@@ -399,11 +398,9 @@ def qgain_trim():
         # fixed branch and feed branch
         sheet.row(y, f"{out} fixed: 2 in series x 17 fingers of 5u/2u = 17/16 of MMB{gate} (2 x 16), cascode 42.5u/1u at the sine cascode's density")
         sheet.mos("nmos", f"MNF{tail}L", "85u", "2u", f"NF{tail}", gate, "VSS", "VSS", ng=17)
-        sheet.mos("nmos", f"MNF{tail}U", "85u", "2u", f"SC{tail}", gate, f"NF{tail}", "VSS", ng=17)
-        sheet.mos("nmos", f"MNF{tail}C", "42.5u", "1u", out, "VCN", f"SC{tail}", "VSS")
-        y += 60
-        sheet.row(y, f"SC{tail}, the cascode's source, takes the V/I's subtraction for {out}: without the copy it has no path, so {out} is never pushed up at power-up")
-        y += 60
+        sheet.mos("nmos", f"MNF{tail}U", "85u", "2u", f"ZF{tail}", gate, f"NF{tail}", "VSS", ng=17)
+        sheet.mos("nmos", f"MNF{tail}C", "42.5u", "1u", out, "VCN", f"ZF{tail}", "VSS")
+        y += 120
         sheet.row(y, f"{out} feed: 2 in series x 2 fingers of 5u/2u = 1/8, into the PMOS diode")
         sheet.mos("nmos", f"MNB{tail}L", "10u", "2u", f"NB{tail}", gate, "VSS", "VSS", ng=2)
         sheet.mos("nmos", f"MNB{tail}U", "10u", "2u", f"ZB{tail}", gate, f"NB{tail}", "VSS", ng=2)
@@ -435,8 +432,7 @@ def qgain_trim():
     inverters(sheet, bits)
 
     sheet.y = y
-    # the V/I carries the wire load of SCA and SCB
-    sheet.wire_loads(ports[2:-2])
+    sheet.wire_loads(ports[2:])
     sheet.write("qgain_trim")
 
 

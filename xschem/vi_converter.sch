@@ -11,8 +11,8 @@ C {iopin.sym} -400 -910 0 0 {name=p3 lab=VIN}
 C {iopin.sym} -400 -880 0 0 {name=p4 lab=IB_VI}
 C {iopin.sym} -400 -850 0 0 {name=p5 lab=TSA}
 C {iopin.sym} -400 -820 0 0 {name=p6 lab=TSB}
-C {iopin.sym} -400 -790 0 0 {name=p7 lab=SCA}
-C {iopin.sym} -400 -760 0 0 {name=p8 lab=SCB}
+C {iopin.sym} -400 -790 0 0 {name=p7 lab=TCA}
+C {iopin.sym} -400 -760 0 0 {name=p8 lab=TCB}
 C {iopin.sym} -400 -730 0 0 {name=p9 lab=GA}
 C {iopin.sym} -400 -700 0 0 {name=p10 lab=GB}
 C {iopin.sym} -400 -670 0 0 {name=p11 lab=VCN}
@@ -131,11 +131,11 @@ C {lab_pin.sym} 340 160 0 1 {name=l72 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 195 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 320 0 0 {name=MSUBC0 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 350 0 1 {name=l73 lab=ZTSA}
+C {lab_pin.sym} 340 350 0 1 {name=l73 lab=TSA}
 C {lab_pin.sym} 300 320 0 0 {name=l74 lab=PC}
 C {lab_pin.sym} 340 290 0 1 {name=l75 lab=Y0}
 C {lab_pin.sym} 340 320 0 1 {name=l76 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 360 355 0 0 0.15 0.15 {}
+T {cascode} 360 355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 480 0 0 {name=MSUB1 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 510 0 1 {name=l77 lab=Y1}
@@ -145,11 +145,11 @@ C {lab_pin.sym} 340 480 0 1 {name=l80 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 640 0 0 {name=MSUBC1 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 670 0 1 {name=l81 lab=ZTSA}
+C {lab_pin.sym} 340 670 0 1 {name=l81 lab=TSA}
 C {lab_pin.sym} 300 640 0 0 {name=l82 lab=PC}
 C {lab_pin.sym} 340 610 0 1 {name=l83 lab=Y1}
 C {lab_pin.sym} 340 640 0 1 {name=l84 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 360 675 0 0 0.15 0.15 {}
+T {cascode} 360 675 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 800 0 0 {name=MSUB2 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 830 0 1 {name=l85 lab=Y2}
@@ -159,11 +159,11 @@ C {lab_pin.sym} 340 800 0 1 {name=l88 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 835 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 960 0 0 {name=MSUBC2 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 990 0 1 {name=l89 lab=ZTSA}
+C {lab_pin.sym} 340 990 0 1 {name=l89 lab=TSA}
 C {lab_pin.sym} 300 960 0 0 {name=l90 lab=PC}
 C {lab_pin.sym} 340 930 0 1 {name=l91 lab=Y2}
 C {lab_pin.sym} 340 960 0 1 {name=l92 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 360 995 0 0 0.15 0.15 {}
+T {cascode} 360 995 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1440 0 0 {name=MSUB4 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 1470 0 1 {name=l101 lab=Y4}
@@ -173,11 +173,11 @@ C {lab_pin.sym} 340 1440 0 1 {name=l104 lab=VDD}
 T {PTAT half unit, 5 uA, leaves I0 = 2 PTAT units} 360 1475 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1600 0 0 {name=MSUBC4 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 1630 0 1 {name=l105 lab=ZTSA}
+C {lab_pin.sym} 340 1630 0 1 {name=l105 lab=TSA}
 C {lab_pin.sym} 300 1600 0 0 {name=l106 lab=PC}
 C {lab_pin.sym} 340 1570 0 1 {name=l107 lab=Y4}
 C {lab_pin.sym} 340 1600 0 1 {name=l108 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 360 1635 0 0 0.15 0.15 {}
+T {cascode} 360 1635 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1760 0 0 {name=MSUB5 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 1790 0 1 {name=l109 lab=Y5}
@@ -187,11 +187,11 @@ C {lab_pin.sym} 340 1760 0 1 {name=l112 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 1795 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1920 0 0 {name=MSUBC5 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 1950 0 1 {name=l113 lab=ZTSB}
+C {lab_pin.sym} 340 1950 0 1 {name=l113 lab=TSB}
 C {lab_pin.sym} 300 1920 0 0 {name=l114 lab=PC}
 C {lab_pin.sym} 340 1890 0 1 {name=l115 lab=Y5}
 C {lab_pin.sym} 340 1920 0 1 {name=l116 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 360 1955 0 0 0.15 0.15 {}
+T {cascode} 360 1955 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 2080 0 0 {name=MSUB6 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 2110 0 1 {name=l117 lab=Y6}
@@ -201,11 +201,11 @@ C {lab_pin.sym} 340 2080 0 1 {name=l120 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 2115 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 2240 0 0 {name=MSUBC6 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 2270 0 1 {name=l121 lab=ZTSB}
+C {lab_pin.sym} 340 2270 0 1 {name=l121 lab=TSB}
 C {lab_pin.sym} 300 2240 0 0 {name=l122 lab=PC}
 C {lab_pin.sym} 340 2210 0 1 {name=l123 lab=Y6}
 C {lab_pin.sym} 340 2240 0 1 {name=l124 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 360 2275 0 0 0.15 0.15 {}
+T {cascode} 360 2275 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 2400 0 0 {name=MSUB7 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 2430 0 1 {name=l125 lab=Y7}
@@ -215,11 +215,11 @@ C {lab_pin.sym} 340 2400 0 1 {name=l128 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 360 2435 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 0 0 0 {name=MSUBC7 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 30 0 1 {name=l129 lab=ZTSB}
+C {lab_pin.sym} 660 30 0 1 {name=l129 lab=TSB}
 C {lab_pin.sym} 620 0 0 0 {name=l130 lab=PC}
 C {lab_pin.sym} 660 -30 0 1 {name=l131 lab=Y7}
 C {lab_pin.sym} 660 0 0 1 {name=l132 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 680 35 0 0 0.15 0.15 {}
+T {cascode} 680 35 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 480 0 0 {name=MSUB9 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 510 0 1 {name=l141 lab=Y9}
@@ -229,11 +229,11 @@ C {lab_pin.sym} 660 480 0 1 {name=l144 lab=VDD}
 T {PTAT half unit, 5 uA, leaves I0 = 2 PTAT units} 680 515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 640 0 0 {name=MSUBC9 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 670 0 1 {name=l145 lab=ZTSB}
+C {lab_pin.sym} 660 670 0 1 {name=l145 lab=TSB}
 C {lab_pin.sym} 620 640 0 0 {name=l146 lab=PC}
 C {lab_pin.sym} 660 610 0 1 {name=l147 lab=Y9}
 C {lab_pin.sym} 660 640 0 1 {name=l148 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 680 675 0 0 0.15 0.15 {}
+T {cascode} 680 675 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 800 0 0 {name=MSUB10 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 830 0 1 {name=l149 lab=Y10}
@@ -243,11 +243,11 @@ C {lab_pin.sym} 660 800 0 1 {name=l152 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 680 835 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 960 0 0 {name=MSUBC10 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 990 0 1 {name=l153 lab=SCA}
+C {lab_pin.sym} 660 990 0 1 {name=l153 lab=TCA}
 C {lab_pin.sym} 620 960 0 0 {name=l154 lab=PC}
 C {lab_pin.sym} 660 930 0 1 {name=l155 lab=Y10}
 C {lab_pin.sym} 660 960 0 1 {name=l156 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 680 995 0 0 0.15 0.15 {}
+T {cascode} 680 995 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1120 0 0 {name=MSUB11 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 1150 0 1 {name=l157 lab=Y11}
@@ -257,11 +257,11 @@ C {lab_pin.sym} 660 1120 0 1 {name=l160 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 680 1155 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1280 0 0 {name=MSUBC11 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 1310 0 1 {name=l161 lab=SCA}
+C {lab_pin.sym} 660 1310 0 1 {name=l161 lab=TCA}
 C {lab_pin.sym} 620 1280 0 0 {name=l162 lab=PC}
 C {lab_pin.sym} 660 1250 0 1 {name=l163 lab=Y11}
 C {lab_pin.sym} 660 1280 0 1 {name=l164 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 680 1315 0 0 0.15 0.15 {}
+T {cascode} 680 1315 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1440 0 0 {name=MSUB12 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 1470 0 1 {name=l165 lab=Y12}
@@ -271,11 +271,11 @@ C {lab_pin.sym} 660 1440 0 1 {name=l168 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 680 1475 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1600 0 0 {name=MSUBC12 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 1630 0 1 {name=l169 lab=SCA}
+C {lab_pin.sym} 660 1630 0 1 {name=l169 lab=TCA}
 C {lab_pin.sym} 620 1600 0 0 {name=l170 lab=PC}
 C {lab_pin.sym} 660 1570 0 1 {name=l171 lab=Y12}
 C {lab_pin.sym} 660 1600 0 1 {name=l172 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 680 1635 0 0 0.15 0.15 {}
+T {cascode} 680 1635 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 2080 0 0 {name=MSUB14 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 2110 0 1 {name=l181 lab=Y14}
@@ -285,11 +285,11 @@ C {lab_pin.sym} 660 2080 0 1 {name=l184 lab=VDD}
 T {PTAT half unit, 5 uA, leaves I0 = 2 PTAT units} 680 2115 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 2240 0 0 {name=MSUBC14 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 2270 0 1 {name=l185 lab=SCA}
+C {lab_pin.sym} 660 2270 0 1 {name=l185 lab=TCA}
 C {lab_pin.sym} 620 2240 0 0 {name=l186 lab=PC}
 C {lab_pin.sym} 660 2210 0 1 {name=l187 lab=Y14}
 C {lab_pin.sym} 660 2240 0 1 {name=l188 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 680 2275 0 0 0.15 0.15 {}
+T {cascode} 680 2275 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 2400 0 0 {name=MSUB15 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 2430 0 1 {name=l189 lab=Y15}
@@ -299,11 +299,11 @@ C {lab_pin.sym} 660 2400 0 1 {name=l192 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 680 2435 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MSUBC15 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 30 0 1 {name=l193 lab=SCB}
+C {lab_pin.sym} 980 30 0 1 {name=l193 lab=TCB}
 C {lab_pin.sym} 940 0 0 0 {name=l194 lab=PC}
 C {lab_pin.sym} 980 -30 0 1 {name=l195 lab=Y15}
 C {lab_pin.sym} 980 0 0 1 {name=l196 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 1000 35 0 0 0.15 0.15 {}
+T {cascode} 1000 35 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 160 0 0 {name=MSUB16 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 190 0 1 {name=l197 lab=Y16}
@@ -313,11 +313,11 @@ C {lab_pin.sym} 980 160 0 1 {name=l200 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 1000 195 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 320 0 0 {name=MSUBC16 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 350 0 1 {name=l201 lab=SCB}
+C {lab_pin.sym} 980 350 0 1 {name=l201 lab=TCB}
 C {lab_pin.sym} 940 320 0 0 {name=l202 lab=PC}
 C {lab_pin.sym} 980 290 0 1 {name=l203 lab=Y16}
 C {lab_pin.sym} 980 320 0 1 {name=l204 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 1000 355 0 0 0.15 0.15 {}
+T {cascode} 1000 355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 480 0 0 {name=MSUB17 l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 510 0 1 {name=l205 lab=Y17}
@@ -327,11 +327,11 @@ C {lab_pin.sym} 980 480 0 1 {name=l208 lab=VDD}
 T {Vbe/R subtract unit, tracks the tail's Vbe/R part} 1000 515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 640 0 0 {name=MSUBC17 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 670 0 1 {name=l209 lab=SCB}
+C {lab_pin.sym} 980 670 0 1 {name=l209 lab=TCB}
 C {lab_pin.sym} 940 640 0 0 {name=l210 lab=PC}
 C {lab_pin.sym} 980 610 0 1 {name=l211 lab=Y17}
 C {lab_pin.sym} 980 640 0 1 {name=l212 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 1000 675 0 0 0.15 0.15 {}
+T {cascode} 1000 675 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1120 0 0 {name=MSUB19 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 1150 0 1 {name=l221 lab=Y19}
@@ -341,11 +341,11 @@ C {lab_pin.sym} 980 1120 0 1 {name=l224 lab=VDD}
 T {PTAT half unit, 5 uA, leaves I0 = 2 PTAT units} 1000 1155 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1280 0 0 {name=MSUBC19 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 1310 0 1 {name=l225 lab=SCB}
+C {lab_pin.sym} 980 1310 0 1 {name=l225 lab=TCB}
 C {lab_pin.sym} 940 1280 0 0 {name=l226 lab=PC}
 C {lab_pin.sym} 980 1250 0 1 {name=l227 lab=Y19}
 C {lab_pin.sym} 980 1280 0 1 {name=l228 lab=VDD}
-T {cascode, into the sink cascode source: no path while the sink is off} 1000 1315 0 0 0.15 0.15 {}
+T {cascode} 1000 1315 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1440 0 0 {name=MVCN l=4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 1470 0 1 {name=l229 lab=YVCN}
@@ -590,11 +590,11 @@ C {lab_pin.sym} 1920 450 0 1 {name=l379 lab=TSB}
 C {lab_pin.sym} 1920 510 0 1 {name=l380 lab=VSS}
 T {wire load estimate} 1960 515 0 0 0.15 0.15 {}
 C {capa.sym} 1920 640 0 0 {name=CW5 value=50f}
-C {lab_pin.sym} 1920 610 0 1 {name=l381 lab=SCA}
+C {lab_pin.sym} 1920 610 0 1 {name=l381 lab=TCA}
 C {lab_pin.sym} 1920 670 0 1 {name=l382 lab=VSS}
 T {wire load estimate} 1960 675 0 0 0.15 0.15 {}
 C {capa.sym} 1920 800 0 0 {name=CW6 value=50f}
-C {lab_pin.sym} 1920 770 0 1 {name=l383 lab=SCB}
+C {lab_pin.sym} 1920 770 0 1 {name=l383 lab=TCB}
 C {lab_pin.sym} 1920 830 0 1 {name=l384 lab=VSS}
 T {wire load estimate} 1960 835 0 0 0.15 0.15 {}
 C {capa.sym} 1920 960 0 0 {name=CW7 value=50f}

@@ -59,8 +59,8 @@ xrcm vdd qcm 0 rppd w=1e-6 l=9.6e-6 m=1 b=0
 vcmc cmc cms 0
 
 xbias vdd 0 iptat ib_dac ib_cas ib_ivi ib_ivq ib_vi bias
-xvi vdd 0 vip vin ib_vi tsa tsb sca scb ga gb vcn pc vi_converter
-xqgain vdd 0 ga gb vcn pc tca tcb 0 0 0 0 qgain4 sca scb qgain_trim
+xvi vdd 0 vip vin ib_vi tsa tsb tca tcb ga gb vcn pc vi_converter
+xqgain vdd 0 ga gb vcn pc tca tcb 0 0 0 0 qgain4 qgain_trim
 xcore 0 snear sfar cnear cfar st1 st2 st3 st4 ct1 ct2 ct3 ct4 tsa tsb tca tcb sp sn cp cn shaper_core
 xstring vdd 0 rampp rampn snear sfar cnear cfar iq ip ipmid quad0 quad1 quad2 quad3 quad4
 + phase0 phase1 phase2 phase3 phase4 phase5 quad_string
@@ -152,24 +152,24 @@ foreach sign pos neg
   let a = vecmin(v(tsa) - v(xvi.ztsa) - @n.xvi.xmmctsa.nsg13_hv_nmos[vdss])
   let b = vecmin(v(tsb) - v(xvi.ztsb) - @n.xvi.xmmctsb.nsg13_hv_nmos[vdss])
   let s = (a+b)/2 - abs(a-b)/2
-  let a = vecmin(v(tca) - v(sca) - @n.xqgain.xmnfac.nsg13_hv_nmos[vdss])
-  let b = vecmin(v(tcb) - v(scb) - @n.xqgain.xmnfbc.nsg13_hv_nmos[vdss])
+  let a = vecmin(v(tca) - v(xqgain.zfa) - @n.xqgain.xmnfac.nsg13_hv_nmos[vdss])
+  let b = vecmin(v(tcb) - v(xqgain.zfb) - @n.xqgain.xmnfbc.nsg13_hv_nmos[vdss])
   let c = (a+b)/2 - abs(a-b)/2
   let sink_cas_margin = (s+c)/2 - abs(s-c)/2
   let a = vecmin(v(xvi.ztsa) - @n.xvi.xmmbtsa.nsg13_hv_nmos[vdss])
   let b = vecmin(v(xvi.ztsb) - @n.xvi.xmmbtsb.nsg13_hv_nmos[vdss])
   let s = (a+b)/2 - abs(a-b)/2
-  let a = vecmin(v(sca) - @n.xqgain.xmnfau.nsg13_hv_nmos[vdss])
-  let b = vecmin(v(scb) - @n.xqgain.xmnfbu.nsg13_hv_nmos[vdss])
+  let a = vecmin(v(xqgain.zfa) - @n.xqgain.xmnfau.nsg13_hv_nmos[vdss])
+  let b = vecmin(v(xqgain.zfb) - @n.xqgain.xmnfbu.nsg13_hv_nmos[vdss])
   let c = (a+b)/2 - abs(a-b)/2
   let sink_mirror_margin = (s+c)/2 - abs(s-c)/2
 
-* V/I subtracting sources, into the tail copies' cascode sources
-  let a = vecmin(v(xvi.y0) - v(xvi.ztsa) - @n.xvi.xmsubc0.nsg13_hv_pmos[vdss])
-  let b = vecmin(v(xvi.y5) - v(xvi.ztsb) - @n.xvi.xmsubc5.nsg13_hv_pmos[vdss])
+* V/I subtracting sources into the tails
+  let a = vecmin(v(xvi.y0) - v(tsa) - @n.xvi.xmsubc0.nsg13_hv_pmos[vdss])
+  let b = vecmin(v(xvi.y5) - v(tsb) - @n.xvi.xmsubc5.nsg13_hv_pmos[vdss])
   let s = (a+b)/2 - abs(a-b)/2
-  let a = vecmin(v(xvi.y10) - v(sca) - @n.xvi.xmsubc10.nsg13_hv_pmos[vdss])
-  let b = vecmin(v(xvi.y15) - v(scb) - @n.xvi.xmsubc15.nsg13_hv_pmos[vdss])
+  let a = vecmin(v(xvi.y10) - v(tca) - @n.xvi.xmsubc10.nsg13_hv_pmos[vdss])
+  let b = vecmin(v(xvi.y15) - v(tcb) - @n.xvi.xmsubc15.nsg13_hv_pmos[vdss])
   let c = (a+b)/2 - abs(a-b)/2
   let source_margin = (s+c)/2 - abs(s-c)/2
 

@@ -8,12 +8,16 @@ The tester pass at tt without mismatch, run with `set xtrtol=7` as a scratch tes
 
 Each tail node took the V/I's constant subtraction current from PMOS sources (MSUB, MSUBC) biased from the Vbe/R loop, which runs from about 1.7 V of supply, and gave the tail current to NMOS copies of the V/I's pair outputs, which conduct only once the PMOS pair has its headroom, near 2.45 V at tt. Between the two, nothing sank the subtraction current: it pulled the tail nodes up to about 0.3 V below VDD, where the core HBTs' emitters stood about 1.2 V above their bases (the ramp's common mode was 0.9 V at that point of the ramp). On the chip that is a reverse emitter-base bias on every core device at each power-up, larger with a slower supply and at slow_cold, and the snap when the copies turn on.
 
-## Fix
+## Fix tried
 
-The subtraction current now enters at the source of each copy's NMOS cascode (ZTSA and ZTSB in the V/I, SCA and SCB, new ports of the Q gain trim, for the cosine tails), not at the tail node. Its only path to VSS is the copy itself: while the copy is off, the node under the cascode rises, the PMOS cascodes run out of headroom and the NMOS cascode stays off, so the tail node is left to the cores and is not pushed. In operation the cascode carries the same net current as before, so the DC point is unchanged apart from the subtraction sources' drain voltage, now the cascode's source at about 0.4 V: the V/I block bench (`signoff sim` of vi_dc at each corner, against the same bench on 99bbb7a) reads tail currents 1.1, 2.3 and 0.5 percent higher at tt, slow_cold and fast_hot (the bench holds the tail nodes at 1.2 V; the cause of the rise was not analysed further), the V/I's INL 0.060, 0.076 and 0.016 percent against 0.063, 0.083 and 0.014 percent at tt, slow_cold and fast_hot, and the cosine tail against the sine tail -0.052 percent against -0.038 percent at tt. The quadrature bench at tt without mismatch read a quadrature error of 0.0121 deg (0.0124 deg before), Q/I ratio 1.00033 (1.00002), DC-shape THD 0.116 and 0.167 percent (0.115 and 0.166) and 0.022 percent at the pins (0.023). No device was added, so the mismatch draws of the samples are those of before.
+In b467799 the subtraction current entered at the source of each copy's NMOS cascode (ZTSA and ZTSB in the V/I, SCA and SCB, new ports of the Q gain trim, for the cosine tails), not at the tail node. Its only path to VSS is the copy itself: while the copy is off, the node under the cascode rises, the PMOS cascodes run out of headroom and the NMOS cascode stays off, so the tail node is left to the cores and is not pushed. In operation the cascode carries the same net current as before, so the DC point is unchanged apart from the subtraction sources' drain voltage, now the cascode's source at about 0.4 V: the V/I block bench (`signoff sim` of vi_dc at each corner, against the same bench on 99bbb7a) reads tail currents 1.1, 2.3 and 0.5 percent higher at tt, slow_cold and fast_hot (the bench holds the tail nodes at 1.2 V; the cause of the rise was not analysed further), the V/I's INL 0.060, 0.076 and 0.016 percent against 0.063, 0.083 and 0.014 percent at tt, slow_cold and fast_hot, and the cosine tail against the sine tail -0.052 percent against -0.038 percent at tt. The quadrature bench at tt without mismatch read a quadrature error of 0.0121 deg (0.0124 deg before), Q/I ratio 1.00033 (1.00002), DC-shape THD 0.116 and 0.167 percent (0.115 and 0.166) and 0.022 percent at the pins (0.023). No device was added, so the mismatch draws of the samples are those of before.
 
 With the fix the same scratch pass with `set xtrtol=7` completes, both to 20 us and over the whole 2.66 ms. It reads its 64 points up to 180 uV from the benches' own setting, for 26 percent fewer iterations, so the benches keep trtol as ngspice sets it with XSPICE devices in the circuit. A save of every node through the supply ramp without the ramp clock, with a 20 ns step ceiling, still shows fast steps where the chopper's gates settle their state (2.5, 2.9 and 5.1 us), where the V/I's start-up devices fire (3.7 us) and where the Q gain trim's copies turn on (7.3 to 7.5 us); without the ramp clock the pass stopped at 2.3 us, so the clock stays.
 
 ## Row
 
-The start-up bench now records the tail nodes and the ladder taps that are the core HBTs' bases, and prints the largest emitter-over-base voltage of any core device from the supply ramp through the first two ramp wraps (reverse_eb_v, row startup_reverse_eb, at most 1 V against the 1.6 V of the kit's safe-operating check of npn13G2). `signoff sim` of the start-up bench at tt, slow_cold and fast_hot read 1.34, 1.44 and 1.15 V on 99bbb7a's circuit (the bench and its post-processing copied onto it) and 33 uV, 31 uV and 0.30 V with the fix; the 0.30 V at fast_hot comes at a ramp wrap, where the cosine ladder's taps jump faster than its tail node follows. Start-up time is unchanged: 10.05, 10.09 and 10.03 us.
+The start-up bench records the tail nodes and the ladder taps that are the core HBTs' bases, and prints the largest emitter-over-base voltage of any core device from the supply ramp through the first two ramp wraps (reverse_eb_v, row startup_reverse_eb, at most 1 V against the 1.6 V of the kit's safe-operating check of npn13G2). `signoff sim` of the start-up bench at tt, slow_cold and fast_hot read 1.34, 1.44 and 1.15 V on 99bbb7a's circuit (the bench and its post-processing copied onto it), the circuit in the tree now, and 33 uV, 31 uV and 0.30 V with the fix of b467799; the 0.30 V at fast_hot comes at a ramp wrap, where the cosine ladder's taps jump faster than its tail node follows. Start-up time is unchanged: 10.05, 10.09 and 10.03 us.
+
+## Withdrawn
+
+In the CI run of 45f0c7e (fresh clone, started and then ended after 26 minutes, because it could not finish in time), 3 of the first 12 tester passes at tt (samples 9, 12 and 13) stopped on 'timestep too small' at the stair decks' reltol 1e-3, two of them at 4.9 us of the supply ramp and one at 1.38 ms in the stairs, and ran again at 1e-4; in the CI run of 19dcf2b, on the circuit without the fix, none of the 126 passes did. A save of every node through the ramp with the fix had shown a new fast step near 4.1 us: the node under each cascode, which now has no path while the copy is off, charges up quickly when the subtraction sources turn on. Each stopped pass costs about twice a plain one, which would have taken the CI run past its time limit, so the fix was withdrawn in the next commit and the circuit is again that of 99bbb7a. The reverse bias stays a fault of the design, listed in signoff/pending with its figures (startup_reverse_eb), for a fix that also keeps the start-up smooth, for example a path for the subtraction current while the copies are off.
