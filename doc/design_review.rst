@@ -217,5 +217,5 @@ each with its note under doc/notes.
      - Tried: the subtraction current at the source of each copy's NMOS cascode; it removed the
        reverse bias but made tester passes stop in the simulator, and was withdrawn (open; note
        on the tail nodes at power-up).
-     - startup_reverse_eb (own row, at most 1 V), the start-up bench at every corner in CI:
+     - reverse_eb_v, printed by the start-up bench at every corner in CI, no row yet:
        1.15 to 1.44 V on the circuit in the tree, 0.30 V worst with the withdrawn fix.

@@ -16,8 +16,8 @@ With the fix the same scratch pass with `set xtrtol=7` completes, both to 20 us 
 
 ## Row
 
-The start-up bench records the tail nodes and the ladder taps that are the core HBTs' bases, and prints the largest emitter-over-base voltage of any core device from the supply ramp through the first two ramp wraps (reverse_eb_v, row startup_reverse_eb, at most 1 V against the 1.6 V of the kit's safe-operating check of npn13G2). `signoff sim` of the start-up bench at tt, slow_cold and fast_hot read 1.34, 1.44 and 1.15 V on 99bbb7a's circuit (the bench and its post-processing copied onto it), the circuit in the tree now, and 33 uV, 31 uV and 0.30 V with the fix of b467799; the 0.30 V at fast_hot comes at a ramp wrap, where the cosine ladder's taps jump faster than its tail node follows. Start-up time is unchanged: 10.05, 10.09 and 10.03 us.
+The start-up bench records the tail nodes and the ladder taps that are the core HBTs' bases, and prints the largest emitter-over-base voltage of any core device from the supply ramp through the first two ramp wraps (reverse_eb_v; the kit's safe-operating check of npn13G2 stops at 1.6 V). A row holding it below 1 V was added with the fix and taken out with it, to come back with a fix that holds. `signoff sim` of the start-up bench at tt, slow_cold and fast_hot read 1.34, 1.44 and 1.15 V on 99bbb7a's circuit (the bench and its post-processing copied onto it), the circuit in the tree now, and 33 uV, 31 uV and 0.30 V with the fix of b467799; the 0.30 V at fast_hot comes at a ramp wrap, where the cosine ladder's taps jump faster than its tail node follows. Start-up time is unchanged: 10.05, 10.09 and 10.03 us.
 
 ## Withdrawn
 
-In the CI run of 45f0c7e (fresh clone, started and then ended after 26 minutes, because it could not finish in time), 3 of the first 12 tester passes at tt (samples 9, 12 and 13) stopped on 'timestep too small' at the stair decks' reltol 1e-3, two of them at 4.9 us of the supply ramp and one at 1.38 ms in the stairs, and ran again at 1e-4; in the CI run of 19dcf2b, on the circuit without the fix, none of the 126 passes did. A save of every node through the ramp with the fix had shown a new fast step near 4.1 us: the node under each cascode, which now has no path while the copy is off, charges up quickly when the subtraction sources turn on. Each stopped pass costs about twice a plain one, which would have taken the CI run past its time limit, so the fix was withdrawn in the next commit and the circuit is again that of 99bbb7a. The reverse bias stays a fault of the design, listed in signoff/pending with its figures (startup_reverse_eb), for a fix that also keeps the start-up smooth, for example a path for the subtraction current while the copies are off.
+In the CI run of 45f0c7e (fresh clone, started and then ended after 26 minutes, because it could not finish in time), 3 of the first 12 tester passes at tt (samples 9, 12 and 13) stopped on 'timestep too small' at the stair decks' reltol 1e-3, two of them at 4.9 us of the supply ramp and one at 1.38 ms in the stairs, and ran again at 1e-4; in the CI run of 19dcf2b, on the circuit without the fix, none of the 126 passes did. A save of every node through the ramp with the fix had shown a new fast step near 4.1 us: the node under each cascode, which now has no path while the copy is off, charges up quickly when the subtraction sources turn on. Each stopped pass costs about twice a plain one, which would have taken the CI run past its time limit, so the fix was withdrawn in the next commit and the circuit is again that of 99bbb7a. The reverse bias stays a fault of the design, listed in signoff/pending with its figures (startup_reverse_bias), for a fix that also keeps the start-up smooth, for example a path for the subtraction current while the copies are off.
