@@ -45,7 +45,7 @@ The channel's in-phase reading G moves from tt by about -5 percent at fast_hot, 
 
 The last run of `.ci/run`, on commit 19dcf2b in a fresh clone with an empty HOME on a slower machine of the same size (one tester pass 148 s alone, about 300 s with eight at once), took 107 minutes and failed: at slow_cold the channel bench ran out of its 15 minutes and the loop bench out of its 6, so func, pm_dm and pm_aux had no figure there, and signoff/shaper_core.toml was not reached. Every other row was measured, on the table's circuit, schematic blocks around the extracted core: func_typ 0.255 % (tt) and func 0.211 % (fast_hot), thd_sin 0.144 / 0.362 % and thd_cos 0.189 / 0.329 % worst at 1 kHz / 10 kHz (slow_cold), quad 0.202 deg worst of the 60 trimmed samples (fast_hot sample 8), pins 0.489 % worst (fast_hot sample 11), quad_untrimmed up to 1.85 deg, inlf_i 0.219 % and inlf_q 0.246 % worst (slow_cold), offset_i 6.66 mV and offset_q 3.60 mV worst of 20, startup 10.05 us, idd 1.28 mA, quad_drift -0.019 to +0.021 deg, and the planted circuit fault was caught. No tester pass of that run needed the rerun at the configured tolerance. After it the channel bench reads two cycles for each phase instead of four (from that run's records the same error and gain to the fourth digit at tt and fast_hot) and the loop bench's start-up is shorter and its search ends at the first failed fallback; by hand at slow_cold, two runs at once, func read 0.253 % in 7.4 minutes (462cd6e) and pm_dm and pm_aux 73.6 and 69.8 deg in 3.1 minutes (97e606c), and `signoff run signoff/shaper_core.toml` on e04c294 ended in SIGNOFF PASS (DRC, LVS, both THD rows at every corner on the extracted block, layout fault caught). The CI time and the three slow_cold rows are listed in signoff/pending.
 
-Since then the loop bench opens its breakers with `alter` on one reading of the netlist (same margins; 3 minutes 39 at slow_cold with three other runs), and the benches' time-outs are guards against a hung run, sized for eight runs at once on this machine. The start-up bench now also prints the largest emitter-over-base voltage of any core HBT from the supply ramp through the first two ramp wraps (reverse_eb_v): by hand with `signoff sim`, schematic blocks around the extracted core, it reads 1.34, 1.44 and 1.15 V at tt, slow_cold and fast_hot, because the V/I's subtraction sources push the tail nodes up before the tail copies conduct. A fix that removed it (0.30 V worst) made tester passes stop in the simulator and was withdrawn; the fault is listed in signoff/pending, and a row that holds it below 1 V is to come with its fix (note on the tail nodes at power-up). The 'timestep too small' stops that ngspice names at the V/I's QC are solutions that are NaN at every node, not shown to be faults of QC (note on the Vbe/R loop's start). No run of `.ci/run` has completed on the tree of these changes: one on 45f0c7e (with the withdrawn fix) was ended after 26 minutes, and one on a0b623c was started at 09:44 on 2026-12-24 and had not finished when this was written.
+Since then the loop bench opens its breakers with `alter` on one reading of the netlist (same margins; 3 minutes 39 at slow_cold with three other runs), and the benches' time-outs are guards against a hung run, sized for eight runs at once on this machine. The start-up bench now also prints the largest emitter-over-base voltage of any core HBT from the supply ramp through the first two ramp wraps (reverse_eb_v): by hand with `signoff sim`, schematic blocks around the extracted core, it reads 1.34, 1.44 and 1.15 V at tt, slow_cold and fast_hot, because the V/I's subtraction sources push the tail nodes up before the tail copies conduct. A fix that removed it (0.30 V worst) made tester passes stop in the simulator and was withdrawn; the fault is listed in signoff/pending, and a row that holds it below 1 V is to come with its fix (note on the tail nodes at power-up). The 'timestep too small' stops that ngspice names at the V/I's QC are solutions that are NaN at every node, not shown to be faults of QC (note on the Vbe/R loop's start). A run of `.ci/run` on 786de91 (the project's CI, 5913 s) measured func, pm_dm and pm_aux at slow_cold and met them, and failed only because those three rows still stood in signoff/pending, which signoff counts as a failure ('nothing fails under the pending row'); its printed summary gives no figures for them, and the rows are now out of signoff/pending. The run of it on a0b623c started at 09:44 on 2026-12-24 did not finish within that session, and its result is not known.
 
 ## Ports
 
