@@ -21,3 +21,16 @@ The start-up bench records the tail nodes and the ladder taps that are the core 
 ## Withdrawn
 
 In the CI run of 45f0c7e (fresh clone, started and then ended after 26 minutes, because it could not finish in time), 3 of the first 12 tester passes at tt (samples 9, 12 and 13) stopped on 'timestep too small' at the stair decks' reltol 1e-3, two of them at 4.9 us of the supply ramp and one at 1.38 ms in the stairs, and ran again at 1e-4; in the CI run of 19dcf2b, on the circuit without the fix, none of the 126 passes did. A save of every node through the ramp with the fix had shown a new fast step near 4.1 us: the node under each cascode, which now has no path while the copy is off, charges up quickly when the subtraction sources turn on. Each stopped pass costs about twice a plain one, which would have taken the CI run past its time limit, so the fix was withdrawn in the next commit and the circuit is again that of 99bbb7a. The reverse bias stays a fault of the design, listed in signoff/pending with its figures (startup_reverse_bias), for a fix that also keeps the start-up smooth, for example a path for the subtraction current while the copies are off.
+
+## Second fix tried
+
+A clamp from each tail node to the ramp pins, which set the core HBTs' bases: for each of TSA, TSB, TCA and TCB two diode-connected low-voltage NMOS (W/L 2/0.5 um, gate and drain on the tail node, the other end on RAMPP or RAMPN, bulk on VSS). In operation the tail node is the lower end, so each clamp sits at a gate-source voltage of zero; while the tail is pushed up it conducts once the tail stands a threshold above the lower ramp pin. Scratch run on aa1cadb's tree with the eight devices added to luzquad_core_open (not committed), `signoff sim` of the start-up bench, one corner at a time:
+
+| corner | reverse_eb_v | start-up |
+|---|---|---|
+| tt | 0.529 V (1.34 V without the clamps) | 10.05 us, as before |
+| slow_cold | 0.617 V (1.44 V) | 10.09 us, as before |
+| fast_hot | not read | no figure: the collector common-mode nodes of both shapers (cms, cmc) and the output stages' ground common modes were still outside the 1 % band at the end of the 210 us record, where without the clamps they settle by 10.1 us |
+
+So the clamps disturb the channel at fast_hot. The cause was not separated: either their off-state leakage (low-voltage NMOS on the fast corner at 125 C, up to about 1.1 V across them in operation) or conduction at each ramp wrap, where the ladder's taps jump faster than the tail follows (the 0.30 V of the first fix came there). Six tester passes at tt (mismatch samples 1 to 6, reltol 1e-3) ran with the clamps before that run was ended, and none stopped. Not taken (attempt 2). A clamp for the next attempt needs a far smaller leakage at fast_hot and must stay off through a wrap, for example a thick-oxide device referred to the ladder's common mode rather than to the pins.
+
