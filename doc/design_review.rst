@@ -215,7 +215,9 @@ each with its note under doc/notes.
        simulator that fall stopped a tester pass with a looser step control.
      - reverse emitter-base bias at each power-up
      - Tried: the subtraction current at the source of each copy's NMOS cascode; it removed the
-       reverse bias but made tester passes stop in the simulator, and was withdrawn (open; note
-       on the tail nodes at power-up).
+       reverse bias but made tester passes stop in the simulator, and was withdrawn; then
+       low-voltage NMOS clamps from the tail nodes to the ramp pins, which held it to 0.53 and
+       0.62 V at tt and slow_cold but kept the shapers' collector common modes from settling at
+       fast_hot, not taken (open; note on the tail nodes at power-up).
      - reverse_eb_v, printed by the start-up bench at every corner in CI, no row yet:
        1.15 to 1.44 V on the circuit in the tree, 0.30 V worst with the withdrawn fix.

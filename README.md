@@ -21,15 +21,15 @@ The sine and cosine come from Gilbert multiple-differential-pair shapers of npn1
 
 ## Results
 
-The figures below are from one run of `.ci/run` on commit ddfe2bb in a fresh clone with an empty HOME (2026-12-23, 38 minutes for the spec checks of signoff/luzquad.toml on 8 cores), with the shaper core extracted from its layout and every other block from its schematic, after trim unless stated. In that run signoff/luzquad.toml ended in SIGNOFF OPEN: every row below was measured, and what failed are the rows of the model, the logic and its flow, which are not built yet and stand in signoff/pending.
+The figures below are from one run of `.ci/run` on commit aa1cadb in a fresh clone with an empty HOME (2026-12-24, on a machine of 8 cores where one tester pass takes 148 s alone), with the shaper core extracted from its layout and every other block from its schematic, after trim unless stated. In that run signoff/luzquad.toml ended in SIGNOFF OPEN: every row below was measured, and what failed are the rows of the model, the logic and its flow, which are not built yet and stand in signoff/pending. No tester pass of the run stopped, so none ran again at the configured tolerance. Later commits change the README, the notes and signoff/pending only.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| channel error at full scale, 0 and 120 degrees (func_typ, func) | 1 % | 0.24 % | 0.26 % | 0.21 % | met |
+| channel error at full scale, 0 and 120 degrees (func_typ, func) | 1 % | 0.26 % | 0.25 % | 0.21 % | met |
 | sine THD at 1 kHz / 10 kHz (thd_sin_*) | 0.5 % | 0.12 / 0.35 % | 0.14 / 0.36 % | 0.10 / 0.35 % | met |
 | cosine THD at 1 kHz / 10 kHz (thd_cos_*) | 0.5 % | 0.18 / 0.32 % | 0.19 / 0.33 % | 0.17 / 0.30 % | met |
 | quadrature error after trim, worst of 20 samples (quad) | 0.5 deg | 0.16 deg | 0.17 deg | 0.20 deg | met |
-| quadrature error at mid code, 27 C and 3.3 V, worst of 20 (quad_untrimmed) | | 1.84 deg | 1.85 deg | 1.85 deg | reported |
+| quadrature error at mid code, 27 C and 3.3 V, worst of 20 (quad_untrimmed) | | 1.84 deg | 1.85 deg | 1.84 deg | reported |
 | error at the pins from the trimmed DC shapes, worst of 20 (pins, own row) | 1 % | 0.31 % | 0.45 % | 0.49 % | met |
 | move of the trimmed quadrature error from 27 C, no mismatch (quad_drift) | | 0 | +0.021 deg | -0.019 deg | reported |
 | 2D-INLF of I / Q (inlf_i, inlf_q) | 1 % | 0.17 / 0.20 % | 0.22 / 0.25 % | 0.14 / 0.17 % | met |
@@ -39,13 +39,11 @@ The figures below are from one run of `.ci/run` on commit ddfe2bb in a fresh clo
 | supply current (idd) | 2 mA | 1.28 mA | - | - | met |
 | DC-shape THD over the mismatch run, sine / cosine, range of 20 (reported) | | 0.10 to 0.42 / 0.17 to 1.31 % | 0.12 to 0.58 / 0.19 to 1.28 % | 0.15 to 0.48 / 0.16 to 1.36 % | reported |
 
-In the same run the planted circuit fault (the quadrature current returned through RAMPN instead of the cosine ladder's far end) was caught: the trim held QUAD at the end of its range and func_typ failed at 79.5 %. signoff/shaper_core.toml ended in SIGNOFF PASS in 20 s: no DRC error with the kit's KLayout deck (density and antenna rules not run on this cell), LVS match, capacitance extraction, both THD rows on the extracted block at every corner without mismatch, and the planted layout fault (two ladder taps crossed) caught by LVS. The whole run took 44 minutes on 8 cores, over the aim of 30 (see signoff/pending).
+In the same run the planted circuit fault (the quadrature current returned through RAMPN instead of the cosine ladder's far end) was caught (392 s). signoff/shaper_core.toml ended in SIGNOFF PASS in 46 s: no DRC error with the kit's KLayout deck (density and antenna rules not run on this cell), LVS match, capacitance extraction, both THD rows on the extracted block at every corner without mismatch, and the planted layout fault (two ladder taps crossed) caught by LVS. The whole run took 6760 s (113 minutes; spec checks of signoff/luzquad.toml 6300 s), far over the aim of 30 minutes (ci_time in signoff/pending). For its first 40 minutes a scratch simulation ran beside it (two start-up benches one after the other, then one start-up bench and three tester passes at once), so its time is somewhat longer than the run alone; the project's CI run of 786de91, on the same circuit and benches, took 5913 s.
 
-The channel's in-phase reading G moves from tt by about -5 percent at fast_hot, past the plan's plus or minus 5 percent; the largest term is the rppd corner in the V/I's transconductance (see the channel gain spread note). Two records outside CI ran on the same commit. `make channel-mismatch` (the whole channel after trim over the 20 samples at tt) read 0.20 to 0.75 % in 19 samples and 1.12 % in sample 18, a miss of the 1 % row; most of it is that sample's 6.7 mV output offset, within its own row (see the note on the channel error over the mismatch run). `make crossings` met the shaper and start-up rows at all four crossings (worst THD 0.46 %, sine at 10 kHz at fast_hot_low; start-up 10.1 us), and the cascode block bench showed its gate-bias chain 86 mV into triode at fast_hot_low (see the note on the runs at the crossings). Both are listed in signoff/pending. A change of the chain (a Vbe diode for the collector offset, a wider chain mirror) met the margin at every crossing, but in the CI run of 5040412 two tester passes with it stopped in the start-up of the V/I's Vbe/R loop, so it was withdrawn (see the note on the cascode gate-bias chain at fast, hot and 3.0 V).
+The channel's in-phase reading G moves from tt by about -5 percent at fast_hot, past the plan's plus or minus 5 percent; the largest term is the rppd corner in the V/I's transconductance (see the channel gain spread note). Two records outside CI ran on commit ddfe2bb, whose circuit is the one in the tree now. `make channel-mismatch` (the whole channel after trim over the 20 samples at tt) read 0.20 to 0.75 % in 19 samples and 1.12 % in sample 18, a miss of the 1 % row; most of it is that sample's 6.7 mV output offset, within its own row (see the note on the channel error over the mismatch run). `make crossings` met the shaper and start-up rows at all four crossings (worst THD 0.46 %, sine at 10 kHz at fast_hot_low; start-up 10.1 us), and the cascode block bench showed its gate-bias chain 86 mV into triode at fast_hot_low (see the note on the runs at the crossings). Both are listed in signoff/pending. A change of the chain (a Vbe diode for the collector offset, a wider chain mirror) met the margin at every crossing, but in the CI run of 5040412 two tester passes with it stopped in the start-up of the V/I's Vbe/R loop, so it was withdrawn (see the note on the cascode gate-bias chain at fast, hot and 3.0 V).
 
-The last run of `.ci/run`, on commit 19dcf2b in a fresh clone with an empty HOME on a slower machine of the same size (one tester pass 148 s alone, about 300 s with eight at once), took 107 minutes and failed: at slow_cold the channel bench ran out of its 15 minutes and the loop bench out of its 6, so func, pm_dm and pm_aux had no figure there, and signoff/shaper_core.toml was not reached. Every other row was measured, on the table's circuit, schematic blocks around the extracted core: func_typ 0.255 % (tt) and func 0.211 % (fast_hot), thd_sin 0.144 / 0.362 % and thd_cos 0.189 / 0.329 % worst at 1 kHz / 10 kHz (slow_cold), quad 0.202 deg worst of the 60 trimmed samples (fast_hot sample 8), pins 0.489 % worst (fast_hot sample 11), quad_untrimmed up to 1.85 deg, inlf_i 0.219 % and inlf_q 0.246 % worst (slow_cold), offset_i 6.66 mV and offset_q 3.60 mV worst of 20, startup 10.05 us, idd 1.28 mA, quad_drift -0.019 to +0.021 deg, and the planted circuit fault was caught. No tester pass of that run needed the rerun at the configured tolerance. After it the channel bench reads two cycles for each phase instead of four (from that run's records the same error and gain to the fourth digit at tt and fast_hot) and the loop bench's start-up is shorter and its search ends at the first failed fallback; by hand at slow_cold, two runs at once, func read 0.253 % in 7.4 minutes (462cd6e) and pm_dm and pm_aux 73.6 and 69.8 deg in 3.1 minutes (97e606c), and `signoff run signoff/shaper_core.toml` on e04c294 ended in SIGNOFF PASS (DRC, LVS, both THD rows at every corner on the extracted block, layout fault caught). The CI time and the three slow_cold rows are listed in signoff/pending.
-
-Since then the loop bench opens its breakers with `alter` on one reading of the netlist (same margins; 3 minutes 39 at slow_cold with three other runs), and the benches' time-outs are guards against a hung run, sized for eight runs at once on this machine. The start-up bench now also prints the largest emitter-over-base voltage of any core HBT from the supply ramp through the first two ramp wraps (reverse_eb_v): by hand with `signoff sim`, schematic blocks around the extracted core, it reads 1.34, 1.44 and 1.15 V at tt, slow_cold and fast_hot, because the V/I's subtraction sources push the tail nodes up before the tail copies conduct. A fix that removed it (0.30 V worst) made tester passes stop in the simulator and was withdrawn; the fault is listed in signoff/pending, and a row that holds it below 1 V is to come with its fix (note on the tail nodes at power-up). The 'timestep too small' stops that ngspice names at the V/I's QC are solutions that are NaN at every node, not shown to be faults of QC (note on the Vbe/R loop's start). A run of `.ci/run` on 786de91 (the project's CI, 5913 s) measured func, pm_dm and pm_aux at slow_cold and met them, and failed only because those three rows still stood in signoff/pending, which signoff counts as a failure ('nothing fails under the pending row'); its printed summary gives no figures for them, and the rows are now out of signoff/pending. The run of it on a0b623c started at 09:44 on 2026-12-24 did not finish within that session, and its result is not known.
+The start-up bench prints the largest emitter-over-base voltage of any core HBT from the supply ramp through the first two ramp wraps (reverse_eb_v): 1.34, 1.44 and 1.15 V at tt, slow_cold and fast_hot in the run above, because the V/I's subtraction sources push the tail nodes up before the tail copies conduct. Two fixes were tried and not taken (one made tester passes stop in the simulator, the other kept the shapers' collector common modes from settling at fast_hot); the fault is listed in signoff/pending, and a row that holds it below 1 V is to come with its fix (note on the tail nodes at power-up). The 'timestep too small' stops that ngspice names at the V/I's QC are solutions that are NaN at every node, not shown to be faults of QC (note on the Vbe/R loop's start).
 
 ## Ports
 
