@@ -218,6 +218,7 @@ each with its note under doc/notes.
        reverse bias but made tester passes stop in the simulator, and was withdrawn; then
        low-voltage NMOS clamps from the tail nodes to the ramp pins, which held it to 0.53 and
        0.62 V at tt and slow_cold but kept the shapers' collector common modes from settling at
-       fast_hot, not taken (open; note on the tail nodes at power-up).
+       fast_hot, not taken; then thick-oxide clamps, 1.01 V worst (slow_cold) in scratch runs,
+       not yet in the tree (open; note on the tail nodes at power-up).
      - reverse_eb_v, printed by the start-up bench at every corner in CI, no row yet:
        1.15 to 1.44 V on the circuit in the tree, 0.30 V worst with the withdrawn fix.

@@ -43,7 +43,7 @@ In the same run the planted circuit fault (the quadrature current returned throu
 
 The channel's in-phase reading G moves from tt by about -5 percent at fast_hot, past the plan's plus or minus 5 percent; the largest term is the rppd corner in the V/I's transconductance (see the channel gain spread note). Two records outside CI ran on commit ddfe2bb, whose circuit is the one in the tree now. `make channel-mismatch` (the whole channel after trim over the 20 samples at tt) read 0.20 to 0.75 % in 19 samples and 1.12 % in sample 18, a miss of the 1 % row; most of it is that sample's 6.7 mV output offset, within its own row (see the note on the channel error over the mismatch run). `make crossings` met the shaper and start-up rows at all four crossings (worst THD 0.46 %, sine at 10 kHz at fast_hot_low; start-up 10.1 us), and the cascode block bench showed its gate-bias chain 86 mV into triode at fast_hot_low (see the note on the runs at the crossings). Both are listed in signoff/pending. A change of the chain (a Vbe diode for the collector offset, a wider chain mirror) met the margin at every crossing, but in the CI run of 5040412 two tester passes with it stopped in the start-up of the V/I's Vbe/R loop, so it was withdrawn (see the note on the cascode gate-bias chain at fast, hot and 3.0 V).
 
-The start-up bench prints the largest emitter-over-base voltage of any core HBT from the supply ramp through the first two ramp wraps (reverse_eb_v): 1.34, 1.44 and 1.15 V at tt, slow_cold and fast_hot in the run above, because the V/I's subtraction sources push the tail nodes up before the tail copies conduct. Two fixes were tried and not taken (one made tester passes stop in the simulator, the other kept the shapers' collector common modes from settling at fast_hot); the fault is listed in signoff/pending, and a row that holds it below 1 V is to come with its fix (note on the tail nodes at power-up). The 'timestep too small' stops that ngspice names at the V/I's QC are solutions that are NaN at every node, not shown to be faults of QC (note on the Vbe/R loop's start).
+The start-up bench prints the largest emitter-over-base voltage of any core HBT from the supply ramp through the first two ramp wraps (reverse_eb_v): 1.34, 1.44 and 1.15 V at tt, slow_cold and fast_hot in the run above, because the V/I's subtraction sources push the tail nodes up before the tail copies conduct. Three fixes were tried (one made tester passes stop in the simulator, a second kept the shapers' collector common modes from settling at fast_hot, and thick-oxide clamps from the tail nodes to the ramp pins left 1.01 V at slow_cold in scratch runs and are not in the tree yet); the fault is listed in signoff/pending, and a row that holds it below 1 V is to come with its fix (note on the tail nodes at power-up). The 'timestep too small' stops that ngspice names at the V/I's QC are solutions that are NaN at every node, not shown to be faults of QC (note on the Vbe/R loop's start).
 
 ## Ports
 

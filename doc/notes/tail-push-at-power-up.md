@@ -34,3 +34,19 @@ A clamp from each tail node to the ramp pins, which set the core HBTs' bases: fo
 
 So the clamps disturb the channel at fast_hot. The cause was not separated: either their off-state leakage (low-voltage NMOS on the fast corner at 125 C, up to about 1.1 V across them in operation) or conduction at each ramp wrap, where the ladder's taps jump faster than the tail follows (the 0.30 V of the first fix came there). Six tester passes at tt (mismatch samples 1 to 6, reltol 1e-3) ran with the clamps before that run was ended, and none stopped. Not taken (attempt 2). A clamp for the next attempt needs a far smaller leakage at fast_hot and must stay off through a wrap, for example a thick-oxide device referred to the ladder's common mode rather than to the pins.
 
+## Third fix tried
+
+The same eight clamps as thick-oxide NMOS (sg13_hv_nmos), whose off-state leakage at 125 C is far below that of the low-voltage device. Scratch runs on aa1cadb's tree (not committed), `signoff sim`, up to nine runs at once:
+
+| clamp | corner | reverse_eb_v | start-up |
+|---|---|---|---|
+| W/L 2/0.5 um | tt | 0.979 V | 10.05 us |
+| W/L 2/0.5 um | slow_cold | 1.071 V | 10.09 us |
+| W/L 2/0.5 um | fast_hot | 0.839 V | 10.03 us, settled as without clamps |
+| W/L 10/0.5 um | slow_cold | 1.009 V | 10.09 us |
+| W/L 10/0.5 um | fast_hot | 0.728 V | 10.03 us |
+
+With the 10/0.5 um clamps the shaper bench at fast_hot read THD 0.104 / 0.173 % (sine / cosine, 1 kHz) and 0.348 / 0.303 % (10 kHz), the same as the CI run of aa1cadb to the third digit, and the quadrature bench at tt over 12 mismatch samples ran all 24 tester passes at reltol 1e-3 without a stop. Without mismatch its figures equal those of the CI run to six digits (quadrature error 0.0124063 against 0.0124065 deg). With mismatch the samples are other draws, because eight devices were added: worst quadrature error 0.100 deg, pins 0.39 %, DC-shape THD of the cosine up to 2.32 % (12 samples), so those figures can't be set beside the CI run sample by sample.
+
+The thick-oxide threshold at slow_cold, raised by the body effect with the source at the ramp pin, leaves 1.01 V, just over the 1 V aim (the kit's npn13G2 safe-operating check is 1.6 V). Not in the tree (attempt 3): taking it needs the clamps as a leaf cell with its schematic and symbol, a row for reverse_eb_v, and a whole CI run over the new mismatch draws, which did not fit in the time left.
+
