@@ -21,7 +21,7 @@ The sine and cosine come from Gilbert multiple-differential-pair shapers of npn1
 
 ## Results
 
-The figures below are from one run of `.ci/run` on commit aa1cadb in a fresh clone with an empty HOME (2026-12-24, on a machine of 8 cores where one tester pass takes 148 s alone), with the shaper core extracted from its layout and every other block from its schematic, after trim unless stated. In that run signoff/luzquad.toml ended in SIGNOFF OPEN: every row below was measured, and what failed are the rows of the model, the logic and its flow, which are not built yet and stand in signoff/pending. No tester pass of the run stopped, so none ran again at the configured tolerance. Later commits change the README, the notes and signoff/pending only.
+The figures below are from one run of `.ci/run` on commit aa1cadb in a fresh clone with an empty HOME (2026-12-24, on 8 cores), with the shaper core extracted from its layout and every other block from its schematic, after trim unless stated. In that run signoff/luzquad.toml ended in SIGNOFF OPEN: every row below was measured, and what failed are the rows of the model, the logic and its flow, which are not built yet and stand in signoff/pending. No tester pass of the run stopped, so none ran again at the configured tolerance. Later commits change the README, the notes, the design review and signoff/pending only.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below are from one run of `.ci/run` on commit aa1cadb in a fresh clo
 
 In the same run the planted circuit fault (the quadrature current returned through RAMPN instead of the cosine ladder's far end) was caught (392 s). signoff/shaper_core.toml ended in SIGNOFF PASS in 46 s: no DRC error with the kit's KLayout deck (density and antenna rules not run on this cell), LVS match, capacitance extraction, both THD rows on the extracted block at every corner without mismatch, and the planted layout fault (two ladder taps crossed) caught by LVS. The whole run took 6760 s (113 minutes; spec checks of signoff/luzquad.toml 6300 s), far over the aim of 30 minutes (ci_time in signoff/pending). For its first 40 minutes a scratch simulation ran beside it (two start-up benches one after the other, then one start-up bench and three tester passes at once), so its time is somewhat longer than the run alone; the project's CI run of 786de91, on the same circuit and benches, took 5913 s.
 
-The channel's in-phase reading G moves from tt by about -5 percent at fast_hot, past the plan's plus or minus 5 percent; the largest term is the rppd corner in the V/I's transconductance (see the channel gain spread note). Two records outside CI ran on commit ddfe2bb, whose circuit is the one in the tree now. `make channel-mismatch` (the whole channel after trim over the 20 samples at tt) read 0.20 to 0.75 % in 19 samples and 1.12 % in sample 18, a miss of the 1 % row; most of it is that sample's 6.7 mV output offset, within its own row (see the note on the channel error over the mismatch run). `make crossings` met the shaper and start-up rows at all four crossings (worst THD 0.46 %, sine at 10 kHz at fast_hot_low; start-up 10.1 us), and the cascode block bench showed its gate-bias chain 86 mV into triode at fast_hot_low (see the note on the runs at the crossings). Both are listed in signoff/pending. A change of the chain (a Vbe diode for the collector offset, a wider chain mirror) met the margin at every crossing, but in the CI run of 5040412 two tester passes with it stopped in the start-up of the V/I's Vbe/R loop, so it was withdrawn (see the note on the cascode gate-bias chain at fast, hot and 3.0 V).
+The channel's in-phase reading G moves from tt by about -5 percent at fast_hot, past the plan's plus or minus 5 percent; the largest term is the rppd corner in the V/I's transconductance (see the channel gain spread note). Two records outside CI ran on an earlier commit, ddfe2bb. `make channel-mismatch` (the whole channel after trim over the 20 samples at tt) read 0.20 to 0.75 % in 19 samples and 1.12 % in sample 18, a miss of the 1 % row; most of it is that sample's 6.7 mV output offset, within its own row (see the note on the channel error over the mismatch run). `make crossings` met the shaper and start-up rows at all four crossings (worst THD 0.46 %, sine at 10 kHz at fast_hot_low; start-up 10.1 us), and the cascode block bench showed its gate-bias chain 86 mV into triode at fast_hot_low (see the note on the runs at the crossings). Both are listed in signoff/pending. A change of the chain (a Vbe diode for the collector offset, a wider chain mirror) met the margin at every crossing, but in the CI run of 5040412 two tester passes with it stopped in the start-up of the V/I's Vbe/R loop, so it was withdrawn (see the note on the cascode gate-bias chain at fast, hot and 3.0 V).
 
 The start-up bench prints the largest emitter-over-base voltage of any core HBT from the supply ramp through the first two ramp wraps (reverse_eb_v): 1.34, 1.44 and 1.15 V at tt, slow_cold and fast_hot in the run above, because the V/I's subtraction sources push the tail nodes up before the tail copies conduct. Three fixes were tried (one made tester passes stop in the simulator, a second kept the shapers' collector common modes from settling at fast_hot, and thick-oxide clamps from the tail nodes to the ramp pins left 1.01 V at slow_cold in scratch runs and are not in the tree yet); the fault is listed in signoff/pending, and a row that holds it below 1 V is to come with its fix (note on the tail nodes at power-up). The 'timestep too small' stops that ngspice names at the V/I's QC are solutions that are NaN at every node, not shown to be faults of QC (note on the Vbe/R loop's start).
 
