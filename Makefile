@@ -62,8 +62,5 @@ test: all
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \
-	    start=$$(date +%s); status=0; \
-	    signoff run $$config || status=$$?; \
-	    echo "== $$config: $$(( $$(date +%s) - start )) s wall"; \
-	    [ $$status -eq 0 ] || exit $$status; \
+	    python3 tools/timed.py --label $$config signoff run $$config || exit $$?; \
 	done
