@@ -66,3 +66,26 @@ def test_garbled_times_and_an_empty_folder_fail(tmp_path):
     with pytest.raises(cpu_table.TableError, match="unexpected line"):
         cpu_table.process_times(times)
     assert cpu_table.main([str(tmp_path)]) == 1
+
+
+def test_a_run_ended_early_counts_its_process_time_or_says_unknown(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "slow_cold"
+    write_run(folder, "loop")
+    (folder / "loop.log").write_text("Circuit: deck\nWarning: Dynamic gmin stepping failed\n")
+    times = tmp_path / "times.log"
+    times.write_text(f"Command terminated by signal 9\n30.0 1.0 40.0|{folder}|ngspice -b /abs/path/loop.sp\n")
+    rows = cpu_table.collect(tmp_path, cpu_table.process_times(times))
+    cell = rows[("loop", "slow_cold")]["evaluation, ended early"]
+    assert cell["cpu"] == 31.0 and cell["counted"] == 0
+
+    # without a process time the run is listed as unknown, never as zero
+    times.write_text("")
+    text = cpu_table.table(cpu_table.collect(tmp_path, cpu_table.process_times(times)))
+    assert "1 unknown" in text.splitlines()[-1]
+
+
+def test_the_planted_fault_runs_are_their_own_rows(tmp_path):
+    write_run(tmp_path / "spec" / "channel" / "tt", "channel")
+    write_run(tmp_path / "faults" / "swap" / "run" / "spec" / "channel" / "tt", "channel")
+    rows = cpu_table.collect(tmp_path, None)
+    assert ("channel", "tt") in rows and ("fault swap: channel", "tt") in rows

@@ -51,8 +51,12 @@ def counts(text, path):
 
 
 def ramp_points(folder, stem):
-    """Accepted time points inside the supply ramp, from the run's own record, where it has one."""
-    for record in sorted(folder.glob(f"{stem}*.dat")):
+    """Accepted time points inside the supply ramp, from the run's own record, where it has one.
+    A plain deck that signoff runs as run.sp names its record after the bench."""
+    records = sorted(folder.glob(f"{stem}*.dat"))
+    if stem == "run":
+        records = sorted(folder.glob("*.dat"))
+    for record in records[:1]:
         times = []
         with open(record) as lines:
             next(lines, None)
@@ -70,18 +74,19 @@ def process_times(path):
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         parts = line.split("|")
         if len(parts) != 3:
-            if line.startswith("Command exited with non-zero status"):
+            if line.startswith(("Command exited with non-zero status", "Command terminated by signal")):
                 continue
             raise TableError(f"{path}:{number}: unexpected line {line!r}")
         user, system, _ = parts[0].split()
-        deck = parts[2].split()[-1]
+        deck = Path(parts[2].split()[-1]).name
         found[(str(Path(parts[1]).resolve()), deck)] = float(user) + float(system)
     return found
 
 
 def collect(root, times):
     rows = defaultdict(lambda: defaultdict(lambda: defaultdict(float)))
-    logs = sorted(Path(root).glob("**/*.log"))
+    root = Path(root)
+    logs = sorted(root.glob("**/*.log"))
     for log in logs:
         # only the logs of ngspice decks
         if not log.with_suffix(".sp").exists():
@@ -93,22 +98,38 @@ def collect(root, times):
         match = SAMPLE.match(group)
         if match:
             group = f"{match[1]} samples"
-        section = folder.parent.parent.name
-        if section != "spec":
-            bench = f"{section}/{bench}"
+        where = folder.relative_to(root).parts
+        if where[0] == "faults":
+            bench = f"fault {where[1]}: {bench}"
+        elif where[0] != "spec":
+            bench = f"{where[0]}/{bench}"
         kind = run_kind(log.name, folder.parent.name)
-        found = counts(text, log)
-        cpu = found["elapsed"]
-        if times is not None:
-            key = (str(folder.resolve()), log.with_suffix(".sp").name)
-            if key not in times:
-                raise TableError(f"no process time for {log}")
-            cpu = times[key]
+        key = (str(folder.resolve()), log.with_suffix(".sp").name)
+
+        # A run that its bench ended early (the loop's stopped search) has no rusage block, and
+        # where the bench killed the timing process too, no process time; such a run is listed
+        # with its CPU unknown, never as zero.
+        try:
+            found = counts(text, log)
+        except TableError:
+            if times is None:
+                raise
+            found = None
+            kind += ", ended early"
+        if times is not None and key not in times and found is not None:
+            raise TableError(f"no process time for {log}")
         cell = rows[(bench, group)][kind]
         cell["runs"] += 1
-        cell["cpu"] += cpu
-        cell["points"] += found["points"]
-        cell["iterations"] += found["iterations"]
+        if times is None:
+            cell["cpu"] += found["elapsed"]
+        elif key in times:
+            cell["cpu"] += times[key]
+        else:
+            cell["unknown"] += 1
+        if found:
+            cell["counted"] += 1
+            cell["points"] += found["points"]
+            cell["iterations"] += found["iterations"]
         ramp = ramp_points(folder, log.stem)
         if ramp is not None:
             cell["ramp"] += ramp
@@ -121,15 +142,22 @@ def collect(root, times):
 def table(rows):
     lines = ["| bench | corner | run | runs | CPU s | core-min | points a run | in supply ramp | iterations a run |",
              "|---|---|---|---|---|---|---|---|---|"]
-    total = 0.0
+    total = unknown = 0.0
     for (bench, group), kinds in sorted(rows.items()):
         for kind, cell in sorted(kinds.items()):
             runs = cell["runs"]
             ramp = f"{cell['ramp'] / cell['with_ramp']:.0f}" if cell["with_ramp"] else "-"
-            lines.append(f"| {bench} | {group} | {kind} | {runs:.0f} | {cell['cpu']:.0f} | {cell['cpu'] / 60:.1f} | "
-                         f"{cell['points'] / runs:.0f} | {ramp} | {cell['iterations'] / runs:.0f} |")
+            counted = cell["counted"]
+            points = f"{cell['points'] / counted:.0f}" if counted else "-"
+            iterations = f"{cell['iterations'] / counted:.0f}" if counted else "-"
+            cpu, minutes = f"{cell['cpu']:.0f}", f"{cell['cpu'] / 60:.1f}"
+            if cell["unknown"]:
+                cpu, minutes = (f"{text} + {cell['unknown']:.0f} unknown" for text in (cpu, minutes))
+                unknown += cell["unknown"]
+            lines.append(f"| {bench} | {group} | {kind} | {runs:.0f} | {cpu} | {minutes} | {points} | {ramp} | {iterations} |")
             total += cell["cpu"]
-    lines.append(f"| all | | | | {total:.0f} | {total / 60:.1f} | | | |")
+    more = f" + {unknown:.0f} unknown" if unknown else ""
+    lines.append(f"| all | | | | {total:.0f}{more} | {total / 60:.1f}{more} | | | |")
     return "\n".join(lines)
 
 
