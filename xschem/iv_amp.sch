@@ -30,28 +30,28 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
 T {8 uA per input device} 160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M1 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M1 l=6u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=20.4p ad=20.4p ps=120.68u pd=120.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=S1N}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VSS}
-T {gm1 sets GBW with Cc, wide for offset} 360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M2 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u
+T {gm1 sets GBW with Cc; 60/6 um, 360 um2 for 0.37 mV Vt sigma, W/L kept for gm} 360 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M2 l=6u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=20.4p ad=20.4p ps=120.68u pd=120.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=S1P}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VSS}
 T {matches M1} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M3 l=6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 30 0 1 {name=l17 lab=S1N}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=CMI}
 C {lab_pin.sym} 820 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VDD}
-T {1.6x CMFB diode, 8 uA} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+T {1.6x CMFB diode, 8 uA; 24/6 um, 144 um2 for 0.38 mV Vt sigma} 760 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=M4 l=6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 30 0 1 {name=l21 lab=S1P}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=CMI}
@@ -102,15 +102,15 @@ C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CC2 model=cap_cmim w=55e-6 l=55e-6
 C {lab_pin.sym} 1000 170 0 1 {name=l47 lab=ZN}
 C {lab_pin.sym} 1000 230 0 1 {name=l48 lab=OUTN}
 T {matches CC1} 960 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RF1 w=1e-6 l=840e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RF1 w=2e-6 l=1670.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 170 0 1 {name=l49 lab=FBP}
 C {lab_pin.sym} 1200 230 0 1 {name=l50 lab=INP}
-T {216 kohm transimpedance} 1160 250 0 0 0.2 0.2 {}
+T {216 kohm transimpedance; 2 um wide, because its mismatch acts on the 1.15 V DC drop} 1160 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CF1 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 1 {name=l51 lab=FBP}
 C {lab_pin.sym} 1400 230 0 1 {name=l52 lab=INP}
 T {9.6 pF, 77 kHz feedback pole} 1360 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RF2 w=1e-6 l=840e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RF2 w=2e-6 l=1670.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 1 {name=l53 lab=FBN}
 C {lab_pin.sym} 0 430 0 1 {name=l54 lab=INN}
 T {matches RF1} -40 450 0 0 0.2 0.2 {}
