@@ -24,7 +24,8 @@ xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common}
 xdut vdd 0 rampp rampn rspanp rspann ib_dac ib_cas
 + index0 index1 index2 index3 index4 quad0 quad1 quad2 quad3 quad4
 + phase0 phase1 phase2 phase3 phase4 phase5 qgain0 qgain1 qgain2 qgain3 qgain4
-+ tsa tsb tca tcb ga gb vcn pc xsp xsn xcp xcn cms cmc luzquad_shaper
++ tsa tsb tca tcb ga gb vcn pc xsp xsn xcp xcn cms cmc diode bot luzquad_shaper
+xdiode diode bot 0 cascode_diode
 
 * virtual grounds where the I/V amplifiers hold them, as ammeters
 vxsp xsp 0 {vdd-0.6}

@@ -22,12 +22,17 @@ xvi VDD VSS vip vin ib_vi tsa tsb tca tcb ga gb vcn pc vi_converter
 xshaper VDD VSS RAMPP RAMPN RSPANP RSPANN ib_dac ib_cas
 + INDEX0 INDEX1 INDEX2 INDEX3 INDEX4 QUAD0 QUAD1 QUAD2 QUAD3 QUAD4
 + PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 QGAIN0 QGAIN1 QGAIN2 QGAIN3 QGAIN4
-+ tsa tsb tca tcb ga gb vcn pc xsp xsn xcp xcn CMS_IN CMC_IN luzquad_shaper
++ tsa tsb tca tcb ga gb vcn pc xsp xsn xcp xcn CMS_IN CMC_IN diode bot luzquad_shaper
 
 * I/V amplifiers
 * Inputs cross over so that OUTI follows +sin and OUTQ +cos of the ramp phase from the REF edge.
 xampi VDD VSS ib_ivi isn isp OUTIP OUTIN FBIP FBIN CMOI CMII CMS_OUT iv_amp
 xampq VDD VSS ib_ivq iqn iqp OUTQP OUTQN FBQP FBQN CMOQ CMIQ CMC_OUT iv_amp
+
+* cascode gate offset diode
+* It is the last instance because ngspice draws mismatch in netlist order, and a device placed
+* earlier would redraw every sample of the amplifiers, cores and strings.
+xdiode diode bot VSS cascode_diode
 
 .ends luzquad_core_open
 

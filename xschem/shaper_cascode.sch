@@ -25,6 +25,8 @@ C {iopin.sym} -400 -60 0 0 {name=p18 lab=TCA}
 C {iopin.sym} -400 -40 0 0 {name=p19 lab=TCB}
 C {iopin.sym} -400 -600 0 0 {name=p20 lab=SMID}
 C {iopin.sym} -400 -580 0 0 {name=p21 lab=CMID}
+C {iopin.sym} -400 -560 0 0 {name=p22 lab=DIODE}
+C {iopin.sym} -400 -540 0 0 {name=p23 lab=BOT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB_CAS}
@@ -46,28 +48,28 @@ C {lab_pin.sym} 380 0 0 0 {name=l10 lab=IB_CAS}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VSS}
 T {5 uA to the PMOS mirror} 360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP1 l=4u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=27.2p ad=27.2p ps=160.68u pd=160.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP1 l=2u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=54.4p ad=54.4p ps=320.68u pd=320.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 30 0 1 {name=l13 lab=PB}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 620 -30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VDD}
 T {mirror diode, 5 uA} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP2 l=4u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=27.2p ad=27.2p ps=160.68u pd=160.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP2 l=2u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=54.4p ad=54.4p ps=320.68u pd=320.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 30 0 1 {name=l17 lab=GC}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 820 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VDD}
-T {5 uA chain, wide for low Vdsat at GC} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MP3 l=4u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=27.2p ad=27.2p ps=160.68u pd=160.68u
+T {5 uA chain; W/L 80 for low Vdsat at GC at fast, hot and 3.0 V} 760 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MP3 l=2u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=54.4p ad=54.4p ps=320.68u pd=320.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 30 0 1 {name=l21 lab=FM}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 1020 -30 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=VDD}
 T {5 uA into FM} 960 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP4 l=4u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=27.2p ad=27.2p ps=160.68u pd=160.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP4 l=2u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=54.4p ad=54.4p ps=320.68u pd=320.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 30 0 1 {name=l25 lab=FM}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=PB}
@@ -130,10 +132,10 @@ C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=BOT}
 C {lab_pin.sym} 1220 170 0 1 {name=l59 lab=FM}
 C {lab_pin.sym} 1220 200 0 1 {name=l60 lab=FM}
 T {undoes the follower Vsg, 1.25 uA} 1160 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RO1 w=0.5e-6 l=265e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RO1 w=1e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 170 0 1 {name=l61 lab=TOP}
-C {lab_pin.sym} 1400 230 0 1 {name=l62 lab=BOT}
-T {135 kohm: 0.67 V collector offset at 27 C, PTAT} 1360 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 230 0 1 {name=l62 lab=DIODE}
+T {link to the offset diode in cascode_diode, kept so that every later mismatch draw keeps its place} 1360 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MU1 l=0.6u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=5.1p ad=5.1p ps=30.68u pd=30.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 370 0 1 {name=l63 lab=GC}

@@ -67,7 +67,8 @@ xstring vdd 0 rampp rampn snear sfar cnear cfar iq ip ipmid quad0 quad1 quad2 qu
 xdac vdd 0 ib_dac index0 index1 index2 index3 index4 st1 st2 st3 st4 ct1 ct2 ct3 ct4
 + iq cfar ip ipmid snear sfar ispan index_dac
 xspan vdd 0 ispan rspanp rspann span_ref
-xcas vddc 0 rampp rampn ib_cas sp sn cp cn xsp xsn xcp xcn cms cmc tsa tsb tca tcb st2 ct2 shaper_cascode
+xcas vddc 0 rampp rampn ib_cas sp sn cp cn xsp xsn xcp xcn cms cmc tsa tsb tca tcb st2 ct2 diode bot shaper_cascode
+xdiode diode bot 0 cascode_diode
 
 .control
 set num_threads=1
@@ -90,9 +91,9 @@ let chain_ua = 1e6*abs(@n.xcas.xmp2.nsg13_hv_pmos[ids])
 let follower_ua = 1e6*abs(@n.xcas.xmf1.nsg13_hv_pmos[ids])
 let diode_ua = 1e6*abs(@n.xcas.xml1.nsg13_hv_pmos[ids])
 let gate_v = v(xcas.gc)
-let offset_v = v(xcas.top) - v(xcas.bot)
+let offset_v = v(xcas.top) - v(bot)
 let tail_mean_v = (v(tsa) + v(tsb) + v(tca) + v(tcb))/4
-let sense_error_mv = 1e3*(v(xcas.bot) - tail_mean_v)
+let sense_error_mv = 1e3*(v(bot) - tail_mean_v)
 echo "span_v = $&span"
 echo "cell_supply_ua = $&cell_ua"
 echo "cm_source_ua = $&cm_ua"
@@ -103,7 +104,7 @@ echo "gate_mid_v = $&gate_v"
 echo "collector_offset_v = $&offset_v"
 echo "tail_mean_mid_v = $&tail_mean_v"
 echo "sense_error_mv = $&sense_error_mv"
-print v(ib_cas) v(xcas.fm) v(xcas.bot) v(xcas.top) v(tsa) v(tsb) v(tca) v(tcb) v(sp) v(sn) v(cp) v(cn)
+print v(ib_cas) v(xcas.fm) v(bot) v(xcas.top) v(tsa) v(tsb) v(tca) v(tcb) v(sp) v(sn) v(cp) v(cn)
 
 * one ramp period, both pickup signs
 * min(a,b) = (a+b)/2 - |a-b|/2

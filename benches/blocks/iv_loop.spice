@@ -26,7 +26,8 @@ Rrp3 rp rampp3 50
 Rrn3 rn rampn3 50
 
 * differential loop broken at FBP and FBN
-Xcas1 vdd 0 rampp1 rampn1 ibc1 sp1 sn1 cp1 cn1 xsp1 xsn1 xcp1 xcn1 cms1 cmc1 emitter emitter emitter emitter base base shaper_cascode
+Xcas1 vdd 0 rampp1 rampn1 ibc1 sp1 sn1 cp1 cn1 xsp1 xsn1 xcp1 xcn1 cms1 cmc1 emitter emitter emitter emitter base base diode1 bot1 shaper_cascode
+Xdiode1 diode1 bot1 0 cascode_diode
 Isp1 sp1 0 20u
 Isn1 sn1 0 20u
 Icp1 cp1 0 20u
@@ -47,7 +48,8 @@ Cl1qn oqn1 0 10p
 Rl1q oqp1 oqn1 200k
 
 * output common-mode loop broken at CMO and CMI
-Xcas2 vdd 0 rampp2 rampn2 ibc2 sp2 sn2 cp2 cn2 xsp2 xsn2 xcp2 xcn2 cms2 cmc2 emitter emitter emitter emitter base base shaper_cascode
+Xcas2 vdd 0 rampp2 rampn2 ibc2 sp2 sn2 cp2 cn2 xsp2 xsn2 xcp2 xcn2 cms2 cmc2 emitter emitter emitter emitter base base diode2 bot2 shaper_cascode
+Xdiode2 diode2 bot2 0 cascode_diode
 Isp2 sp2 0 20u
 Isn2 sn2 0 20u
 Icp2 cp2 0 20u
@@ -65,7 +67,8 @@ Cl2qn oqn2 0 10p
 Rl2q oqp2 oqn2 200k
 
 * input common-mode loop broken at ICO
-Xcas3 vdd 0 rampp3 rampn3 ibc3 sp3 sn3 cp3 cn3 xsp3 xsn3 xcp3 xcn3 cms3 cmc3 emitter emitter emitter emitter base base shaper_cascode
+Xcas3 vdd 0 rampp3 rampn3 ibc3 sp3 sn3 cp3 cn3 xsp3 xsn3 xcp3 xcn3 cms3 cmc3 emitter emitter emitter emitter base base diode3 bot3 shaper_cascode
+Xdiode3 diode3 bot3 0 cascode_diode
 Isp3 sp3 0 20u
 Isn3 sn3 0 20u
 Icp3 cp3 0 20u

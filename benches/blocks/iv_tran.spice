@@ -27,7 +27,8 @@ Bcn cn 0 I = 20u - 4.7u*sin(2*pi*10k*time)*cos(2*pi*10k*time)
 Isw sp sn dc 0
 Iswr sn sp dc 0
 
-Xcas vddc 0 rampp rampn ibc sp sn cp cn xsp xsn xcp xcn cms cmc emitter emitter emitter emitter base base shaper_cascode
+Xcas vddc 0 rampp rampn ibc sp sn cp cn xsp xsn xcp xcn cms cmc emitter emitter emitter emitter base base diode bot shaper_cascode
+Xdiode diode bot 0 cascode_diode
 Xi vddi 0 ibi xsp xsn oip oin oip oin cmi cmi cms iv_amp
 Xq vddi 0 ibq xcp xcn oqp oqn oqp oqn cmq cmq cmc iv_amp
 
