@@ -96,7 +96,7 @@ let out_cm = (v(oip1)+v(oin1))/2
 let cas_src = v(sp1)
 let cas_gate = v(xcas1.gc)
 let cas_top = v(xcas1.top)
-let cas_bot = v(xcas1.bot)
+let cas_bot = v(bot1)
 let ico = v(cms1)
 let idd_ma = -i(vdd)*1000
 print vg_cm out_cm cas_src cas_gate cas_top cas_bot ico idd_ma
