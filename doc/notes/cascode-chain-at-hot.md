@@ -40,4 +40,4 @@ With the diode in its own cell on 457c635, every fixture bench without a rerun c
 | start-up reverse_eb_v | 1.342 V | 1.438 V | 1.149 V | 1.34, 1.44, 1.15 V |
 | supply idd_ma | 1.281 mA | 0.950 mA | 1.770 mA | 1.28 mA at tt |
 
-The 60 mismatch tester passes of the quadrature bench and the planted fault's channel run were not run on this circuit, so whether a pass stops with the diode in place is not shown here.
+The planted fault's channel run also completed at tt (a copy of 2ec8410 with the fault's patch, build/scratch/fault_channel_h1) and read 79.46 %, so func_typ still catches it. The 60 mismatch tester passes of the quadrature bench were not run on this circuit, so whether one of them stops with the diode in place is not shown here.
