@@ -29,5 +29,6 @@ let chopped_i_mv = 500*(i_first - i_second)
 let chopped_q_mv = 500*(q_first - q_second)
 let chop_change_v = chop_second - chop_first
 print static_i_mv static_q_mv chopped_i_mv chopped_q_mv chop_change_v
+rusage all
 .endc
 .end
