@@ -5,6 +5,8 @@ luzquad quadrature: 16 DC ramp points at the pins, plus and minus full scale, bo
 * The points are stepped in one transient after start-up from the supply ramp, and each is read
 * at the end of its stair. A DC sweep finds no operating point at slow_cold.
 .param tester=1 stair_points=16 stair_levels=2 stair_first=0.5 stair_step=-1 stair_hold=40u stair_edge=2u
+* With stair_levels=1 the run holds plus full scale alone, in both chop states, and ends sooner.
+.csparam stair_stop={stair_start + 2*stair_levels*stair_points*stair_hold}
 
 * Newton tolerance relaxed for the stairs: the points read 20 uV from those at reltol=1e-4, in half the time
 .options reltol=1e-3
@@ -13,7 +15,7 @@ luzquad quadrature: 16 DC ramp points at the pins, plus and minus full scale, bo
 set wr_singlescale
 set wr_vecnames
 save v(fraction) v(level) v(chopo) v(outip) v(outin) v(outqp) v(outqn)
-tran 10u 2.66m 0 20u
+tran 10u $&stair_stop 0 20u
 wrdata quadrature.dat v(fraction) v(level) v(chopo) v(outip,outin) v(outqp,outqn)
 .endc
 .end

@@ -139,6 +139,15 @@ def shapes(outputs):
     return [((output[0, 0] - output[0, 1]) + (output[1, 0] - output[1, 1])) / 4 for output in outputs]
 
 
+def plus_shapes(outputs):
+    """Sine and cosine shapes from DC ramp points at plus full scale alone. The mean of both chop states
+    removes the core offset, and the constant left (the I/V amplifiers' offset) is taken out. The
+    figures read from them match those of shapes() while the part of the outputs that is even in the
+    input and not chopped is a constant."""
+    means = [(output[0, 0] + output[1, 0]) / 2 for output in outputs]
+    return [mean - np.mean(mean) for mean in means]
+
+
 def pins_error(sine, cosine, phases=(0.0, 120.0)):
     """Quasi-static I and Q error at full scale, percent of the part's own in-phase reading at
     0 degrees, from shapes on the half-step grid. An input A sin(theta + phase) that moves slowly

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .post import shapes
+from .post import plus_shapes, shapes
 
 
 @dataclass(frozen=True)
@@ -112,8 +112,17 @@ def _describe(row):
     return f"fraction {row[0]:.6g}, signal {row[1]:+.6g} V, chop {row[2]:g}"
 
 
-def _outputs(points):
-    """Out_i and out_q as arrays of shape (chop, signal, point), signal plus full scale first."""
+PLUS_AND_MINUS = (FULL_SCALE, -FULL_SCALE)
+PLUS = (FULL_SCALE,)
+
+
+def _level_words(levels):
+    words = {PLUS_AND_MINUS: "plus or minus full scale", PLUS: "plus full scale"}
+    return f"{words[tuple(levels)]} ({FULL_SCALE:g} V)"
+
+
+def _outputs(points, levels=PLUS_AND_MINUS):
+    """Out_i and out_q as arrays of shape (chop, signal, point), the signals in the order of levels."""
     try:
         table = np.array(points, dtype=float)
     except (TypeError, ValueError):
@@ -124,20 +133,21 @@ def _outputs(points):
         if not np.all(np.isfinite(row)):
             raise TrimError(f"point {number} holds a value that is not finite")
 
-    outputs = np.full((2, 2, 2, POINTS), np.nan)
+    outputs = np.full((2, 2, len(levels), POINTS), np.nan)
     for number, row in enumerate(table, start=1):
         fraction, signal, chop, out_i, out_q = row
         if chop not in (0.0, 1.0):
             raise TrimError(f"point {number}: chop state {chop:g} is neither 0 nor 1")
-        if abs(abs(signal) - FULL_SCALE) > GRID_TOLERANCE:
-            raise TrimError(f"point {number}: signal {signal:g} V is not plus or minus full scale ({FULL_SCALE:g} V)")
+        level = [place for place, value in enumerate(levels) if abs(signal - value) <= GRID_TOLERANCE]
+        if not level:
+            raise TrimError(f"point {number}: signal {signal:g} V is not {_level_words(levels)}")
         index = int(np.argmin(np.abs(FRACTIONS - fraction)))
         if abs(FRACTIONS[index] - fraction) > GRID_TOLERANCE:
             raise TrimError(f"point {number}: fraction {fraction:.9g} is off the {POINTS}-point grid")
         for name, value in (("out_i", out_i), ("out_q", out_q)):
             if abs(value) > SUPPLY:
                 raise TrimError(f"point {number}: {name} of {value:g} V is beyond the supply")
-        place = (int(chop), 0 if signal > 0 else 1, index)
+        place = (int(chop), level[0], index)
         if not np.isnan(outputs[0][place]):
             raise TrimError(f"point {number} repeats {_describe(row)}")
         outputs[0][place] = out_i
@@ -146,7 +156,7 @@ def _outputs(points):
     missing = np.argwhere(np.isnan(outputs[0]))
     if len(missing):
         chop, sign, index = missing[0]
-        first = (FRACTIONS[index], FULL_SCALE if sign == 0 else -FULL_SCALE, chop)
+        first = (FRACTIONS[index], levels[sign], chop)
         raise TrimError(f"{len(missing)} of {outputs[0].size} points missing, the first at {_describe(first)}")
     return outputs
 
@@ -257,8 +267,10 @@ def _used_codes(used):
 
 
 def _shape_fundamentals(points):
-    out_i, out_q = _outputs(points)
-    sine, cosine = shapes([out_i, out_q])
+    return _fundamentals(*shapes(_outputs(points)))
+
+
+def _fundamentals(sine, cosine):
     sine_amplitude, sine_sin, sine_cos = _fundamental(sine, "sine")
     cosine_amplitude, cosine_sin, cosine_cos = _fundamental(cosine, "cosine")
     return (sine, cosine, sine_amplitude, cosine_amplitude,
@@ -269,6 +281,12 @@ def shape_figures(points):
     """Sine and cosine shapes of 64 DC points, with the sine phase, the cosine phase, the
     quadrature error (degrees) and the Q/I ratio from their first bins."""
     sine, cosine, sine_amplitude, cosine_amplitude, sine_phase, cosine_phase = _shape_fundamentals(points)
+    return sine, cosine, sine_phase, cosine_phase, _wrap(cosine_phase - sine_phase), cosine_amplitude / sine_amplitude
+
+
+def plus_shape_figures(points):
+    """As shape_figures, from the 32 DC points at plus full scale in both chop states."""
+    sine, cosine, sine_amplitude, cosine_amplitude, sine_phase, cosine_phase = _fundamentals(*plus_shapes(_outputs(points, PLUS)))
     return sine, cosine, sine_phase, cosine_phase, _wrap(cosine_phase - sine_phase), cosine_amplitude / sine_amplitude
 
 

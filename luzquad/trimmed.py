@@ -23,6 +23,10 @@ POINTS = 16
 HOLD = 40e-6
 START = 100e-6
 
+# The evaluation at the corner steps plus full scale alone, in both chop states. Its figures ignore a
+# constant, so the 32 stairs read them as the 64 do, at about two thirds of the time points.
+EVALUATION = (".param stair_levels=1",)
+
 # the stair decks' own relaxed Newton tolerance
 RELAXED = re.compile(r"^\.options\s+reltol=1e-3\s*$", re.I)
 TIMESTEP = re.compile(r"Timestep too small")
@@ -146,12 +150,12 @@ def simulate(bench, name, codes, tester, extra=(), stop_at=None):
         raise MeasureError(f"{name}: ngspice failed ({reason}), see {name}.log")
 
 
-def tester_points(name):
-    """Rows of the 64 tester points in a quadrature record."""
+def tester_points(name, levels=2):
+    """Rows of the tester points in a quadrature record: 64, or 32 at plus full scale with one level."""
     folder = Path(_environment("SIGNOFF_DIR"))
     record = measure.read_wrdata(str(folder / "quadrature.dat"))
     os.replace(folder / "quadrature.dat", folder / f"{name}.dat")
-    return post.stair_points(record, POINTS, 2, post.FULL_SCALE, -2 * post.FULL_SCALE, HOLD, START)
+    return post.stair_points(record, POINTS, levels, post.FULL_SCALE, -2 * post.FULL_SCALE, HOLD, START)
 
 
 def run_trim():
@@ -175,9 +179,9 @@ def run_trim():
 
 def quadrature():
     result = run_trim()
-    simulate("quadrature", "quadrature", result.codes, tester=False)
-    points = tester_points("quadrature")
-    sine, cosine, sine_phase, _, skew, ratio = trim.shape_figures(points)
+    simulate("quadrature", "quadrature", result.codes, tester=False, extra=EVALUATION)
+    points = tester_points("quadrature", levels=1)
+    sine, cosine, sine_phase, _, skew, ratio = trim.plus_shape_figures(points)
 
     # untrimmed figures from the tester's pass at mid codes
     post._print("untrimmed_deg", abs(result.skew_deg))

@@ -328,6 +328,23 @@ def test_tester_record_gives_the_trim_its_points(tmp_path):
     assert trim.shape_figures(read_tester_rows(tmp_path / "quadrature.dat"))[4] == pytest.approx(-0.4, abs=1e-4)
 
 
+def test_plus_full_scale_record_gives_the_evaluation_its_points(tmp_path):
+    from luzquad import post, trim
+    write_tester_record(tmp_path / "quadrature.dat", skew_deg=-0.3, ratio=0.98, signal_levels=(0.5,))
+    rows = post.stair_points(measure.read_wrdata(tmp_path / "quadrature.dat"), 16, 1, 0.5, -1.0, 40e-6, 0)
+    assert rows.shape == (32, 5)
+    assert list(rows[:, 2]) == [0] * 16 + [1] * 16
+    _, _, sine_phase, _, skew, ratio = trim.plus_shape_figures(rows)
+    assert skew == pytest.approx(-0.3, abs=1e-4)
+    assert sine_phase == pytest.approx(0.0, abs=1e-4)
+    assert ratio == pytest.approx(0.98, abs=1e-5)
+
+    # a run that kept both input levels is out of step with the evaluation's grid
+    write_tester_record(tmp_path / "quadrature.dat")
+    with pytest.raises(MeasureError, match="out of step"):
+        post.stair_points(measure.read_wrdata(tmp_path / "quadrature.dat"), 16, 1, 0.5, -1.0, 40e-6, 0)
+
+
 def test_tester_record_out_of_step_or_without_a_chop(tmp_path):
     for arguments, words in (({"signal_levels": (-0.5, 0.5)}, "out of step"), ({"offset": 0.5 / 16}, "out of step"),
                              ({"chop_levels": (0.0, 0.0)}, "never changed"), ({"chop_levels": (0.0, 0.6)}, "neither")):

@@ -404,3 +404,75 @@ def test_a_code_out_of_range_is_held_at_its_end_only_when_asked(name):
         assert result.codes[name] == end
         assert len(result.clamped) == 1 and result.clamped[0].startswith(f"{name} needs code")
     assert trim.codes_from_points(Part().points(), clamp=True).clamped == ()
+
+
+def plus_points(skew_deg=0.0, sine_phase_deg=0.0, ratio=1.0, second_pct=0.0, offset=0.0, core=0.12):
+    """32 points of ideal shapes at plus full scale: a sine of 2 V, a cosine turned by the skew and
+    scaled by the ratio, a second harmonic on the sine, a constant and a core offset that flips with
+    the chop state and has a shape of its own."""
+    rows = []
+    theta = 2 * np.pi * (trim.FRACTIONS + 0.5)
+    for chop in (0, 1):
+        polarity = 1 if chop == 0 else -1
+        sine_angle = theta + math.radians(sine_phase_deg)
+        out_i = 2 * np.sin(sine_angle) + 0.02 * second_pct * np.cos(2 * sine_angle) + offset + polarity * core * (1 + 0.3 * np.cos(theta))
+        out_q = 2 * ratio * np.cos(sine_angle + math.radians(skew_deg)) + offset - polarity * core * (1 + 0.3 * np.sin(theta))
+        rows += [(fraction, trim.FULL_SCALE, chop, value_i, value_q) for fraction, value_i, value_q in zip(trim.FRACTIONS, out_i, out_q)]
+    return np.array(rows)
+
+
+def test_plus_full_scale_figures_have_known_answers():
+    # a doubled angle, a swapped sign or one chop state alone misses these by far more than the tolerance
+    for skew, phase, ratio in ((0.4, 0.0, 1.0), (-0.4, 1.1, 0.97), (2.5, -0.7, 1.03)):
+        print(f"plus full scale: skew {skew:+} deg, sine phase {phase:+} deg, ratio {ratio}")
+        sine, cosine, sine_phase, cosine_phase, read_skew, read_ratio = trim.plus_shape_figures(
+            plus_points(skew, phase, ratio, offset=0.05))
+        assert read_skew == pytest.approx(skew, abs=1e-9)
+        assert sine_phase == pytest.approx(phase, abs=1e-9)
+        assert cosine_phase == pytest.approx(phase + skew, abs=1e-9)
+        assert read_ratio == pytest.approx(ratio, rel=1e-9)
+        assert np.mean(sine) == pytest.approx(0.0, abs=1e-12)
+        assert np.max(np.abs(sine - 2 * np.sin(2 * np.pi * (trim.FRACTIONS + 0.5) + math.radians(phase)))) < 1e-9
+
+
+def test_plus_full_scale_shapes_give_the_harmonics_and_pins_error():
+    from luzquad import measure, post
+    sine, cosine, *_ = trim.plus_shape_figures(plus_points(second_pct=1.0, offset=-0.2))
+    assert measure.thd_percent(sine, highest=7) == pytest.approx(1.0, rel=1e-6)
+    assert measure.thd_percent(cosine, highest=7) == pytest.approx(0.0, abs=1e-6)
+    assert post.pins_error(sine, cosine) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_plus_full_scale_reads_the_tester_figures_of_a_part_whose_even_part_is_constant():
+    part = replace(typical_parts(3, mismatch=0.025)[2], fixed_offset=0.0)
+    points = part.points()
+    full = trim.shape_figures(points)
+    plus = trim.plus_shape_figures(points[points[:, 1] > 0])
+    for name, number in (("sine phase", 2), ("cosine phase", 3), ("skew", 4)):
+        assert plus[number] == pytest.approx(full[number], abs=1e-9), name
+    assert plus[5] == pytest.approx(full[5], rel=1e-9)
+
+
+def test_garbled_plus_full_scale_points_are_refused():
+    good = plus_points(0.3)
+    minus = good.copy()
+    minus[:, 1] = -trim.FULL_SCALE
+    one_state = good.copy()
+    one_state[16:, 2] = 0
+    cases = {"missing": (np.delete(good, 20, axis=0), "1 of 32 points missing"),
+             "repeated": (np.vstack((good, good[3])), "repeats"),
+             "one chop state": (one_state, "repeats"),
+             "minus full scale": (np.vstack((good, minus)), "not plus full scale"),
+             "not finite": (good.copy(), "not finite"),
+             "off the grid": (good.copy(), "off the 16-point grid"),
+             "signal level": (good.copy(), "not plus full scale"),
+             "chop state": (good.copy(), "neither 0 nor 1"),
+             "columns": (good[:, :4], "rows of five numbers")}
+    cases["not finite"][0][3, 3] = np.inf
+    cases["off the grid"][0][9, 0] -= 2e-6
+    cases["signal level"][0][11, 1] = 0.25
+    cases["chop state"][0][12, 2] = 0.5
+    for label, (points, message) in cases.items():
+        print(f"garbled plus full scale points: {label}")
+        with pytest.raises(TrimError, match=message):
+            trim.plus_shape_figures(points)
