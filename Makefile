@@ -52,7 +52,7 @@ crossings: all
 	signoff sim -j $(JOBS) --out build/records/crossings benches/records.toml startup shaper $(BLOCK_BENCHES) --corner $(CROSSINGS)
 
 channel-mismatch: all
-	signoff sim -j $(JOBS) --out build/records/channel benches/records.toml channel --corner tt --samples 20
+	signoff sim -j $(JOBS) --out build/records/channel benches/records.toml channel --corner tt,slow_cold,fast_hot --samples 20
 
 # Unit tests, then the sign-off of every configuration
 test: all

@@ -21,5 +21,6 @@ wrdata channel.dat v(outip,outin) v(outqp,outqn) v(inp,inn)
 + v(xdut.xcore.xopen.xshaper.sp,xdut.xcore.xopen.tsb) v(xdut.xcore.xopen.xshaper.sn,xdut.xcore.xopen.tsb)
 + v(xdut.xcore.xopen.xshaper.cp,xdut.xcore.xopen.tca) v(xdut.xcore.xopen.xshaper.cn,xdut.xcore.xopen.tca)
 + v(xdut.xcore.xopen.xshaper.cp,xdut.xcore.xopen.tcb) v(xdut.xcore.xopen.xshaper.cn,xdut.xcore.xopen.tcb)
+rusage all
 .endc
 .end

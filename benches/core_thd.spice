@@ -25,5 +25,6 @@ let sine = i(vsn) - i(vsp)
 let cosine = i(vcn) - i(vcp)
 wrdata core_10k.dat sine cosine v(tsa) v(tsb) v(tca) v(tcb)
 rusage time
+rusage all
 .endc
 .end

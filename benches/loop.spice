@@ -67,5 +67,6 @@ foreach loop 1 2 3 4 5 6
   let ratio_imag = imag(ratio)
   wrdata loop_$loop ratio_real ratio_imag
 end
+rusage all
 .endc
 .end

@@ -18,5 +18,6 @@ rrampclock rampclock 0 1meg
 * bench's 6 minutes with eight runs at once in the CI run of 19dcf2b.
 tran 50n 60u 0 200n
 wrnodev loop_start.ic
+rusage all
 .endc
 .end

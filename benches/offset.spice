@@ -13,5 +13,6 @@ save time v(outip) v(outin) v(outqp) v(outqn)
 * 5040412 within 2 nV, from the same records.
 tran 50n 310u 0 1u
 wrdata offset.dat v(outip,outin) v(outqp,outqn)
+rusage all
 .endc
 .end

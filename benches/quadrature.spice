@@ -17,5 +17,6 @@ set wr_vecnames
 save v(fraction) v(level) v(chopo) v(outip) v(outin) v(outqp) v(outqn)
 tran 10u $&stair_stop 0 20u
 wrdata quadrature.dat v(fraction) v(level) v(chopo) v(outip,outin) v(outqp,outqn)
+rusage all
 .endc
 .end

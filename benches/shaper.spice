@@ -48,5 +48,6 @@ tran 2n 220u 0 200n
 let sine = i(vxsn)-i(vxsp)
 let cosine = i(vxcn)-i(vxcp)
 wrdata shaper_10k.dat sine cosine
+rusage all
 .endc
 .end

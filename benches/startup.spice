@@ -25,5 +25,6 @@ wrdata startup.dat v(xdut.xcore.xopen.ib_dac) v(xdut.xcore.xopen.ib_cas) v(xdut.
 wrdata startup_eb.dat v(xdut.xcore.xopen.tsa) v(xdut.xcore.xopen.tsb) v(xdut.xcore.xopen.tca) v(xdut.xcore.xopen.tcb)
 + v(xdut.xcore.xopen.xshaper.snear) v(xdut.xcore.xopen.xshaper.st1) v(xdut.xcore.xopen.xshaper.st2) v(xdut.xcore.xopen.xshaper.st3) v(xdut.xcore.xopen.xshaper.st4) v(xdut.xcore.xopen.xshaper.sfar)
 + v(xdut.xcore.xopen.xshaper.cnear) v(xdut.xcore.xopen.xshaper.ct1) v(xdut.xcore.xopen.xshaper.ct2) v(xdut.xcore.xopen.xshaper.ct3) v(xdut.xcore.xopen.xshaper.ct4) v(xdut.xcore.xopen.xshaper.cfar)
+rusage all
 .endc
 .end

@@ -12,5 +12,6 @@ set wr_vecnames
 save v(fraction) v(level) v(chopo) v(outip) v(outin) v(outqp) v(outqn)
 tran 10u 11.62m 0 20u
 wrdata surface.dat v(fraction) v(level) v(chopo) v(outip,outin) v(outqp,outqn)
+rusage all
 .endc
 .end

@@ -183,5 +183,6 @@ foreach sign pos neg
   alter @vvip[dc] = 0.95
   alter @vvin[dc] = 1.45
 end
+rusage all
 .endc
 .end

@@ -64,5 +64,6 @@ print vip_a vip_b
 meas tran idd_avg avg i(vsup) from=50u to=250u
 let ichop_ua = -idd_avg*1e6 - 86
 print ichop_ua
+rusage all
 .endc
 .end

@@ -121,5 +121,6 @@ let pm_dm_deg = 180 + ph_dm
 let pm_cmfb_deg = 180 + ph_cmfb
 let pm_icm_deg = 180 + ph_icm
 print pm_dm_deg pm_cmfb_deg pm_icm_deg
+rusage all
 .endc
 .end

@@ -97,5 +97,6 @@ let outn_high = v(oin)
 let swing_err_low_mv = (v(oip)-v(oin)+2.5)*1000
 echo "swing points done"
 print outp_low outn_high swing_err_low_mv
+rusage all
 .endc
 .end

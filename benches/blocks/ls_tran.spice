@@ -33,5 +33,6 @@ let ivdd = -i(vdd)
 meas tran idd_static_avg avg ivdd from=110n to=119n
 let idd_static_na = idd_static_avg*1e9
 print idd_static_na
+rusage all
 .endc
 .end

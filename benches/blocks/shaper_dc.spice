@@ -218,5 +218,6 @@ let ispan_ua = 1e6*i(vmspan)
 echo "tap_index31_ua = $&tap_ua"
 echo "iq_index31_ua = $&iq_ua"
 echo "ispan_index31_ua = $&ispan_ua"
+rusage all
 .endc
 .end

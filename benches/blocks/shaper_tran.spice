@@ -48,5 +48,6 @@ let cosine_rms_ua = 1e6*cosine_rms
 echo "sin_mean_ua = $&sine_mean_ua"
 echo "cos_rms_ua = $&cosine_rms_ua"
 rusage time
+rusage all
 .endc
 .end

@@ -92,5 +92,6 @@ meas tran settle_us when i(vtsa)=0.95*tsa_end cross=last
 let settle_us = settle_us*1e6
 let tsa_end_ua = -tsa_end*1e6
 print settle_us tsa_end_ua
+rusage all
 .endc
 .end

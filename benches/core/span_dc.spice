@@ -16,5 +16,6 @@ foreach scale 0.99 0.995 1.0 1.005 1.01
   dc vunit -0.96875 0.97 0.0625
   wrdata span_{$scale}.txt i(vsp) i(vsn) i(vcp) i(vcn)
 end
+rusage all
 .endc
 .end
