@@ -27,8 +27,14 @@ START = 100e-6
 # constant, so the 32 stairs read them as the 64 do, at about two thirds of the time points.
 EVALUATION = (".param stair_levels=1",)
 
-# the stair decks' own relaxed Newton tolerance
-RELAXED = re.compile(r"^\.options\s+reltol=1e-3\s*$", re.I)
+# The stair decks loosen the step control with lines of these kinds, each on a line of its own: any
+# .options line (the configuration's own come with the header), a `set xtrtol`, and .param lines
+# that set only the fixture's clock and tick shapes. A stopped run goes again without all of them.
+OPTIONS = re.compile(r"^\.options?\b", re.I)
+XTRTOL = re.compile(r"^set\s+xtrtol\s*=", re.I)
+PARAMETER = re.compile(r"^\.param\s+(.*)$", re.I)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(?:\{[^}]*\}|\S+)")
+LOOSENED_PARAMETERS = {"clock_spacing", "stair_triangle"}
 TIMESTEP = re.compile(r"Timestep too small")
 
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.I)
@@ -43,9 +49,10 @@ def _environment(name):
     return value
 
 
-def _flatten(path, seen=()):
+def _flatten(path, seen=(), origins=None):
     """Deck text with every project .include inlined and $ROOT filled in, as signoff does for a
-    plain deck. The kit's .lib lines are left as they are."""
+    plain deck. The kit's .lib lines are left as they are. With origins, the file of each line is
+    appended to it."""
     path = Path(path).resolve()
     if path in seen:
         raise MeasureError(f"{path} includes itself")
@@ -57,9 +64,11 @@ def _flatten(path, seen=()):
     for line in lines:
         match = INCLUDE.match(line)
         if match and not os.path.isabs(match.group(1)):
-            out += _flatten(path.parent / match.group(1), seen + (path,))
+            out += _flatten(path.parent / match.group(1), seen + (path,), origins)
         else:
             out.append(line.replace("$ROOT", str(ROOT)))
+            if origins is not None:
+                origins.append(path)
     return out
 
 
@@ -86,6 +95,40 @@ def _codes(codes):
     return [f".param {name.lower()}_code={value}" for name, value in codes.items()]
 
 
+def loosenings(lines, own=None):
+    """Numbers of the lines in a deck body that loosen its step control. With own, only the lines
+    it marks count, so that the fixture's defaults stay."""
+    found = []
+    for number, line in enumerate(lines):
+        if own is not None and not own[number]:
+            continue
+        text = line.strip()
+        parameter = PARAMETER.match(text)
+        if parameter:
+            names = {name.lower() for name in ASSIGNMENT.findall(parameter.group(1))}
+            loose = names & LOOSENED_PARAMETERS
+            if loose and loose != names:
+                raise MeasureError(f"'{text}' sets {', '.join(sorted(loose))} beside other parameters; "
+                                   "a loosening needs a line of its own")
+            if loose:
+                found.append(number)
+        elif OPTIONS.match(text) or XTRTOL.match(text):
+            found.append(number)
+    return found
+
+
+def strict(lines, own=None):
+    """The deck body with every loosening left out, and the lines left out."""
+    loose = set(loosenings(lines, own))
+    kept = [f"* {line.strip()} left out for this run" if number in loose else line
+            for number, line in enumerate(lines)]
+    return kept, [lines[number].strip() for number in sorted(loose)]
+
+
+# reruns without the loosenings in this process, for the bench's own figure
+reruns = 0
+
+
 class SearchFailed(MeasureError):
     """ngspice printed the line that a run was told to stop at."""
 
@@ -108,15 +151,19 @@ def _run(path, log_path, stop_at):
 def simulate(bench, name, codes, tester, extra=(), stop_at=None):
     """Run one bench deck with the given codes and extra lines, at the corner or at the tester's
     conditions, in SIGNOFF_DIR; a failed run raises, as does a log line that matches stop_at.
-    A deck that relaxes the Newton tolerance and stops on 'timestep too small' runs once more at
-    the configuration's own, and says so."""
+    A deck that loosens its step control and stops on 'timestep too small' runs once more without
+    any of its loosenings, and says so."""
+    global reruns
     folder = Path(_environment("SIGNOFF_DIR"))
-    body = _flatten(BENCHES / f"{bench}.spice")
+    deck = (BENCHES / f"{bench}.spice").resolve()
+    origins = []
+    body = _flatten(deck, origins=origins)
     title, body = body[0], body[1:]
     end = max((number for number, line in enumerate(body) if line.strip().lower() == ".end"), default=None)
     if end is None:
         raise MeasureError(f"benches/{bench}.spice has no .end")
-    relaxed = [number for number, line in enumerate(body) if RELAXED.match(line.strip())]
+    # only the bench's own lines loosen; the fixture's hold its defaults
+    strict_body, loosened = strict(body[:end], [origin == deck for origin in origins[1:end + 1]])
 
     # codes last, so that they replace the defaults of codes.spice
     pdk = _environment("PDK_ROOT")
@@ -137,14 +184,13 @@ def simulate(bench, name, codes, tester, extra=(), stop_at=None):
         return None
 
     reason = attempt(body[:end], name)
-    if reason and relaxed and TIMESTEP.search(reason):
-        # The start-up of the V/I's Vbe/R loop stops in some mismatch draws at the relaxed
-        # tolerance and completes at the configured one (note on the start of that loop).
-        print(f"{name}: stopped on '{reason}' at the deck's relaxed tolerance; run again at the configuration's",
+    if reason and loosened and TIMESTEP.search(reason):
+        # The start-up of the V/I's Vbe/R loop stops in some mismatch draws with the loosened step
+        # control and completes with the configured one (note on the start of that loop).
+        print(f"{name}: stopped on '{reason}'; run again without the deck's loosenings: {'; '.join(loosened)}",
               file=sys.stderr)
-        strict = [f"* {line.strip()} left out for this run" if number in relaxed else line
-                  for number, line in enumerate(body[:end])]
-        reason = attempt(strict, f"{name}_strict")
+        reruns += 1
+        reason = attempt(strict_body, f"{name}_strict")
         name = f"{name}_strict"
     if reason:
         raise MeasureError(f"{name}: ngspice failed ({reason}), see {name}.log")
@@ -200,6 +246,7 @@ def quadrature():
     # harmonics 2 to 7, all that 16 points hold
     post._print("thd_sin_dc_pct", measure.thd_percent(sine, highest=7))
     post._print("thd_cos_dc_pct", measure.thd_percent(cosine, highest=7))
+    post._print("strict_reruns", reruns)
 
 
 def after_trim(bench, arguments):
@@ -207,6 +254,7 @@ def after_trim(bench, arguments):
         result = run_trim()
         simulate(bench, bench, result.codes, tester=False)
         post.COMMANDS[bench](arguments)
+        post._print("strict_reruns", reruns)
     return run
 
 
