@@ -16,7 +16,16 @@ vbench bench 0 {vdd}
 
 * Time points every 200 ns through the supply ramp. With only the 200 ns step limit, the cores'
 * start-up stopped on 'timestep too small' in 2 of 20 mismatch samples at tt.
+* A deck that sets clock_spacing gets a trapezoid instead, with its corners that far apart and no
+* 1 ns steps. The default line is kept as it was, because a pulse whose times come from parameters
+* moves the time points of every fixture bench.
+.param clock_spacing=0
+.if (clock_spacing == 0)
 vrampclock rampclock 0 pulse(0 1 0 1n 1n 1n 200n {supply_points})
+.else
+vrampclock rampclock 0 pulse(0 1 0 {clock_spacing} {clock_spacing} {clock_spacing} {4*clock_spacing}
++ {floor(supply_rise/(4*clock_spacing) + 0.5)})
+.endif
 rrampclock rampclock 0 1meg
 
 .include codes.spice

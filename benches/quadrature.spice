@@ -8,8 +8,12 @@ luzquad quadrature: 16 DC ramp points at the pins, plus and minus full scale, bo
 * With stair_levels=1 the run holds plus full scale alone, in both chop states, and ends sooner.
 .csparam stair_stop={stair_start + 2*stair_levels*stair_points*stair_hold}
 
+* Each loosening of the step control sits on a line of its own, because a run that stops on
+* 'timestep too small' goes again without all of them.
 * Newton tolerance relaxed for the stairs: the points read 20 uV from those at reltol=1e-4, in half the time
 .options reltol=1e-3
+* ramp clock with corners 100 ns apart in place of the 1 ns pulses
+.param clock_spacing=100n
 
 .control
 set wr_singlescale
