@@ -57,12 +57,11 @@ def test_the_stair_decks_rerun_without_any_loosening(bench):
 
 def test_every_kind_of_loosening_is_left_out():
     lines = ["* a deck", ".param tester=1 stair_hold=40u", ".options reltol=1e-3", ".OPTION trtol=7",
-             ".param clock_spacing=100n", ".param stair_triangle={1}", ".control",
+             ".param clock_spacing={100n}", ".control",
              "set wr_singlescale", "set xtrtol=7", "tran 10u 1m", ".endc"]
     kept, left_out = trimmed.strict(lines)
-    assert left_out == [".options reltol=1e-3", ".OPTION trtol=7", ".param clock_spacing=100n",
-                        ".param stair_triangle={1}", "set xtrtol=7"]
-    assert kept[0:2] == lines[0:2] and kept[6:8] == lines[6:8] and kept[9:] == lines[9:]
+    assert left_out == [".options reltol=1e-3", ".OPTION trtol=7", ".param clock_spacing={100n}", "set xtrtol=7"]
+    assert kept[0:2] == lines[0:2] and kept[5:7] == lines[5:7] and kept[8:] == lines[8:]
     assert kept[2] == "* .options reltol=1e-3 left out for this run"
 
     # lines that are not the deck's own stay
@@ -78,7 +77,7 @@ def test_a_loosening_beside_other_parameters_is_refused():
 def stair_bench(tmp_path, monkeypatch):
     benches = tmp_path / "benches"
     benches.mkdir()
-    (benches / "fixture.spice").write_text("* fixture\n.param clock_spacing=0\n.param stair_triangle=0\n")
+    (benches / "fixture.spice").write_text("* fixture\n.param clock_spacing=0\n")
     (benches / "stairs.spice").write_text("luzquad stairs\n.include fixture.spice\n.param clock_spacing=100n\n"
                                           ".options reltol=1e-3\n.control\nset xtrtol=7\ntran 10u 1m\n.endc\n.end\n")
     header = tmp_path / "header.spice"
@@ -108,10 +107,10 @@ def test_a_stopped_stair_deck_runs_again_without_its_loosenings(stair_bench, mon
     assert trimmed.reruns == 1
     assert (stair_bench / "trim_strict.log").exists()
 
-    # the rerun's deck holds the fixture's clock and tick and none of the loosenings
+    # the rerun's deck holds the fixture's clock and none of the loosenings
     deck = (stair_bench / "trim_strict.sp").read_text().splitlines()
     left = [deck[number] for number in trimmed.loosenings(deck)]
-    assert left == [".param clock_spacing=0", ".param stair_triangle=0"]
+    assert left == [".param clock_spacing=0"]
     assert "set xtrtol=7" in (stair_bench / "trim.sp").read_text()
 
 
