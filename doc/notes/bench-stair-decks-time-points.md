@@ -1,0 +1,51 @@
+# Time points of the stair decks
+
+The quadrature and surface benches step their forced DC points in one transient from the supply ramp (note on the time step of the tester's stairs). A tester pass at tt without mismatch takes 4611 accepted time points and 13483 Newton iterations. Of the points, 1563 fall in the 10 us supply ramp, where the fixture's ramp clock puts a 1 ns pulse every 200 ns, and 3019 in the 64 stairs, 47 a stair. Each stair spends about 20 of them on its 2 us edge and the first steps after it, because the tick's 1 ns fall ahead of every edge cuts the time step to 0.1 ns and the step then grows back by a factor of 2 a point.
+
+## Loosenings
+
+The stair decks loosen the step control in their own text, one loosening a line:
+
+| line | effect |
+|---|---|
+| `.options reltol=1e-3` | Newton tolerance relaxed for the stairs |
+| `.param clock_spacing=100n` | the ramp clock becomes a trapezoid with corners 100 ns apart, without 1 ns steps |
+
+The fixture's default `clock_spacing=0` selects the old clock line through `.if`, so the fixture benches get exactly the decks they had. A pulse whose times come from parameters instead of the old literal line moved the tester pass at tt from 4611 to 4610 time points, because ngspice prints the times and parses them again.
+
+A stair deck that stops on 'timestep too small' runs again without every one of these lines, that is with the fixture's own clock at the configuration's reltol (luzquad.trimmed). The command's log names the lines it left out, the rerun's log is NAME_strict.log, and the bench prints `strict_reruns`. The rerun costs about twice a plain pass: the tester pass at tt took 7223 time points and 21139 iterations that way (build/scratch/levers/c7).
+
+## What each change saved
+
+Each is a scratch run of the tester pass at tt without mismatch at mid codes, on the benches of da966eb with the change given as extra deck lines, the triangle tick through an `.if` in the stairs and xtrtol as a `set` line in the control block (build/scratch/levers/NAME). The codes are those that the pass chooses, and the last column is the largest move of the 64 points against the pass without the change. The CI run of b09cc4c was using the other cores at the time, so the CPU seconds are only a guide.
+
+| change (run) | time points | in the ramp | a stair | iterations | CPU s | codes | points moved |
+|---|---|---|---|---|---|---|---|
+| none (v0f) | 4611 | 1563 | 47.2 | 13483 | 102 | 16 32 16 16 | |
+| ramp clock with 100 ns corners (bf) | 3965 | 916 | 47.2 | 11879 | 123 | same | 0.33 uV |
+| tick as a triangle (af) | 3680 | 1563 | 32.6 | 11563 | 115 | same | 6.2 uV |
+| both (abf) | 3058 | 916 | 33.0 | 10032 | 81 | same | 6.2 uV |
+| `set xtrtol=7` (c7) | stopped at 7.52 us | | | | | | |
+| `set xtrtol=3` (c3) | stopped at 2.88 us | | | | | | |
+
+The 20 mismatch samples of the quadrature bench at tt, as means over the samples:
+
+| run | tester pass points | iterations | CPU s | evaluation points | iterations | CPU s | stops |
+|---|---|---|---|---|---|---|---|
+| 64-stair evaluation, CI run of b09cc4c | 4675 | 13605 | 123 | 4682 | 13587 | 121 | 0 |
+| 32-stair evaluation, 344ab53 (q32_tt20) | 4675 | 13605 | 131 | 3221 | 10095 | 95 | 0 |
+| ramp clock with 100 ns corners, da966eb (qb_tt20) | 4031 | 12110 | 116 | 2578 | 8620 | 81 | 0 |
+
+The surface bench with the ramp clock of da966eb (build/scratch/sb_tt and sb_corners) completed at tt, slow_cold and fast_hot with no rerun, and read inlf_i_pct and inlf_q_pct of the CI run of b09cc4c to the last printed digit at every corner. Its surface deck took 12437, 12941 and 11901 time points against 13083, 13584 and 12521, and 31969, 33852 and 28721 iterations against 33573, 35354 and 29961.
+
+The 32-stair evaluation kept every code, and moved no figure by more than 3.1e-5 degree (error_deg), 1e-6 of ratio and 5e-5 percent (thd_sin_dc_pct) against the 64 stairs. The ramp clock then kept every code and moved no figure by more than 2.8e-6 degree and 1.9e-5 percent, with no rerun. Both are far below the finest trim step (PHASE, 0.096 degree).
+
+## Tick without its 1 ns fall
+
+The stairs' tick was tried as a triangle whose corners are the ends of each edge alone, selected in the stairs by `.if` so that the other benches kept their tick. It saved 14 points a stair. Over the 20 samples of the quadrature bench at tt it stopped nowhere, kept every code and moved no figure by more than 8.1e-5 degree and 9.7e-5 percent, with the tester pass at 11892 iterations and the evaluation at 9275 (build/scratch/qa_tt20, 17 samples read), or 10407 and 7801 together with the ramp clock (qab_tt20, 19 samples read).
+
+The surface bench at tt stopped with it, alone (build/scratch/sa_tt) and with the ramp clock (sab), at 3.94 ms. That is the start of the edge into stair 96, where the ramp wraps from its last point to its first and the input steps to the next level. Without the 1 ns fall the first step into that edge is 0.2 us instead of 0.1 ns. The rerun without the loosenings completed and read the surface's figures of the CI run of b09cc4c (inlf_i_pct 0.170597 against 0.170583), but it took 19994 time points and 410 s. The triangle tick stops where the deck with the 1 ns fall does not, so it is not taken. A tick that keeps a short first step into the wrap and level edges alone is untried.
+
+## xtrtol
+
+With XSPICE devices in the deck ngspice sets trtol to 1 unless `xtrtol` is set. At 7 the tester pass at tt stopped at 7.52 us of the supply ramp, as in earlier runs, and at 3 it stopped at 2.88 us, both in the V/I's QC, so neither is taken.
