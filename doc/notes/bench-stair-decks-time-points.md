@@ -42,7 +42,7 @@ The 32-stair evaluation kept every code, and moved no figure by more than 3.1e-5
 
 ## Tick without its 1 ns fall
 
-The stairs' tick was tried as a triangle whose corners are the ends of each edge alone, selected in the stairs by `.if` so that the other benches kept their tick. It saved 14 points a stair. Over the 20 samples of the quadrature bench at tt it stopped nowhere, kept every code and moved no figure by more than 8.1e-5 degree and 9.7e-5 percent, with the tester pass at 11892 iterations and the evaluation at 9275 (build/scratch/qa_tt20, 17 samples read), or 10407 and 7801 together with the ramp clock (qab_tt20, 19 samples read).
+The stairs' tick was tried as a triangle whose corners are the ends of each edge alone, selected in the stairs by `.if` so that the other benches kept their tick. It saved 14 points a stair. Over the 20 samples of the quadrature bench at tt it stopped nowhere, kept every code and moved no figure by more than 8.1e-5 degree and 9.7e-5 percent, with the tester pass at 11895 iterations and the evaluation at 9282 (build/scratch/qa_tt20, 19 samples read, the run stopped there), or 10405 and 7804 together with the ramp clock (qab_tt20, all 20).
 
 The surface bench at tt stopped with it, alone (build/scratch/sa_tt) and with the ramp clock (sab), at 3.94 ms. That is the start of the edge into stair 96, where the ramp wraps from its last point to its first and the input steps to the next level. Without the 1 ns fall the first step into that edge is 0.2 us instead of 0.1 ns. The rerun without the loosenings completed and read the surface's figures of the CI run of b09cc4c (inlf_i_pct 0.170597 against 0.170583), but it took 19994 time points and 410 s. The triangle tick stops where the deck with the 1 ns fall does not, so it is not taken. A tick that keeps a short first step into the wrap and level edges alone is untried.
 
