@@ -14,6 +14,9 @@ luzquad quadrature: 16 DC ramp points at the pins, plus and minus full scale, bo
 .options reltol=1e-3
 * ramp clock with corners 100 ns apart in place of the 1 ns pulses
 .param clock_spacing=100n
+* tick without the 1 ns fall ahead of each stair; the surface keeps it, because there the
+* triangle stopped the run at a wrap with a level step
+.param stair_triangle=1
 
 .control
 set wr_singlescale
