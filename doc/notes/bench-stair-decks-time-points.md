@@ -10,10 +10,11 @@ The stair decks loosen the step control in their own text, one loosening a line:
 |---|---|
 | `.options reltol=1e-3` | Newton tolerance relaxed for the stairs |
 | `.param clock_spacing=100n` | the ramp clock becomes a trapezoid with corners 100 ns apart, without 1 ns steps |
+| `.param stair_triangle=1` | quadrature deck only: the stairs' tick becomes a triangle with corners at both ends of each edge alone |
 
-The fixture's default `clock_spacing=0` selects the old clock line through `.if`, so the fixture benches get exactly the decks they had. A pulse whose times come from parameters instead of the old literal line moved the tester pass at tt from 4611 to 4610 time points, because ngspice prints the times and parses them again.
+The fixture's defaults (`clock_spacing=0`, `stair_triangle=0`) select the old clock and tick through `.if`, so the fixture benches get exactly the decks they had. A pulse whose times come from parameters instead of the old literal line moved the tester pass at tt from 4611 to 4610 time points, because ngspice prints the times and parses them again.
 
-A stair deck that stops on 'timestep too small' runs again without every one of these lines, that is with the fixture's own clock at the configuration's reltol (luzquad.trimmed). The command's log names the lines it left out, the rerun's log is NAME_strict.log, and the bench prints `strict_reruns`. The rerun costs about twice a plain pass: the tester pass at tt took 7223 time points and 21139 iterations that way (build/scratch/levers/c7).
+A stair deck that stops on 'timestep too small' runs again without every one of these lines, that is with the fixture's own clock and tick at the configuration's reltol (luzquad.trimmed). The command's log names the lines it left out, the rerun's log is NAME_strict.log, and the bench prints `strict_reruns`. The rerun costs about twice a plain pass: the tester pass at tt took 7223 time points and 21139 iterations that way (build/scratch/levers/c7).
 
 ## What each change saved
 
@@ -44,7 +45,7 @@ The 32-stair evaluation kept every code, and moved no figure by more than 3.1e-5
 
 The stairs' tick was tried as a triangle whose corners are the ends of each edge alone, selected in the stairs by `.if` so that the other benches kept their tick. It saved 14 points a stair. Over the 20 samples of the quadrature bench at tt it stopped nowhere, kept every code and moved no figure by more than 8.1e-5 degree and 9.7e-5 percent, with the tester pass at 11895 iterations and the evaluation at 9282 (build/scratch/qa_tt20, 19 samples read, the run stopped there), or 10405 and 7804 together with the ramp clock (qab_tt20, all 20).
 
-The surface bench at tt stopped with it, alone (build/scratch/sa_tt) and with the ramp clock (sab), at 3.94 ms. That is the start of the edge into stair 96, where the ramp wraps from its last point to its first and the input steps to the next level. Without the 1 ns fall the first step into that edge is 0.2 us instead of 0.1 ns. The rerun without the loosenings completed and read the surface's figures of the CI run of b09cc4c (inlf_i_pct 0.170597 against 0.170583), but it took 19994 time points and 410 s. The triangle tick stops where the deck with the 1 ns fall does not, so it is not taken. A tick that keeps a short first step into the wrap and level edges alone is untried.
+The surface bench at tt stopped with it, alone (build/scratch/sa_tt) and with the ramp clock (sab), at 3.94 ms. That is the start of the edge into stair 96, where the ramp wraps from its last point to its first and the input steps to the next level. Without the 1 ns fall the first step into that edge is 0.2 us instead of 0.1 ns. The rerun without the loosenings completed and read the surface's figures of the CI run of b09cc4c (inlf_i_pct 0.170597 against 0.170583), but it took 19994 time points and 410 s. The triangle tick stops the surface where the deck with the 1 ns fall does not, so the surface keeps the 1 ns fall. The quadrature deck, which stopped nowhere over its 20 samples at tt, takes the triangle (`.param stair_triangle=1`), and a pass that stops with it runs again without it and without the other loosenings. Its samples at slow_cold and fast_hot were first run with it in the CI run that the note on the CPU of a CI run names. A tick that keeps a short first step into the wrap and level edges alone is untried.
 
 ## xtrtol
 
