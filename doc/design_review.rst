@@ -203,8 +203,9 @@ each with its note under doc/notes.
        need less collector-emitter voltage when hot; at fast, hot and 3.0 V the cascode
        gate-bias source went 86 mV into triode.
      - margin at a crossing
-     - Collector offset from an npn13G2 diode (Nx=8), chain mirror at W/L 80; tried and
-       withdrawn while tester passes stop in some mismatch draws (open; note on the Vbe/R loop's start).
+     - Collector offset from an npn13G2 diode (Nx=8), chain mirror at W/L 80; first withdrawn
+       while tester passes stopped in some mismatch draws, then taken in a cell of its own
+       expanded after the amplifiers, with the chain mirror at 160/2 um (V4).
      - cascode block bench at the crossings (chain_margin, vce_min), run by make crossings;
        not in CI.
    * - P2
@@ -222,3 +223,95 @@ each with its note under doc/notes.
        not yet in the tree (open; note on the tail nodes at power-up).
      - reverse_eb_v, printed by the start-up bench at every corner in CI, no row yet:
        1.15 to 1.44 V on the circuit in the tree, 0.30 V worst with the withdrawn fix.
+
+Review of the trimmed channel and its drawn core
+------------------------------------------------
+
+The trimmed channel with its extracted shaper core was reviewed on its own CI record and
+netlists. V1 to V4 are the cases found there. A second reviewer then worked the proposed fixes on
+the CI records of 3cc4b97, a mismatch test of three instances and the I/V amplifier's loop bench
+at fast_hot, and W1 to W5 are its cases, which changed the fixes taken. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - One CI run cost about 350 core-minutes (53 minutes on 8 cores), against a cut at 120
+       minutes and a later machine that may have 2 cores. The 60 quadrature samples, each a
+       tester pass and an evaluation, made about 220 of them, and a third of a run's time points
+       fell in the supply ramp and start-up.
+     - blocks the next stage in CI
+     - Evaluation of the quadrature samples from the 32 stairs at plus full scale; the stair
+       decks' ramp clock without 1 ns pulses, and the quadrature deck's stair tick without its
+       1 ns fall (the surface keeps it, as a surface run at tt stopped without it); each is
+       undone when a stopped stair deck runs again. Every gate kept.
+     - CPU table of one CI run before and after, on one machine (note on the CPU of a CI run);
+       `.ci/run` prints its own CPU and that of each configuration.
+   * - V2
+     - The whole channel over the 20 trimmed samples at tt read sample 18 at 1.12 percent of G.
+       Its 6.66 mV untrimmed I offset is the I/V amplifier's own, because the swap precedes the
+       amplifiers, and at 120 degrees the error counts it 1.45 times.
+     - blocks the 1 percent on 1 part in 20
+     - Input pair and CMFB loads at three times W and L, feedback resistors twice as wide.
+       The amplifier's share of sample 18 fell from 6.59 to 2.43 mV.
+     - static_offset record bench per sample; offset_i and offset_q; `make channel-mismatch`
+       at tt, slow_cold and fast_hot (README).
+   * - V3
+     - At power-up the V/I's subtraction sources push the tail nodes up before the tail copies
+       conduct, 1.15 to 1.44 V of reverse emitter-base bias on the core HBTs, near the kit's
+       1.6 V check.
+     - reliability margin
+     - Three fixes tried and recorded (note on the tail nodes at power-up); not mended.
+     - reverse_eb_v of the start-up bench at every corner in CI, aim 1 V; open in
+       signoff/pending.
+   * - V4
+     - At fast_hot with VDD at 3.0 V the cascode gate-bias chain's xmp2 ran 98 mV into triode.
+     - margin
+     - Collector offset from an npn13G2 diode (Nx 8) in its own cell, chain mirror 160/2 um:
+       +56 mV at fast_hot_low.
+     - cascode_core chain_margin at the corners and crossings (note on the cascode gate-bias
+       chain at fast, hot and 3.0 V).
+   * - W1
+     - With the project's own factors, the 32-stair evaluation, a start-up without the 200 ns
+       clock and xtrtol 7 leave about 213 core-minutes, and 253 without xtrtol 7.
+     - costs CI
+     - A third lever: the stairs' tick without its 1 ns fall, taken in the quadrature deck
+       only. xtrtol 7 and 3 stopped the tester pass in the supply ramp and were not taken, so
+       the figure stays above the aim (ci_time in signoff/pending).
+     - CPU table before and after.
+   * - W2
+     - A swap at the I/V amplifiers' pins puts Rf parallel Cf (2.09 us) inside the chop, which
+       reads Q at 120 degrees 7.7 percent of G off at 10 kHz.
+     - blocks func
+     - No swap at the amplifiers; their input devices were sized instead, keeping pm_dm at
+       69.4 deg and pm_aux at 65.5 deg at fast_hot.
+     - channel bench at every corner; loop rows.
+   * - W3
+     - ngspice draws mismatch in netlist expansion order, so a device added ahead of others
+       redraws every later sample, and a redraw alone can bring 20 samples within 1 percent.
+     - makes a comparison prove nothing
+     - The diode is a cell of its own instanced after the amplifiers, and the rppd it replaced
+       stays as a 1 um link, so every sample keeps its draws. The chopped core offsets of the 20
+       samples agree before and after within 0.14 mV.
+     - static_offset per sample (note on the offset of the I/V amplifiers); untrimmed
+       quadrature and span error per sample from the CI runs before and after.
+   * - W4
+     - The 200 ns clock sits in the fixture that the offset, channel, supply, start-up and fault
+       runs share, and none of them runs again on a stop. The stair decks' rerun knew only an
+       exact reltol line.
+     - costs CI, as a stop fails the run
+     - The fixture benches keep their clock. Each loosening of a stair deck sits on a line of
+       its own, and a stopped stair deck runs again without all of them; the rerun is counted.
+     - CI run; CPU table; tests of the rerun.
+   * - W5
+     - Resizing the chain's mirror recovered only 13 to 18 mV of the 86 to 98 mV.
+     - margin
+     - The Vbe-diode offset, placed after the amplifiers (V4), with the fixture benches of
+       every corner and the fault's channel run completing on it.
+     - cascode_core at the crossings; channel, supply and start-up at three corners.

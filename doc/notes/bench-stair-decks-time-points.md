@@ -9,12 +9,12 @@ The stair decks loosen the step control in their own text, one loosening a line:
 | line | effect |
 |---|---|
 | `.options reltol=1e-3` | Newton tolerance relaxed for the stairs |
-| `.param clock_spacing=100n` | the ramp clock becomes a trapezoid with corners 100 ns apart, without 1 ns steps |
+| `.param clock_spacing=100n` | surface deck only: the ramp clock becomes a trapezoid with corners 100 ns apart, without 1 ns steps |
 | `.param stair_triangle=1` | quadrature deck only: the stairs' tick becomes a triangle with corners at both ends of each edge alone |
 
 The fixture's defaults (`clock_spacing=0`, `stair_triangle=0`) select the old clock and tick through `.if`, so the fixture benches get exactly the decks they had. A pulse whose times come from parameters instead of the old literal line moved the tester pass at tt from 4611 to 4610 time points, because ngspice prints the times and parses them again.
 
-A stair deck that stops on 'timestep too small' runs again without every one of these lines, that is with the fixture's own clock and tick at the configuration's reltol (luzquad.trimmed). The command's log names the lines it left out, the rerun's log is NAME_strict.log, and the bench prints `strict_reruns`. The rerun costs about twice a plain pass: the tester pass at tt took 7223 time points and 21139 iterations that way (build/scratch/levers/c7).
+A stair deck that stops on 'timestep too small' runs again without every one of these lines, that is with the fixture's own clock and tick at the configuration's reltol (luzquad.trimmed). The command's log names the lines it left out, the rerun's log is NAME_strict.log, and the bench prints `strict_reruns`. The rerun costs about twice a plain pass: the tester pass at tt took 7223 time points and 21139 iterations that way (build/scratch/levers/c7). The rerun gives the run's figures for the record, but it does not save the run for sign-off: signoff voids a run in which any ngspice error was printed, so a stopped pass still fails its row (seen in the record below).
 
 ## What each change saved
 
@@ -50,3 +50,18 @@ The surface bench at tt stopped with it, alone (build/scratch/sa_tt) and with th
 ## xtrtol
 
 With XSPICE devices in the deck ngspice sets trtol to 1 unless `xtrtol` is set. At 7 the tester pass at tt stopped at 7.52 us of the supply ramp, as in earlier runs, and at 3 it stopped at 2.88 us, both in the V/I's QC, so neither is taken.
+
+## Ramp clock in the quadrature deck
+
+`make channel-mismatch` on ee75f77, whose quadrature deck had both the ramp clock and the triangle tick, (build/records/channel_clock100n) ran the whole channel after trim over 20 samples at tt, slow_cold and fast_hot. The tester pass of fast_hot sample 12 stopped with 'timestep too small' at 4.18 us of the supply ramp, ngspice naming the V/I's QC; the rerun without the loosenings completed (error_pct 0.203 %), but signoff voided the run, and the row with it. That pass is the same deck and draw as the quadrature bench's tester pass of that sample, so CI would have stopped there too.
+
+The deck of that pass was run again in a scratch folder with one loosening left out at a time:
+
+| loosenings kept | result | time points |
+|---|---|---|
+| reltol 1e-3, ramp clock, triangle tick | stopped at 4.178 us | 375 |
+| reltol 1e-3, ramp clock | stopped at 4.178 us | 375 |
+| reltol 1e-3, triangle tick | completed | 3846 |
+| reltol 1e-3 | completed | 4754 |
+
+The ramp clock with 100 ns corners makes the stop, and the triangle tick does not, so the quadrature deck keeps the 1 ns clock pulses and takes the triangle tick alone. The surface deck keeps the ramp clock: it runs without mismatch, and completed with it at all three corners.
