@@ -247,8 +247,9 @@ at fast_hot, and W1 to W5 are its cases, which changed the fixes taken. No limit
        tester pass and an evaluation, made about 220 of them, and a third of a run's time points
        fell in the supply ramp and start-up.
      - blocks the next stage in CI
-     - Evaluation of the quadrature samples from the 32 stairs at plus full scale; the stair
-       decks' ramp clock without 1 ns pulses, and the quadrature deck's stair tick without its
+     - Evaluation of the quadrature samples from the 32 stairs at plus full scale; the surface
+       deck's ramp clock without 1 ns pulses (the quadrature deck keeps them, as a tester pass
+       at fast_hot stopped without them), and the quadrature deck's stair tick without its
        1 ns fall (the surface keeps it, as a surface run at tt stopped without it); each is
        undone when a stopped stair deck runs again. Every gate kept.
      - CPU table of one CI run before and after, on one machine (note on the CPU of a CI run);
