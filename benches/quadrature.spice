@@ -12,11 +12,9 @@ luzquad quadrature: 16 DC ramp points at the pins, plus and minus full scale, bo
 * 'timestep too small' goes again without all of them.
 * Newton tolerance relaxed for the stairs: the points read 20 uV from those at reltol=1e-4, in half the time
 .options reltol=1e-3
-* The ramp clock keeps its 1 ns pulses here: with corners 100 ns apart the tester pass of
-* fast_hot sample 12 stopped in the supply ramp (note on the stair decks' time points).
-* tick without the 1 ns fall ahead of each stair; the surface keeps it, because there the
-* triangle stopped the run at a wrap with a level step
-.param stair_triangle=1
+* The fixture's ramp clock and stair tick stay as they are: with the clock's corners 100 ns apart
+* the tester pass of fast_hot sample 12 stopped in the supply ramp, and with the tick as a triangle
+* that of tt sample 15 (note on the stair decks' time points).
 
 .control
 set wr_singlescale

@@ -10,7 +10,7 @@ The stair decks loosen the step control in their own text, one loosening a line:
 |---|---|
 | `.options reltol=1e-3` | Newton tolerance relaxed for the stairs |
 | `.param clock_spacing=100n` | surface deck only: the ramp clock becomes a trapezoid with corners 100 ns apart, without 1 ns steps |
-| `.param stair_triangle=1` | quadrature deck only: the stairs' tick becomes a triangle with corners at both ends of each edge alone |
+| `.param stair_triangle=1` | no deck now: the stairs' tick becomes a triangle with corners at both ends of each edge alone |
 
 The fixture's defaults (`clock_spacing=0`, `stair_triangle=0`) select the old clock and tick through `.if`, so the fixture benches get exactly the decks they had. A pulse whose times come from parameters instead of the old literal line moved the tester pass at tt from 4611 to 4610 time points, because ngspice prints the times and parses them again.
 
@@ -64,4 +64,12 @@ The deck of that pass was run again in a scratch folder with one loosening left 
 | reltol 1e-3, triangle tick | completed | 3846 |
 | reltol 1e-3 | completed | 4754 |
 
-The ramp clock with 100 ns corners makes the stop, and the triangle tick does not, so the quadrature deck keeps the 1 ns clock pulses and takes the triangle tick alone. The surface deck keeps the ramp clock: it runs without mismatch, and completed with it at all three corners.
+The ramp clock with 100 ns corners makes that stop, and the triangle tick does not, so the quadrature deck was given the triangle tick alone. The surface deck keeps the ramp clock: it runs without mismatch, and completed with it at all three corners.
+
+## Triangle tick alone
+
+`make channel-mismatch` on d1b4176 with that deck (build/records/channel) then stopped in the tester pass of tt sample 15, at 5.09 us of the supply ramp, ngspice naming a core HBT (x106 of shaper_core). Its rerun without the loosenings completed (codes 16, 19, 16, 17; error_pct 0.311 %), and signoff voided that run as well. Every stop of a stair deck seen so far came in the supply ramp at reltol 1e-3, in a different sample for each change of the deck's time points, and the run of each sample is deterministic: a deck that has stopped in one draw stops there in every CI run.
+
+One more attempt kept the ramp at the configuration's reltol and loosened only the stairs: `stop when time > 20u`, the transient, then `option reltol=1e-3`, `delete all` and `resume` in the control block. The tester pass of tt sample 15 completed that way, but with 6905 time points and 21391 iterations, about those of a pass at reltol 1e-4 throughout (7631 and 22407 for its rerun): ngspice 45 does not apply an option changed while an analysis is halted when it resumes. It is not taken.
+
+The quadrature deck therefore keeps the fixture's ramp clock and tick, with reltol 1e-3 and the 32-stair evaluation; its tester passes are those of the CI run of b09cc4c in their deck, on the circuit of the tree.
