@@ -8,13 +8,10 @@ luzquad quadrature: 16 DC ramp points at the pins, plus and minus full scale, bo
 * With stair_levels=1 the run holds plus full scale alone, in both chop states, and ends sooner.
 .csparam stair_stop={stair_start + 2*stair_levels*stair_points*stair_hold}
 
-* Each loosening of the step control sits on a line of its own, because a run that stops on
-* 'timestep too small' goes again without all of them.
-* Newton tolerance relaxed for the stairs: the points read 20 uV from those at reltol=1e-4, in half the time
-.options reltol=1e-3
-* The fixture's ramp clock and stair tick stay as they are: with the clock's corners 100 ns apart
-* the tester pass of fast_hot sample 12 stopped in the supply ramp, and with the tick as a triangle
-* that of tt sample 15 (note on the stair decks' time points).
+* No loosening of the step control: at reltol 1e-3 the tester pass of tt sample 15 stopped in the
+* supply ramp, and with the ramp clock's corners 100 ns apart that of fast_hot sample 12 (note on
+* the stair decks' time points). The deck runs at the configuration's reltol, with the fixture's
+* ramp clock and stair tick.
 
 .control
 set wr_singlescale

@@ -45,7 +45,12 @@ def own_lines(bench):
     return body, [origin == deck for origin in origins]
 
 
-@pytest.mark.parametrize("bench", ["quadrature", "surface"])
+def test_the_quadrature_deck_loosens_nothing():
+    body, own = own_lines("quadrature")
+    assert trimmed.loosenings(body, own) == []
+
+
+@pytest.mark.parametrize("bench", ["surface"])
 def test_the_stair_decks_rerun_without_any_loosening(bench):
     body, own = own_lines(bench)
     kept, left_out = trimmed.strict(body, own)

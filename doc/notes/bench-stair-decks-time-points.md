@@ -8,7 +8,7 @@ The stair decks loosen the step control in their own text, one loosening a line:
 
 | line | effect |
 |---|---|
-| `.options reltol=1e-3` | Newton tolerance relaxed for the stairs |
+| `.options reltol=1e-3` | surface deck only: Newton tolerance relaxed for the whole run |
 | `.param clock_spacing=100n` | surface deck only: the ramp clock becomes a trapezoid with corners 100 ns apart, without 1 ns steps |
 | `.param stair_triangle=1` | no deck now: the stairs' tick becomes a triangle with corners at both ends of each edge alone |
 
@@ -45,7 +45,7 @@ The 32-stair evaluation kept every code, and moved no figure by more than 3.1e-5
 
 The stairs' tick was tried as a triangle whose corners are the ends of each edge alone, selected in the stairs by `.if` so that the other benches kept their tick. It saved 14 points a stair. Over the 20 samples of the quadrature bench at tt it stopped nowhere, kept every code and moved no figure by more than 8.1e-5 degree and 9.7e-5 percent, with the tester pass at 11895 iterations and the evaluation at 9282 (build/scratch/qa_tt20, 19 samples read, the run stopped there), or 10405 and 7804 together with the ramp clock (qab_tt20, all 20).
 
-The surface bench at tt stopped with it, alone (build/scratch/sa_tt) and with the ramp clock (sab), at 3.94 ms. That is the start of the edge into stair 96, where the ramp wraps from its last point to its first and the input steps to the next level. Without the 1 ns fall the first step into that edge is 0.2 us instead of 0.1 ns. The rerun without the loosenings completed and read the surface's figures of the CI run of b09cc4c (inlf_i_pct 0.170597 against 0.170583), but it took 19994 time points and 410 s. The triangle tick stops the surface where the deck with the 1 ns fall does not, so the surface keeps the 1 ns fall. The quadrature deck, which stopped nowhere over its 20 samples at tt, takes the triangle (`.param stair_triangle=1`), and a pass that stops with it runs again without it and without the other loosenings. Its samples at slow_cold and fast_hot were first run with it in the CI run that the note on the CPU of a CI run names. A tick that keeps a short first step into the wrap and level edges alone is untried.
+The surface bench at tt stopped with it, alone (build/scratch/sa_tt) and with the ramp clock (sab), at 3.94 ms. That is the start of the edge into stair 96, where the ramp wraps from its last point to its first and the input steps to the next level. Without the 1 ns fall the first step into that edge is 0.2 us instead of 0.1 ns. The rerun without the loosenings completed and read the surface's figures of the CI run of b09cc4c (inlf_i_pct 0.170597 against 0.170583), but it took 19994 time points and 410 s. The triangle tick stops the surface where the deck with the 1 ns fall does not, so the surface keeps the 1 ns fall. The quadrature deck, which stopped nowhere over its 20 samples at tt, was given the triangle next; the sections below tell why it has no loosening now. A tick that keeps a short first step into the wrap and level edges alone is untried.
 
 ## xtrtol
 
@@ -66,10 +66,11 @@ The deck of that pass was run again in a scratch folder with one loosening left 
 
 The ramp clock with 100 ns corners makes that stop, and the triangle tick does not, so the quadrature deck was given the triangle tick alone. The surface deck keeps the ramp clock: it runs without mismatch, and completed with it at all three corners.
 
-## Triangle tick alone
+## Reltol 1e-3 on the circuit of the tree
 
-`make channel-mismatch` on d1b4176 with that deck (build/records/channel) then stopped in the tester pass of tt sample 15, at 5.09 us of the supply ramp, ngspice naming a core HBT (x106 of shaper_core). Its rerun without the loosenings completed (codes 16, 19, 16, 17; error_pct 0.311 %), and signoff voided that run as well. Every stop of a stair deck seen so far came in the supply ramp at reltol 1e-3, in a different sample for each change of the deck's time points, and the run of each sample is deterministic: a deck that has stopped in one draw stops there in every CI run.
+`make channel-mismatch` on dfbc457, with the triangle tick alone, then stopped in the tester pass of tt sample 15, at 5.08568 us of the supply ramp, ngspice naming a core HBT (x106 of shaper_core). Its rerun without the loosenings completed (codes 16, 19, 16, 17; error_pct 0.311 %), and signoff voided that run as well. The CI run of 845226e, whose quadrature deck kept the fixture's clock and tick and only reltol 1e-3, stopped in the same pass at the same time and device: the tick acts from the first stair at 100 us, so the two decks are the same through the ramp. The stop comes with reltol 1e-3 on this circuit in that draw, and the ramp clock only moves it to another draw. The run of each sample is deterministic, so a deck that has stopped in one draw stops there in every CI run. Every stop of a stair deck seen so far came in the supply ramp at reltol 1e-3; no run at the configuration's reltol 1e-4 has stopped, neither a rerun of a stopped pass nor a fixture bench (channel, offset, start-up, supply) in any sample.
 
 One more attempt kept the ramp at the configuration's reltol and loosened only the stairs: `stop when time > 20u`, the transient, then `option reltol=1e-3`, `delete all` and `resume` in the control block. The tester pass of tt sample 15 completed that way, but with 6905 time points and 21391 iterations, about those of a pass at reltol 1e-4 throughout (7631 and 22407 for its rerun): ngspice 45 does not apply an option changed while an analysis is halted when it resumes. It is not taken.
 
-The quadrature deck therefore keeps the fixture's ramp clock and tick, with reltol 1e-3 and the 32-stair evaluation; its tester passes are those of the CI run of b09cc4c in their deck, on the circuit of the tree.
+The quadrature deck therefore loosens nothing: it runs at the configuration's reltol with the fixture's ramp clock and tick, and keeps the 32-stair evaluation. That costs more CPU than the passes at reltol 1e-3 that it replaces (note on the CPU of a CI run). The surface deck keeps reltol 1e-3 and the ramp clock: it has no mismatch samples, and its three runs complete.
+

@@ -4,4 +4,39 @@
 
 The trim of sample 18 is good: in the quadrature bench of the CI run on the same commit its trimmed quadrature error is 0.047 deg and its quasi-static error at the pins 0.076 %. The same sample has the worst untrimmed output offset of the run, 6.66 mV on I (offset_i, limit 10 mV). The channel's error is taken on the means of the outputs, offset included, so 6.7 mV of a 1.05 V reading is 0.64 % before any shape or phase error, and the rest of the channel's error adds to it. The offset row and the channel row are each within budget alone, but the offset budget of 10 mV is 1 % of G by itself.
 
-Not fixed yet. The levers are the I/V amplifier's input offset (3 mV of the budget) and the residue of the chopping; a host that removes the offset at zero input would also close it, but the specification's row is taken without that.
+The levers were the I/V amplifier's input offset (3 mV of the budget) and the residue of the chopping; a host that removes the offset at zero input would also close it, but the specification's row is taken without that.
+
+## Fix and the record at three corners
+
+The I/V amplifiers' input pair and CMFB loads were made three times as wide and long, and their feedback resistors twice as wide (note on the offset of the I/V amplifiers). Sample 18's static I offset fell from 6.59 to 2.43 mV with every mismatch draw kept.
+
+`make channel-mismatch` on the benches of dfbc457 (build/records/channel, with the shaper core extracted) then ran the whole channel after trim over the 20 samples at tt, slow_cold and fast_hot. Its tester passes used the quadrature deck with the triangle stair tick, which is not in the tree now (note on the stair decks' time points); the channel transient itself does not depend on the quadrature deck, only on the codes that the pass chooses. Every sample read within 1 % of its own in-phase reading: worst 0.565 % at tt (sample 12), 0.552 % at slow_cold (sample 13) and 0.611 % at fast_hot (sample 18). Sample 18 at tt read 0.548 %.
+
+The tester pass of tt sample 15 stopped in the supply ramp with that deck and ran again without its loosenings; signoff voided that run, so the record's func_mismatch row reads 'not measured' at tt, and the 0.311 % of that sample is the rerun's. CODES_SENTENCE
+
+Error in percent of each sample's own in-phase reading at full scale and 0 degrees:
+
+| sample | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| none | 0.254 | 0.249 | 0.212 |
+| 1 | 0.434 | 0.412 | 0.412 |
+| 2 | 0.490 | 0.527 | 0.395 |
+| 3 | 0.486 | 0.440 | 0.517 |
+| 4 | 0.486 | 0.424 | 0.144 |
+| 5 | 0.348 | 0.356 | 0.341 |
+| 6 | 0.445 | 0.428 | 0.453 |
+| 7 | 0.419 | 0.520 | 0.276 |
+| 8 | 0.380 | 0.313 | 0.450 |
+| 9 | 0.371 | 0.412 | 0.313 |
+| 10 | 0.367 | 0.399 | 0.300 |
+| 11 | 0.434 | 0.447 | 0.514 |
+| 12 | 0.565 | 0.439 | 0.203 |
+| 13 | 0.327 | 0.552 | 0.321 |
+| 14 | 0.295 | 0.263 | 0.296 |
+| 15 | 0.311 (rerun) | 0.489 | 0.360 |
+| 16 | 0.313 | 0.295 | 0.335 |
+| 17 | 0.237 | 0.222 | 0.238 |
+| 18 | 0.548 | 0.507 | 0.611 |
+| 19 | 0.406 | 0.310 | 0.188 |
+| 20 | 0.295 | 0.357 | 0.186 |
+
