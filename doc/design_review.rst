@@ -247,11 +247,12 @@ at fast_hot, and W1 to W5 are its cases, which changed the fixes taken. No limit
        tester pass and an evaluation, made about 220 of them, and a third of a run's time points
        fell in the supply ramp and start-up.
      - blocks the next stage in CI
-     - Evaluation of the quadrature samples from the 32 stairs at plus full scale; the surface
-       deck's ramp clock without 1 ns pulses (the quadrature deck keeps them, as a tester pass
-       at fast_hot stopped without them), and the quadrature deck's stair tick without its
-       1 ns fall (the surface keeps it, as a surface run at tt stopped without it); each is
-       undone when a stopped stair deck runs again. Every gate kept.
+     - Evaluation of the quadrature samples from the 32 stairs at plus full scale, and the
+       surface deck's ramp clock without 1 ns pulses. The quadrature deck's own loosenings went:
+       at reltol 1e-3 the tester pass of tt sample 15 stops in the supply ramp on this circuit,
+       the ramp clock moved the stop to fast_hot sample 12, and signoff voids a run that ran
+       again after a stop, so the deck runs at the configuration's reltol. Every gate kept; the
+       CPU rose, and the budget is not met (ci_time in signoff/pending).
      - CPU table of one CI run before and after, on one machine (note on the CPU of a CI run);
        `.ci/run` prints its own CPU and that of each configuration.
    * - V2
@@ -282,9 +283,9 @@ at fast_hot, and W1 to W5 are its cases, which changed the fixes taken. No limit
      - With the project's own factors, the 32-stair evaluation, a start-up without the 200 ns
        clock and xtrtol 7 leave about 213 core-minutes, and 253 without xtrtol 7.
      - costs CI
-     - A third lever: the stairs' tick without its 1 ns fall, taken in the quadrature deck
-       only. xtrtol 7 and 3 stopped the tester pass in the supply ramp and were not taken, so
-       the figure stays above the aim (ci_time in signoff/pending).
+     - A third lever, the stairs' tick without its 1 ns fall, stopped the surface at a wrap;
+       xtrtol 7 and 3 stopped the tester pass in the supply ramp; none is taken, and the figure
+       stays above the budget (ci_time in signoff/pending).
      - CPU table before and after.
    * - W2
      - A swap at the I/V amplifiers' pins puts Rf parallel Cf (2.09 us) inside the chop, which

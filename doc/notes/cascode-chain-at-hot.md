@@ -41,3 +41,5 @@ With the diode in its own cell on 457c635, every fixture bench without a rerun c
 | supply idd_ma | 1.281 mA | 0.950 mA | 1.770 mA | 1.28 mA at tt |
 
 The planted fault's channel run also completed at tt (a copy of 2ec8410 with the fault's patch, build/scratch/fault_channel_h1) and read 79.46 %, so func_typ still catches it. The 60 mismatch tester passes of the quadrature bench were not run on this circuit, so whether one of them stops with the diode in place is not shown here.
+
+They were run since. With the quadrature deck at reltol 1e-3, the tester pass of tt sample 15 stopped in the supply ramp on this circuit, ngspice naming a core HBT; the deck now runs at the configuration's reltol, and the CI run of 2f602ef completed all 60 tester passes and evaluations with no stop (note on the stair decks' time points).

@@ -20,7 +20,7 @@ Lead for the fix: the stair decks (quadrature and surface) relax reltol to 1e-3 
 
 ## What the benches do now
 
-The quadrature and surface benches run again at the configuration's reltol 1e-4 a transient that stopped on 'timestep too small' at their own 1e-3, and say so in the command's log (luzquad.trimmed). On the netlist and seed of the CI run of 5040412, the tester pass of fast_hot sample 7 stopped at 4.33 us at 1e-3 and completed at 1e-4, giving the codes that the current netlist's sample 7 gets in one run (INDEX 17, PHASE 45, QUAD 15, QGAIN 16). A stopped pass costs about twice a plain one.
+The quadrature and surface benches run again at the configuration's reltol 1e-4 a transient that stopped on 'timestep too small' at their own 1e-3, and say so in the command's log (luzquad.trimmed). On the netlist and seed of the CI run of 5040412, the tester pass of fast_hot sample 7 stopped at 4.33 us at 1e-3 and completed at 1e-4, giving the codes that the current netlist's sample 7 gets in one run (INDEX 17, PHASE 45, QUAD 15, QGAIN 16). A stopped pass costs about twice a plain one. signoff voids a run in which any ngspice error was printed, so the rerun gives the figure for the record but not the row; since 2f602ef the quadrature deck runs at reltol 1e-4 from the start, and only the surface, which has no mismatch draws, still runs at 1e-3 (note on the stair decks' time points).
 
 Runs of this session point at QC again and again: in the supply ramp the stop of fast_hot sample 7 comes at a smooth point (VDD 1.43 V, NB 0.50 V rising at 0.3 V/us, NQC 50 mV below VDD, no fast change on any of the loop's nodes over the last 2 us), and every cheaper stepping of the tester's pass (note on the time step of the tester's stairs) stopped in QC first. The loop itself is not mended: the stop is in the simulator's Newton iteration on the kit's VBIC model at that bias, and no change to the circuit that holds over every draw has been found.
 
