@@ -85,3 +85,7 @@ The larger input devices lower the first stage's pole and add about 9 dB of DC l
 | fast_hot | 71.2 / 69.4 deg | 66.9 / 65.5 deg | 96.2 / 99.5 deg | 3.71 / 3.32 MHz |
 
 The limit of pm_dm and pm_aux is 55 deg. The amplifier's own loop bench (benches/records.toml, iv_loop) at fast_hot read pm_dm 70.4 / 68.7 deg, pm_cmfb 66.8 / 65.5 deg and pm_icm 85.3 / 89.1 deg (build/scratch/ivloop_old, build/scratch/ivloop_h1_fix). Its run on 457c635 itself stopped on a node that the diode cell had moved out of shaper_cascode (xcas1.bot, build/scratch/ivloop_h1), which 2ec8410 mends.
+
+## CPU of the static offset bench
+
+`signoff sim benches/records.toml static_offset --corner tt,slow_cold,fast_hot` on d1b4176 (build/records/static_cpu2), with ngspice under `/usr/bin/time`: 91.3, 103.3 and 63.2 s of CPU (user and system) at tt, slow_cold and fast_hot without mismatch, 2679, 2912 and 2046 accepted time points, while other simulations shared the machine. Twenty samples at tt cost about 30 core-minutes. It is a record bench outside CI.
