@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
 PEX := build/layout/shaper_core.pex.spice
 
-.PHONY: all netlists cosim layout extracted test clean crossings channel-mismatch
+.PHONY: all netlists cosim layout extracted test clean crossings channel-mismatch noise
 
 all: netlists cosim layout extracted
 
@@ -53,6 +53,9 @@ crossings: all
 
 channel-mismatch: all
 	signoff sim -j $(JOBS) --out build/records/channel benches/records.toml channel --corner tt,slow_cold,fast_hot --samples 20
+
+noise: all
+	signoff sim --out build/records/noise signoff/luzquad.toml noise --corner tt,slow_cold,fast_hot
 
 # Unit tests, then the sign-off of every configuration
 test: all

@@ -12,10 +12,13 @@ vbench bench 0 {vdd}
 .include codes.spice
 vchop chop 0 0
 
-* ramp at the wrap, pickup at zero
-vunit unit 0 -1
+* ramp at the wrap unless the including deck sets ramp_unit, pickup at zero
+.param ramp_unit=-1
+vunit unit 0 {ramp_unit}
 xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common} rise={supply_rise}
-vsignal signal 0 0
+* an AC value for the noise bench's input, zero unless that deck sets it
+.param signal_ac=0
+vsignal signal 0 dc 0 ac {signal_ac}
 xpickup signal inp inn pickup rise={supply_rise}
 xiptat iptat bench 0 iptat_source
 
