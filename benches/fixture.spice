@@ -28,7 +28,7 @@ vrampclock rampclock 0 pulse(0 1 0 {clock_spacing} {clock_spacing} {clock_spacin
 .endif
 rrampclock rampclock 0 1meg
 
-.include codes.spice
+.include register.spice
 
 * reset pulse, reference and ramp, both wrapping at start + k period
 vreset rstn_source 0 pwl(0 {vdd_core} 1u {vdd_core} 1.002u 0 4u 0 4.002u {vdd_core})
@@ -57,8 +57,7 @@ xpickup signal inp inn pickup rise={supply_rise}
 xbias iptat bench 0 iptat_source
 
 xdut vdd 0 vddd inp inn rampp rampn rspanp rspann iptat ref rstn chopo
-+ outip outin outqp outqn index0 index1 index2 index3 index4 quad0 quad1 quad2 quad3 quad4
-+ phase0 phase1 phase2 phase3 phase4 phase5 qgain0 qgain1 qgain2 qgain3 qgain4 luzquad
++ outip outin outqp outqn trim_sck trim_sdi trim_ld trim_sdo luzquad
 
 xloadi outip outin output_load
 xloadq outqp outqn output_load

@@ -23,6 +23,10 @@ POINTS = 16
 HOLD = 40e-6
 START = 100e-6
 
+# Runs at the corner load their codes through the trim register; the tester's pass runs at the
+# mid codes that the register resets to.
+LOAD = ".param trim_load=1"
+
 # The evaluation at the corner steps plus full scale alone, in both chop states. Its figures ignore a
 # constant, so the 32 stairs read them as the 64 do, at about two thirds of the time points.
 EVALUATION = (".param stair_levels=1",)
@@ -173,7 +177,7 @@ def simulate(bench, name, codes, tester, extra=(), stop_at=None):
     def attempt(lines, log_name):
         deck = [f"{title} ({'tester pass at 27 C and 3.3 V' if tester else 'at the corner'})",
                 *_header(tester), f'.include "{_environment("SIGNOFF_NETLIST")}"', f'.include "{pdk}/{STANDARD_CELLS}"',
-                *lines, *_codes(codes), *extra, ".end"]
+                *lines, *_codes(codes), *([] if tester else [LOAD]), *extra, ".end"]
         path = folder / f"{log_name}.sp"
         path.write_text("\n".join(deck) + "\n")
         print(f"{log_name}: simulating benches/{bench}.spice {where}", file=sys.stderr)
