@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
 PEX := build/layout/shaper_core.pex.spice
 
-.PHONY: all netlists cosim layout extracted test clean crossings channel-mismatch
+.PHONY: all netlists cosim model layout extracted test clean crossings channel-mismatch
 
-all: netlists cosim layout extracted
+all: netlists cosim model layout extracted
 
 # Netlist every leaf schematic
 netlists: $(NETLISTS)
@@ -26,6 +26,13 @@ cosim: build/cosim/luzquad_ctrl.vvp
 build/cosim/luzquad_ctrl.vvp: rtl/luzquad_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# Signal path model for ngspice
+model: build/model/luzquad.osdi
+
+build/model/luzquad.osdi: model/luzquad.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # Drawn shaper core, from its KLayout script
 layout: build/layout/shaper_core.gds
