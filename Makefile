@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
 PEX := build/layout/shaper_core.pex.spice
 
-.PHONY: all netlists cosim model layout extracted test clean crossings channel-mismatch
+.PHONY: all netlists cosim logic model layout extracted test clean crossings channel-mismatch
 
-all: netlists cosim model layout extracted
+all: netlists cosim logic model layout extracted
 
 # Netlist every leaf schematic
 netlists: $(NETLISTS)
@@ -26,6 +26,27 @@ cosim: build/cosim/luzquad_ctrl.vvp
 build/cosim/luzquad_ctrl.vvp: rtl/luzquad_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# Reset test on the RTL and on a gate netlist of the kit's cells
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+logic: build/logic/reset_rtl.vvp build/logic/reset_gates.vvp
+
+build/logic/luzquad_ctrl_gates.v: rtl/luzquad_ctrl.sv
+	@mkdir -p $(dir $@)
+	yosys -q -l build/logic/gates.log -p "read_verilog -sv $<; synth -flatten -top luzquad_ctrl; \
+	    dfflibmap -liberty $(STDCELL_TYP); abc -liberty $(STDCELL_TYP); \
+	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
+	    write_verilog -noattr $@"
+
+build/logic/reset_rtl.vvp: benches/logic/reset_test.sv rtl/luzquad_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# Icarus says 'sorry' to the cells' conditional timing paths, which a zero-delay test does not use
+build/logic/reset_gates.vvp: benches/logic/reset_test.sv build/logic/luzquad_ctrl_gates.v
+	iverilog -g2012 -o $@ $^ $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v \
+	    2> build/logic/reset_gates.log || { cat build/logic/reset_gates.log; exit 1; }
 
 # Signal path model for ngspice
 model: build/model/luzquad.osdi
