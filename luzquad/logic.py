@@ -24,7 +24,7 @@ REF_EDGE = 2e-9
 REF_HIGH = 2e-6
 SPAN = 1.32
 
-# Core offset terms and fixed parameters that the deck gives the model
+# Core offset terms and fixed parameters that the bench gives the model
 RT = 216e3
 I0 = 20e-6
 BETA = 300
@@ -199,6 +199,8 @@ def stimulus(plan):
     lines += _pwl("vrampp", "rampp_source", [(time, 1.2 + value / 2) for time, value in ramp_points])
     lines += _pwl("vrampn", "rampn_source", [(time, 1.2 - value / 2) for time, value in ramp_points])
 
+    lines.append(f".model signal_path luzquad_model span={SPAN:g} rt={RT:g} i0={I0:g} beta={BETA:g} "
+                 f"imbalance_i={IMBALANCE_I:g} imbalance_q={IMBALANCE_Q:g}")
     lines.append(f".tran 10n {plan.stop:.9g} 0 1u")
     return "\n".join(lines) + "\n"
 

@@ -1,8 +1,8 @@
 luzquad logic bench: the control logic in Icarus drives the signal path model through its codes and chop
 
 * luzquad.logic runs this deck in a folder of its own, beside the compiled logic, the compiled
-* model, the bench instruments and the stimulus it writes: TRIM_SCK, TRIM_SDI, TRIM_LD, RSTN, REF
-* and the DC ramp points, with the .tran line
+* model, the bench instruments and the stimulus it writes: TRIM_SCK, TRIM_SDI, TRIM_LD, RSTN, REF,
+* the DC ramp points, the model's parameters and the .tran line
 .include instruments.spice
 .include logic_stimulus.spice
 
@@ -53,11 +53,10 @@ rchopo chopo 0 1meg
 rsdo trim_sdo 0 1meg
 
 * signal path model at its trimmed codes, the mid codes
-* The core offset terms are set so that the chop state shows in both outputs.
+* Its .model line is in the stimulus, with core offset terms that show the chop state in both outputs.
 nmodel vdd 0 inp inn rampp rampn chop outip outin outqp outqn
 + index4 index3 index2 index1 index0 phase5 phase4 phase3 phase2 phase1 phase0
 + quad4 quad3 quad2 quad1 quad0 qgain4 qgain3 qgain2 qgain1 qgain0 signal_path
-.model signal_path luzquad_model span=1.32 rt=216e3 i0=20e-6 beta=300 imbalance_i=0.02 imbalance_q=-0.015
 xloadi outip outin output_load
 xloadq outqp outqn output_load
 
