@@ -11,7 +11,11 @@
 
 * supplies
 vdd vdd 0 pwl(0 {supply_start*vdd} {supply_rise} {vdd})
-vddd vddd 0 pwl(0 {supply_start*vdd_core} {supply_rise} {vdd_core})
+* The logic supply is up within 1 us, ahead of VDD, as the datasheet asks. Ramped with VDD, the
+* level shifters read every code bit and the chop as 1 until VDDD passed their thresholds, and the
+* flip of all of them at once stopped tester passes near 4.9 us on 'timestep too small'.
+.param logic_rise=1u
+vddd vddd 0 pwl(0 {supply_start*vdd_core} {logic_rise} {vdd_core})
 vbench bench 0 {vdd}
 
 * Time points every 200 ns through the supply ramp. With only the 200 ns step limit, the cores'

@@ -11,7 +11,7 @@
 * first and each code's top bit first, then a TRIM_SCK edge with TRIM_LD and TRIM_SDI high to load.
 * Every edge starts on a corner of the fixture's 200 ns ramp clock and takes 1 ns, as its edges do:
 * edges off that grid cost about 36 time points a bit in a run at tt, on it about 15.
-* TRIM_SDI changes 2 ns after each rising TRIM_SCK edge, which holds it past the edge.
+* TRIM_SDI changes with the falling edge of TRIM_SCK, 2 ns after its rising edge.
 .param trim_start=4.6u trim_bit=200n
 .func codebit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 .func trim_time(time) {trim_load ? time : time + 1}

@@ -58,11 +58,13 @@ The start-up bench prints the largest emitter-over-base voltage of any core HBT 
 | RSPANP, RSPANN | output | span reference for the ramp generator, high-impedance load only |
 | IPTAT | input | PTAT bias current, 10 uA at 27 C, sunk from the macro |
 | REF | input | 1.2 V logic, rising edge at each ramp wrap |
-| RSTN | input | 1.2 V logic, active-low reset of the chop phase |
+| RSTN | input | 1.2 V logic, active-low reset of the chop phase and the trim codes (to mid codes) |
 | CHOPO | output | 1.2 V logic, present chop phase |
 | OUTIP, OUTIN | output | I, 2 V peak differential full scale, common mode VDD/2 |
 | OUTQP, OUTQN | output | Q, as OUTI |
-| INDEX[4:0], QUAD[4:0], PHASE[5:0], QGAIN[4:0] | input | trim codes at VDD logic, driven directly until the trim register exists |
+| TRIM_SCK | input | 1.2 V logic, trim register clock, 10 MHz at most, sampled on its rising edge |
+| TRIM_SDI, TRIM_LD | input | 1.2 V logic, serial data and operation of the trim register |
+| TRIM_SDO | output | 1.2 V logic, top bit of the trim register's shift register |
 
 ## Trim
 
@@ -79,7 +81,21 @@ The tester forces 16 DC ramp points at (k + 0.5)/16 - 0.5 of the span at the RAM
 
     python3 -m luzquad.trim POINTS_FILE [--used INDEX=16,PHASE=32,QUAD=16,QGAIN=16]
 
-The file holds one point a line, `fraction signal chop out_i out_q`. The procedure refuses a missing, repeated, non-finite or off-grid point, a level that is not full scale, a chop state other than 0 or 1, and a shape without a fundamental, and a part whose code would leave its range can't be trimmed. The benches measure such a part at the ends of its codes, so that its rows fail with a figure. Every bench taken after trim (quadrature, channel, shaper, surface) runs luzquad/trimmed.py, which simulates the tester's pass at 27 C and 3.3 V on the corner's process and sample, trims, and then simulates the bench at the corner with the codes it chose. The offset bench and the untrimmed quadrature figure stay at the mid codes.
+The codes are held in the trim register of the control logic, which resets to the mid codes (INDEX 16, PHASE 32, QUAD 16, QGAIN 16) and is written and read through TRIM_SCK, TRIM_SDI, TRIM_LD and TRIM_SDO. A frame is 21 bits, sent first bit first: INDEX[4:0], PHASE[5:0], QUAD[4:0], QGAIN[4:0]. Each rising edge of TRIM_SCK shifts TRIM_SDI in while TRIM_LD is low; with TRIM_LD high it loads the held codes from the shift register when TRIM_SDI is 1, and captures the held codes into the shift register when TRIM_SDI is 0. TRIM_SDI and TRIM_LD change with the falling edge of TRIM_SCK.
+
+The tester runs the trim as follows:
+
+| step | what the tester does |
+|---|---|
+| 1 | Power up, pulse RSTN low (100 ns or more) with TRIM_SCK low. The register holds the mid codes. |
+| 2 | Force the 64 points below at 27 C and 3.3 V and read OUTI and OUTQ at each. |
+| 3 | Run the trim procedure on the points; it prints the four codes. |
+| 4 | Shift the frame in (21 periods, TRIM_LD low), then one period with TRIM_LD and TRIM_SDI high to load it. |
+| 5 | One period with TRIM_LD high and TRIM_SDI low to capture, then 20 more with TRIM_LD low, reading TRIM_SDO at the end of each of the 21 periods from the capture on, and check the frame read back. |
+
+Steps 4 and 5 take 43 periods of TRIM_SCK, 4.3 us at 10 MHz. `python3 -m luzquad.register frame INDEX=17,PHASE=34,QUAD=22,QGAIN=15` prints a frame, `parse` turns 21 read-back bits into codes, and `pwl` writes the sequence as ngspice sources. The note on the trim register has the timing and the logic bench that checks it. The register holds the codes only while the supply is on, so the product must load them at every power-up.
+
+The file holds one point a line, `fraction signal chop out_i out_q`. The procedure refuses a missing, repeated, non-finite or off-grid point, a level that is not full scale, a chop state other than 0 or 1, and a shape without a fundamental, and a part whose code would leave its range can't be trimmed. The benches measure such a part at the ends of its codes, so that its rows fail with a figure. Every bench taken after trim (quadrature, channel, shaper, surface) runs luzquad/trimmed.py, which simulates the tester's pass at 27 C and 3.3 V on the corner's process and sample, trims, and then simulates the bench at the corner with the codes it chose, shifted into the trim register and loaded during the supply ramp. The offset bench and the untrimmed quadrature figure stay at the mid codes.
 
 ## Phase and sign
 
