@@ -18,6 +18,9 @@ START = 20e-6
 SETTLE = 20e-6
 CYCLES = 2
 
+REPORTED = ("gm_ua_per_v", "g3_ua_per_v3", "alpha", "beta", "span_error_pct", "sine_phase_deg", "skew_deg",
+            "eta_sin", "rt_kohm", "tau_us")
+
 # magnitude runs (benches/model/magnitude.spice)
 LEVELS = 10
 PHASES = 12
@@ -44,8 +47,12 @@ def fit(codes):
     trimmed.simulate("model/iv", "iv", codes, tester=False, extra=extra)
     parameters, figures = model.block_parameters(vi, shapes, _record("iv_low.dat"), _record("iv_high.dat"),
                                                  _record("iv_ac.dat"), codes, SHAPE_POINTS)
+    # block figures, the chopped and static offsets on the error stream alone
     for name, value in figures.items():
-        print(f"block {name} = {value:.6g}", file=sys.stderr)
+        if name in REPORTED:
+            post._print(name, value)
+        else:
+            print(f"block {name}: {value:.6g}", file=sys.stderr)
     return parameters
 
 
@@ -87,10 +94,11 @@ def magnitude_readings(record):
         phase = 360 / PHASES * (run // LEVELS)
         out_i = measure.cycle_mean(time, post._column(record, "v(outip,outin)"), first, period, 2)
         out_q = measure.cycle_mean(time, post._column(record, "v(outqp,outqn)"), first, period, 2)
-        # the record's own input must be the run's level and phase
+        # The record's own input must be the run's level and phase, within what a fit over about
+        # a hundred points a cycle gives.
         fitted, turned, _ = measure.fit_tone(time, post._column(record, "v(input)"), FREQUENCY, first, first + 2 * period,
                                             reference=START)
-        if abs(fitted - amplitude) > 1e-6 or abs(post._wrap(turned - phase)) > 1e-3:
+        if abs(fitted - amplitude) > 1e-4 * amplitude or abs(post._wrap(turned - phase)) > 0.05:
             raise MeasureError(f"run {run}: the input reads {fitted:.6g} V at {turned:.4g} deg, "
                                f"not {amplitude:g} V at {phase:g} deg")
         readings.append((amplitude, phase, out_i, out_q))

@@ -3,7 +3,8 @@ luzquad model: vector magnitude over input level and phase
 .include ../codes.spice
 
 * Each run holds one level and phase for one settling cycle and two measured ones, one of each
-* chop state. The level steps through its ten values at every phase in turn.
+* chop state. The level steps through its ten values at every phase in turn. A run changes a
+* quarter cycle after its first wrap, so that no measured window ends on a change.
 .param frequency=1k period={1/frequency} start=20u span=1.32 ramp_common=1.2 input_common=1.2
 .param levels=10 phases=12 full_scale=0.5 cycles=3
 .csparam stop={start + levels*phases*cycles*period}
@@ -18,7 +19,7 @@ brampn rampn 0 v = {ramp_common} - v(unit)*{span}/4
 vchop chop 0 pulse(0 {vdd} {start} 2n 2n {period-2n} {2*period})
 
 * input at the pins, phase counted from the wrap
-.func run() {max(floor((time - start)/(cycles*period)), 0)}
+.func run() {max(floor((time - start - period/4)/(cycles*period)), 0)}
 binput input 0 v = full_scale*(1 + run() - levels*floor(run()/levels))/levels
 + * sin(2*pi*frequency*(time - start) + pi/180*30*floor(run()/levels))
 binp inp 0 v = {input_common} + v(input)/2
