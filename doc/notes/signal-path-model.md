@@ -59,8 +59,16 @@ The transistor run takes time steps of 10 us at most. At tt and mid codes a 1 us
 
 ## Results
 
-`signoff sim signoff/luzquad.toml model --corner C` and the same for agreement, on the schematic with the extracted shaper core. CPU is the user and system time of the whole command, with the tester's pass (about three minutes) in it.
+`signoff sim signoff/luzquad.toml model --corner C` and the same for agreement, on the schematic with the extracted shaper core, with the benches of 496a3af. The tester's pass chose the mid codes at all three corners. CPU is the user and system time of the whole command, and the analysis time of each ngspice run is given beside it.
 
-| corner | magnitude_error_pct | gain_v | CPU of model | error_pct of agreement | transistor I | model I | CPU of agreement |
+| corner | magnitude_error_pct | gain_v | CPU of model (pass, front, iv) | error_pct of agreement | transistor I | model I | CPU of agreement (pass, front, iv, channel) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.050 | 0.9747 | 187 s | 0.0041 | 0.974576 V | 0.974658 V | 284 s |
+| tt | 0.050 | 0.9747 | 181 s (148, 20, 2) | 0.0041 | 0.974576 V | 0.974658 V | 289 s (148, 20, 2, 109) |
+| slow_cold | 0.015 | 0.9799 | 220 s (141, 65, 4) | 0.0130 | 0.980070 V | 0.979810 V | 325 s (142, 60, 4, 108) |
+| fast_hot | 0.010 | 0.9253 | 181 s (145, 23, 2) | 0.0212 | 0.924750 V | 0.925180 V | 271 s (151, 20, 2, 86) |
+
+The model's runs take about a second each. The worst magnitude run at tt is at 30 percent input, and the error comes mostly from the V/I's third-order term, because the reference reading at full scale carries it and the small inputs do not: the same equations evaluated in Python with g3 set to zero give 0.011 instead of 0.051 percent.
+
+## Planted fault
+
+tests/faults/qgain_fixed_branch_short.patch draws the fixed branches of the cosine tail copies in qgain_trim with 15 fingers in place of 17. The cosine tails then sit about 6 percent low at every QGAIN code, the trim holds QGAIN at 31, and the model bench at tt (`signoff sim signoff/luzquad.toml model --corner tt` on a patched copy after `make all`) read ratio_qi = 0.9346 and magnitude_error_pct = 6.52, so mag_err fails (188 s of CPU).
