@@ -63,14 +63,14 @@ def half_step_fractions(points):
 # Parameters of the Verilog-A model, with the names of its parameters
 @dataclass
 class Parameters:
-    gm: float = 24.6e-6
-    g3: float = 0.0
-    i0: float = 20e-6
-    alpha: float = 3.0
-    beta: float = 300.0
-    itap: float = 19.4e-6
+    gm: float = 24.87e-6
+    g3: float = 0.154e-6
+    i0: float = 19.75e-6
+    alpha: float = 2.9
+    beta: float = 930.0
+    itap: float = 19.23e-6
     rstring: float = STRING
-    span: float = 1.32
+    span: float = 1.312
     span_error: float = 0.0
     shaper_gain: float = 1.0
     sine_phase: float = 0.0
@@ -82,8 +82,8 @@ class Parameters:
     phase_trim: int = 32
     quad_trim: int = 16
     qgain_trim: int = 16
-    rt: float = 216e3
-    tau: float = 2.16e-6
+    rt: float = 215.8e3
+    tau: float = 2.13e-6
     offset_i: float = 0.0
     offset_q: float = 0.0
 

@@ -22,16 +22,16 @@ parameter real threshold = 0.6;
 parameter real logic_width = 0.02 from (0:inf);
 
 // V/I converter: Is = gm v + g3 v^3 on every core tail
-parameter real gm = 24.6e-6;
-parameter real g3 = 0;
-parameter real i0 = 20e-6 from (0:inf);
+parameter real gm = 24.87e-6;
+parameter real g3 = 0.154e-6;
+parameter real i0 = 19.75e-6 from (0:inf);
 
-// shapers at the trimmed codes
-parameter real alpha = 3.0 from (0:inf);
-parameter real beta = 300 from (0:inf);
-parameter real itap = 19.4e-6 from (0:inf);
+// shapers at the trimmed codes; the defaults are the fit at tt
+parameter real alpha = 2.9 from (0:inf);
+parameter real beta = 930 from (0:inf);
+parameter real itap = 19.23e-6 from (0:inf);
 parameter real rstring = 1.76 from [0:inf);
-parameter real span = 1.32 from (0:inf);
+parameter real span = 1.312 from (0:inf);
 parameter real span_error = 0 from (-0.5:0.5);
 parameter real shaper_gain = 1.0;
 parameter real sine_phase = 0;
@@ -51,8 +51,8 @@ parameter real quad_step = 0.258;
 parameter real qgain_step = 0.390625;
 
 // I/V amplifiers: transimpedance, R parallel C pole, static offsets
-parameter real rt = 216e3;
-parameter real tau = 2.16e-6 from [0:inf);
+parameter real rt = 215.8e3;
+parameter real tau = 2.13e-6 from [0:inf);
 parameter real offset_i = 0;
 parameter real offset_q = 0;
 
