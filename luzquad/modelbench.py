@@ -35,16 +35,23 @@ def _record(name):
     return measure.read_wrdata(str(_folder() / name))
 
 
+def code_lines(codes):
+    """Parameters of benches/model/code_pins.spice, which drives the code pins of the block runs and of
+    the model. The block runs hold the codes at the cells' own pins, so they take no part in the way
+    the channel's codes reach the core."""
+    return [f".param {name.lower()}_code={int(value)}" for name, value in codes.items()]
+
+
 def fit(codes):
     """Block runs at the corner with the trimmed codes, and the model's parameters from them."""
-    trimmed.simulate("model/front", "front", codes, tester=False)
+    trimmed.simulate("model/front", "front", {}, tester=False, extra=code_lines(codes))
     vi, shapes = _record("front_vi.dat"), _record("front_shapes.dat")
 
     # hold the cores' emitters and middle taps where the shaper section put them
     levels = {name: model._at(vi, column, "v(vd)", 0) for name, column in
               (("emitter", "v(esa)"), ("tap_sine", "v(st2)"), ("tap_cosine", "v(ct2)"), ("collector", "i(vsp)"))}
     extra = [f".param {name}={value:.9g}" for name, value in levels.items()]
-    trimmed.simulate("model/iv", "iv", codes, tester=False, extra=extra)
+    trimmed.simulate("model/iv", "iv", {}, tester=False, extra=extra)
     parameters, figures = model.block_parameters(vi, shapes, _record("iv_low.dat"), _record("iv_high.dat"),
                                                  _record("iv_ac.dat"), codes, SHAPE_POINTS)
     # block figures, the chopped and static offsets on the error stream alone
@@ -70,7 +77,7 @@ def run_model(template, name, parameters, codes, extra=()):
         raise MeasureError(f"benches/model/{template}.spice has no .end")
     vdd = trimmed._environment("SIGNOFF_VDD")
     # the ramp spans RSPAN of the block run, as the ramp generator reads it
-    deck = [title, f".param vdd={vdd}", f'.include "{card}"', *body[:end], *trimmed._codes(codes),
+    deck = [title, f".param vdd={vdd}", f'.include "{card}"', *body[:end], *code_lines(codes),
             f".param span={parameters.span:.9g}", *extra, ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")

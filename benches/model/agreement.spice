@@ -1,6 +1,6 @@
 luzquad model: in-phase output at the transistor run's input, 1 kHz
 
-.include ../codes.spice
+.include code_pins.spice
 
 * The input is the tone fitted at the transistor run's pins, and the ramp, REF and chop follow
 * that run's timing, so both records are read over the same window.

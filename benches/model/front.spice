@@ -1,7 +1,7 @@
 luzquad model: V/I converter and shaper section at the codes, DC transfer and DC shapes
 
 .include ../instruments.spice
-.include ../codes.spice
+.include code_pins.spice
 
 .param ramp_common=1.2 input_common=1.2 vce=0.68
 

@@ -1,6 +1,6 @@
 luzquad model: vector magnitude over input level and phase
 
-.include ../codes.spice
+.include code_pins.spice
 
 * Each run holds one level and phase for one settling cycle and two measured ones, one of each
 * chop state. The level steps through its ten values at every phase in turn. A run changes a
