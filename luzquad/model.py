@@ -229,7 +229,7 @@ def _column(record, name):
     return np.asarray(record[name.lower()], float)
 
 
-def _at(record, column, sweep, value):
+def value_at(record, column, sweep, value):
     """The value of a column at the sweep point nearest value, which must be on the sweep."""
     points = _column(record, sweep)
     index = int(np.argmin(np.abs(points - value)))
@@ -289,12 +289,12 @@ def block_parameters(vi, shapes, iv_low, iv_high, iv_ac, codes, points=32):
     # V/I converter, sine and cosine tails
     sine_transfer = fit_transfer(volts, (_column(vi, "i(vmsa)") - _column(vi, "i(vmsb)")) / 2)
     cosine_transfer = fit_transfer(volts, (_column(vi, "i(vmca)") - _column(vi, "i(vmcb)")) / 2)
-    i0 = (_at(vi, "i(vmsa)", "v(vd)", 0) + _at(vi, "i(vmsb)", "v(vd)", 0)) / 2
-    span = _at(vi, "v(rspanp,rspann)", "v(vd)", 0)
-    taps = [_at(vi, f"i(vm{side}t{tap})", "v(vd)", 0) for side in "sc" for tap in range(1, 5)]
+    i0 = (value_at(vi, "i(vmsa)", "v(vd)", 0) + value_at(vi, "i(vmsb)", "v(vd)", 0)) / 2
+    span = value_at(vi, "v(rspanp,rspann)", "v(vd)", 0)
+    taps = [value_at(vi, f"i(vm{side}t{tap})", "v(vd)", 0) for side in "sc" for tap in range(1, 5)]
     itap = float(np.mean(taps))
-    tails = sum(_at(vi, f"i(vm{name})", "v(vd)", 0) for name in ("sa", "sb", "ca", "cb"))
-    collected = sum(_at(vi, f"i(v{name})", "v(vd)", 0) for name in ("sp", "sn", "cp", "cn"))
+    tails = sum(value_at(vi, f"i(vm{name})", "v(vd)", 0) for name in ("sa", "sb", "ca", "cb"))
+    collected = sum(value_at(vi, f"i(v{name})", "v(vd)", 0) for name in ("sp", "sn", "cp", "cn"))
     if not 0 < collected < tails:
         raise MeasureError(f"the collectors carry {collected:.4g} A of {tails:.4g} A in the tails")
     if i0 <= 0 or itap <= 0 or span <= 0:
@@ -302,7 +302,7 @@ def block_parameters(vi, shapes, iv_low, iv_high, iv_ac, codes, points=32):
     beta = collected / (tails - collected)
     figures.update(gm_ua_per_v=1e6 * sine_transfer.gm, g3_ua_per_v3=1e6 * sine_transfer.g3,
                    cosine_tail_ratio=cosine_transfer.gm / sine_transfer.gm, i0_ua=1e6 * i0, tap_ua=1e6 * itap,
-                   span_v=span, beta=beta, emitter_v=_at(vi, "v(esa)", "v(vd)", 0))
+                   span_v=span, beta=beta, emitter_v=value_at(vi, "v(esa)", "v(vd)", 0))
 
     # shapers, normalised to the differential tail current at full scale
     records = shaper_records(shapes, points)

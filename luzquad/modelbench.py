@@ -1,6 +1,5 @@
 # Command benches of the model: its magnitude error, and its agreement with the transistors
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -48,13 +47,13 @@ def fit(codes):
     vi, shapes = _record("front_vi.dat"), _record("front_shapes.dat")
 
     # hold the cores' emitters and middle taps where the shaper section put them
-    levels = {name: model._at(vi, column, "v(vd)", 0) for name, column in
+    levels = {name: model.value_at(vi, column, "v(vd)", 0) for name, column in
               (("emitter", "v(esa)"), ("tap_sine", "v(st2)"), ("tap_cosine", "v(ct2)"), ("collector", "i(vsp)"))}
     extra = [f".param {name}={value:.9g}" for name, value in levels.items()]
     trimmed.simulate("model/iv", "iv", {}, tester=False, extra=extra)
     parameters, figures = model.block_parameters(vi, shapes, _record("iv_low.dat"), _record("iv_high.dat"),
                                                  _record("iv_ac.dat"), codes, SHAPE_POINTS)
-    # block figures, the chopped and static offsets on the error stream alone
+    # print the main block figures, and log the others
     for name, value in figures.items():
         if name in REPORTED:
             post._print(name, value)
