@@ -59,7 +59,7 @@ The transistor run takes time steps of 10 us at most. At tt and mid codes a 1 us
 
 ## Results
 
-`signoff sim signoff/luzquad.toml model --corner C` and the same for agreement, on the schematic with the extracted shaper core, with the benches of 496a3af. The tester's pass chose the mid codes at all three corners. CPU is the user and system time of the whole command, and the analysis time of each ngspice run is given beside it.
+`signoff sim signoff/luzquad.toml model --corner C` and the same for agreement, on the schematic with the extracted shaper core, with the benches of 496a3af. Both benches at tt ran again on 3072f21, where the block and model runs drive the code pins from a file of their own, and read the same figures to the last printed digit (169 and 282 s of CPU). The tester's pass chose the mid codes at all three corners. CPU is the user and system time of the whole command, and the analysis time of each ngspice run is given beside it.
 
 | corner | magnitude_error_pct | gain_v | CPU of model (pass, front, iv) | error_pct of agreement | transistor I | model I | CPU of agreement (pass, front, iv, channel) |
 |---|---|---|---|---|---|---|---|
