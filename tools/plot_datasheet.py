@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from luzquad import measure, post, trim  # noqa: E402
+from luzquad import measure, model, modelbench, post, trim, trimmed  # noqa: E402
 from luzquad.measure import MeasureError  # noqa: E402
 
 
@@ -31,17 +31,36 @@ def plot_channel(record, output, plt):
 
 def plot_shapes(folder, output, plt):
     record = measure.read_wrdata(os.path.join(folder, "quadrature.dat"))
-    rows = post.stair_points(record, trim.POINTS, 2, post.FULL_SCALE, -2 * post.FULL_SCALE, 40e-6, 100e-6)
-    sine, cosine = trim.shape_figures(rows)[:2]
+    rows = post.stair_points(record, trimmed.POINTS, 1, post.FULL_SCALE, -2 * post.FULL_SCALE, trimmed.HOLD, trimmed.START)
+    sine, cosine = trim.plus_shape_figures(rows)[:2]
     theta = np.degrees(trim.ANGLES)
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
     axes.plot(theta, sine, "o-", markersize=2, linewidth=0.8, label="I shape")
     axes.plot(theta, cosine, "o-", markersize=2, linewidth=0.8, label="Q shape")
     axes.set_xlabel("ramp phase from the wrap (degrees)")
     axes.set_ylabel("V, differential")
-    run = os.path.basename(os.path.normpath(folder)).replace("_", " ")
-    axes.set_title(f"DC shapes at full-scale input, both chop states (extracted core, {run}, trimmed codes)", fontsize=9)
+    axes.set_title("Trimmed DC shapes at plus full scale, mean of both chop states (mismatch sample 1, tt)", fontsize=9)
     axes.legend(fontsize=7)
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def plot_magnitude(path, output, plt):
+    readings = modelbench.magnitude_readings(measure.read_wrdata(path))
+    _, gain = model.magnitude_error(readings)
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
+    for phase in sorted({reading[1] for reading in readings}):
+        runs = sorted(reading for reading in readings if reading[1] == phase)
+        level = [100 * amplitude / model.FULL_SCALE for amplitude, _, _, _ in runs]
+        error = [100 * (np.hypot(out_i, out_q) - gain * amplitude / model.FULL_SCALE) / gain
+                 for amplitude, _, out_i, out_q in runs]
+        axes.plot(level, error, "o-", markersize=2, linewidth=0.8, label=f"{phase:g} deg")
+    axes.set_xlabel("input, percent of full scale")
+    axes.set_ylabel("magnitude error, % of G")
+    axes.set_title("Vector magnitude error (model, tt, trimmed codes)", fontsize=9)
+    axes.legend(fontsize=6, ncol=4)
     axes.grid(linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output)
@@ -52,6 +71,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves from bench records.")
     parser.add_argument("--channel", required=True, help="channel.dat of the channel bench at tt")
     parser.add_argument("--quadrature", required=True, help="run folder of the quadrature bench, such as spec/quadrature/tt_sample_1")
+    parser.add_argument("--magnitude", required=True, help="magnitude.dat of the model bench at tt")
     parser.add_argument("--out", default="doc/img", help="folder for the PNG files")
     arguments = parser.parse_args()
     try:
@@ -68,6 +88,8 @@ def main():
                      os.path.join(arguments.out, "channel_tt.png"), plt)
         print("drawing the DC shapes")
         plot_shapes(arguments.quadrature, os.path.join(arguments.out, "shapes_tt.png"), plt)
+        print("drawing the magnitude error")
+        plot_magnitude(arguments.magnitude, os.path.join(arguments.out, "magnitude_tt.png"), plt)
     except (MeasureError, KeyError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
