@@ -8,17 +8,23 @@ NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
 PEX := build/layout/shaper_core.pex.spice
 
-.PHONY: all netlists cosim layout extracted test clean crossings channel-mismatch
+.PHONY: all netlists compare-netlists cosim layout extracted test clean crossings channel-mismatch
 
 all: netlists cosim layout extracted
 
 # Netlist every leaf schematic
 netlists: $(NETLISTS)
 
-build/schematic/%.spice: xschem/%.sch
+# The kit's xschemrc reads PDK, so a PDK of another kit in the environment must not reach it
+build/schematic/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(abspath $(dir $@)) $<
+	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(abspath $(dir $@)) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Leaf netlists against a reference set, REFERENCE=folder of CELL.spice
+compare-netlists: netlists
+	@test -n "$(REFERENCE)" || { echo "compare-netlists needs REFERENCE=folder"; exit 2; }
+	python3 tools/compare_netlists.py --reference $(REFERENCE) --netlists build/schematic --any-order shaper_core
 
 # Control logic for ngspice's d_cosim
 cosim: build/cosim/luzquad_ctrl.vvp
