@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Cascode gate offset diode} -250 -220 0 0 0.4 0.4 {}
 N 20 -120 20 -30 {lab=ANODE}
 N -60 -60 20 -60 {lab=ANODE}
 N -60 -60 -60 0 {lab=ANODE}
@@ -20,7 +21,7 @@ C {iopin.sym} 20 100 1 0 {name=p2 lab=CATHODE}
 C {iopin.sym} 80 160 1 0 {name=p3 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=8 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
-T {collector offset of one Vbe, which falls with temperature as the cores' own Vbe does;} 110 -40 0 0 0.2 0.2 {}
-T {Nx 8 at 5 uA for a low Vbe, 0.51 V at fast_hot} 110 -20 0 0 0.2 0.2 {}
+T {one Vbe of collector offset, tracks the cores} 110 -40 0 0 0.2 0.2 {}
+T {Nx 8 at 5 uA, 0.51 V at fast_hot} 110 -20 0 0 0.2 0.2 {}
 C {capa.sym} -140 0 0 0 {name=CW1 value=50f}
 T {wire load estimate} -250 40 0 0 0.2 0.2 {}
