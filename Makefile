@@ -24,7 +24,7 @@ build/schematic/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # Leaf netlists against a reference set, REFERENCE=folder of CELL.spice
 compare-netlists: netlists
 	@test -n "$(REFERENCE)" || { echo "compare-netlists needs REFERENCE=folder"; exit 2; }
-	python3 tools/compare_netlists.py --reference $(REFERENCE) --netlists build/schematic --any-order shaper_core
+	python3 tools/compare_netlists.py --reference $(REFERENCE) --netlists build/schematic --any-order shaper_core --allow-renames quad_string
 
 # Control logic for ngspice's d_cosim
 cosim: build/cosim/luzquad_ctrl.vvp

@@ -1,6 +1,6 @@
 # Shaper array
 
-The shaper array is four leaf cells: shaper_core (the four Gilbert cores and their two rppd ladders), quad_string (the four end strings and the quadrature tap tree), index_dac (tap currents, Iq, its return and the span current) and span_ref (the span replica). All four schematics are written by tools/gen_shaper_core.py, which holds the resistor geometry in one place; edit the script and rerun it, then netlist with make.
+The shaper array is four leaf cells: shaper_core (the four Gilbert cores and their two rppd ladders), quad_string (the four end strings and the quadrature tap tree), index_dac (tap currents, Iq, its return and the span current) and span_ref (the span replica). The ladders, the strings and the span replica share one rppd geometry (unit 2u by 15.21u, fine unit 63.6u by 3.8u), so a change to it must be drawn in shaper_core, quad_string and span_ref alike; netlist with make afterwards.
 
 ## Design
 
