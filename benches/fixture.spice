@@ -43,9 +43,8 @@ xsaw sawtooth_unit sawtooth period={period} start={tester ? 1 : start}
 
 * tester mode: forced DC ramp points and input levels, one REF edge to change the chop state
 .param tester=0 stair_points=16 stair_levels=2 stair_first=0.5 stair_step=-1 stair_start=100u stair_hold=100u stair_edge=10u
-.param stair_triangle=0
 xstairs fraction level state stairs points={stair_points} levels={stair_levels} first={stair_first}
-+ step={stair_step} start={stair_start} hold={stair_hold} edge={stair_edge} triangle={stair_triangle}
++ step={stair_step} start={stair_start} hold={stair_hold} edge={stair_edge}
 * the REF edge in tester mode sits in the middle of the change of chop state, with 2 ns edges
 .param tester_edge={stair_start + stair_points*stair_levels*stair_hold + stair_edge/2}
 vref_tester ref_tester 0 pwl(0 0 {tester_edge} 0 {tester_edge + 2n} {vdd_core})

@@ -66,16 +66,10 @@ racross P N 200k
 * then on FRACTION, SIGNAL and CHOP (0 or 1) move to each new stair over edge and hold for the
 * rest of it; stair n is settled at start + (n + 1) hold. The tick source puts a time point at
 * every edge and at every stair end.
-.subckt stairs FRACTION SIGNAL CHOP points=32 levels=2 first=0.5 step=-1 start=100u hold=100u edge=10u triangle=0
+.subckt stairs FRACTION SIGNAL CHOP points=32 levels=2 first=0.5 step=-1 start=100u hold=100u edge=10u
 
 * breakpoints at both ends of every step's edge, and 1 ns before it
-* With triangle=1 the tick is a triangle whose corners are the ends of each edge alone, so that no
-* 1 ns fall cuts the time step to 0.1 ns ahead of every stair.
-.if (triangle == 1)
-vtick tick 0 pwl(0 0 {edge} 1 {hold} 0) td={start} r=0
-.else
 vtick tick 0 pulse(0 1 {start} {edge} 1n {hold-edge-1n} {hold})
-.endif
 rtick tick 0 1meg
 
 * Every output is a function of time alone. A stair index passed through a node lags by a Newton

@@ -33,13 +33,12 @@ EVALUATION = (".param stair_levels=1",)
 
 # The stair decks loosen the step control with lines of these kinds, each on a line of its own: any
 # .options line (the configuration's own come with the header), a `set xtrtol`, and .param lines
-# that set only the fixture's ramp clock or the stairs' tick. A stopped run goes again without all
-# of them.
+# that set only the fixture's ramp clock. A stopped run goes again without all of them.
 OPTIONS = re.compile(r"^\.options?\b", re.I)
 XTRTOL = re.compile(r"^set\s+xtrtol\s*=", re.I)
 PARAMETER = re.compile(r"^\.param\s+(.*)$", re.I)
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(?:\{[^}]*\}|\S+)")
-LOOSENED_PARAMETERS = {"clock_spacing", "stair_triangle"}
+LOOSENED_PARAMETERS = {"clock_spacing"}
 TIMESTEP = re.compile(r"Timestep too small")
 
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.I)

@@ -52,7 +52,7 @@ The start-up bench prints the largest emitter-over-base voltage of any core HBT 
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V analog supply, ground |
-| VDDD | supply | 1.2 V logic supply (1.08 to 1.32 V) |
+| VDDD | supply | 1.2 V logic supply (1.08 to 1.32 V), up before VDD passes 1 V |
 | INP, INN | input | pickup, 0.5 V peak differential full scale, common mode 1.2 V |
 | RAMPP, RAMPN | input | rising differential sawtooth at the reference frequency (1 to 10 kHz), span at the pins equal to RSPANP-RSPANN, flyback 10 ns or less, common mode 1.2 V (1.05 to 1.4 V); the pins sink about 80 uA each |
 | RSPANP, RSPANN | output | span reference for the ramp generator, high-impedance load only |
@@ -108,30 +108,32 @@ where G is the in-phase mean at full scale and 0 degrees, nominally 1 V differen
 
 ## Building and testing
 
-You need the IHP SG13G2 kit under PDK_ROOT, xschem, ngspice with d_cosim and Icarus Verilog, Python 3 with NumPy, KLayout with its Python module (PYTHON_EXE names that Python), Magic, netgen and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner and the mismatch samples, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+You need the IHP SG13G2 kit under PDK_ROOT, xschem, ngspice with d_cosim and Icarus Verilog, OpenVAF, Yosys, OpenROAD-flow-scripts under FLOW_HOME, Python 3 with NumPy, KLayout with its Python module (PYTHON_EXE names that Python), Magic, netgen and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner and the mismatch samples, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 The test command is
 
     make test
 
-It netlists every schematic with xschem, compiles the control logic for d_cosim, draws the shaper core with its KLayout script and writes the core's simulation netlist from signoff's extraction, runs the unit tests with pytest, prints `signoff/pending` and then runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. To work on one bench at one corner, run for example
+It netlists every schematic with xschem, compiles the control logic for d_cosim and maps it onto the kit's cells for the reset test, compiles the Verilog-A model with OpenVAF, draws the shaper core with its KLayout script and writes the core's simulation netlist from signoff's extraction, runs the unit tests with pytest, prints `signoff/pending` and then runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. To work on one bench at one corner, run for example
 
     make all
     signoff sim signoff/luzquad.toml channel --corner tt
 
-Two configurations are signed off: signoff/luzquad.toml (kind models, the whole channel on transistors with the drawn core extracted) and signoff/shaper_core.toml (kind analog, the drawn core with DRC, LVS, extraction and its THD row). Records too long for CI are make targets: `make crossings` runs each block's shortest bench at the four crossings of the ranges in benches/records.toml, and `make channel-mismatch` runs the whole channel after trim over the 20 mismatch samples.
+Two configurations are signed off: signoff/luzquad.toml (kind models, the whole channel on transistors with the drawn core extracted) and signoff/shaper_core.toml (kind analog, the drawn core with DRC, LVS, extraction and its THD row). Records too long for CI are make targets: `make crossings` runs each block's shortest bench at the four crossings of the ranges in benches/records.toml, `make channel-mismatch` runs the whole channel after trim over the 20 mismatch samples, and `make noise` runs the noise bench at three corners. `make compare-netlists REFERENCE=DIR` compares the leaf netlists with those in DIR, device by device and in order (the drawn shaper core in any order, because it is simulated from its layout).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells, one xschem schematic each |
+| xschem/ | leaf cells, one xschem schematic and symbol each |
 | spice/ | luzquad_shaper, luzquad_core and luzquad, the levels above the leaf cells |
-| rtl/ | luzquad_ctrl, the control logic in SystemVerilog |
-| benches/ | ngspice benches of the rows, their fixtures and bench instruments; benches/blocks/ holds the block design benches |
-| luzquad/ | the trim procedure, the runner of the benches taken after trim, and the measurement code that turns bench records into figures |
-| tests/ | pytest tests of the trim procedure and the measurement code, and the planted faults |
+| rtl/ | luzquad_ctrl, the control logic with the trim register in SystemVerilog |
+| model/ | luzquad_model, the signal path in Verilog-A |
+| flow/ | the settings and constraints of the OpenROAD flow of the control logic |
+| benches/ | ngspice benches of the rows, their fixtures and bench instruments; benches/blocks/ holds the block design benches, benches/model/ the block and model decks of the model benches, benches/logic/ the reset test and the logic bench |
+| luzquad/ | the trim procedure, the trim register's frames, the runner of the benches taken after trim, the model's fit and benches, the logic bench, the flow script, and the measurement code that turns bench records into figures |
+| tests/ | pytest tests of the product code, and the planted faults |
 | layout/ | the KLayout script that draws shaper_core, and the configuration make extracts it with |
-| tools/ | the generator of the shaper array schematics, the simulation netlist of the drawn core, the wall and CPU timer that CI prints with, and the CPU table of a sign-off run |
+| tools/ | the simulation netlist of the drawn core, the netlist comparison, the datasheet plots, the wall and CPU timer that CI prints with, and the CPU table of a sign-off run |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | doc/ | design review and design notes |

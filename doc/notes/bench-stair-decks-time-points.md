@@ -10,9 +10,9 @@ The stair decks loosen the step control in their own text, one loosening a line:
 |---|---|
 | `.options reltol=1e-3` | surface deck only: Newton tolerance relaxed for the whole run |
 | `.param clock_spacing=100n` | surface deck only: the ramp clock becomes a trapezoid with corners 100 ns apart, without 1 ns steps |
-| `.param stair_triangle=1` | no deck now: the stairs' tick becomes a triangle with corners at both ends of each edge alone |
+| `.param stair_triangle=1` | taken out of the fixture and the stairs instrument since no deck set it: the stairs' tick became a triangle with corners at both ends of each edge alone |
 
-The fixture's defaults (`clock_spacing=0`, `stair_triangle=0`) select the old clock and tick through `.if`, so the fixture benches get exactly the decks they had. A pulse whose times come from parameters instead of the old literal line moved the tester pass at tt from 4611 to 4610 time points, because ngspice prints the times and parses them again.
+The fixture's defaults (`clock_spacing=0`, and `stair_triangle=0` while it existed) select the old clock and tick through `.if`, so the fixture benches get exactly the decks they had. A pulse whose times come from parameters instead of the old literal line moved the tester pass at tt from 4611 to 4610 time points, because ngspice prints the times and parses them again.
 
 A stair deck that stops on 'timestep too small' runs again without every one of these lines, that is with the fixture's own clock and tick at the configuration's reltol (luzquad.trimmed). The command's log names the lines it left out, the rerun's log is NAME_strict.log, and the bench prints `strict_reruns`. The rerun costs about twice a plain pass: the tester pass at tt took 7223 time points and 21139 iterations that way (build/scratch/levers/c7). The rerun gives the run's figures for the record, but it does not save the run for sign-off: signoff voids a run in which any ngspice error was printed, so a stopped pass still fails its row (seen in the record below).
 
