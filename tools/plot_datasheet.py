@@ -18,7 +18,8 @@ def plot_channel(record, output, plt):
     axes.plot(time, record["v(outip,outin)"], label="OUTIP-OUTIN", linewidth=0.8)
     axes.plot(time, record["v(outqp,outqn)"], label="OUTQP-OUTQN", linewidth=0.8)
     axes.plot(time, record["v(inp,inn)"], label="INP-INN", linewidth=0.8, color="grey")
-    axes.axvline(510, color="black", linewidth=0.5, linestyle=":")
+    # phase step of the channel bench at start + 3 periods
+    axes.axvline(310, color="black", linewidth=0.5, linestyle=":")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V, differential")
     axes.set_title("Full-scale input at 10 kHz, 0 then 120 degrees (extracted core, tt, trimmed codes)", fontsize=9)

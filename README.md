@@ -21,31 +21,30 @@ The sine and cosine come from Gilbert multiple-differential-pair shapers of npn1
 
 ## Results
 
-The figures below are from one run of `.ci/run` on commit 2f602ef in a fresh clone with an empty HOME (2026-12-25, on 8 cores, nothing else running), with the shaper core extracted from its layout and every other block from its schematic, after trim unless stated. In that run signoff/luzquad.toml ended in SIGNOFF OPEN: every row below was measured, and what failed are the rows of the model, the logic and its flow, which are not built yet and stand in signoff/pending. No stair deck of the run stopped. Later commits change the README, the notes, the design review and signoff/pending only.
+The figures below are from one run of `.ci/run` on commit 15abafa in a fresh clone with an empty HOME (2026-12-25, 8 cores), with the shaper core extracted from its layout and every other block from its schematic, after trim unless stated. Both configurations ended in SIGNOFF PASS: signoff/luzquad.toml with every row met and every planted fault caught, and signoff/shaper_core.toml with no DRC error (the kit's KLayout deck; density and antenna rules not run on this cell), an LVS match, the THD row on the extracted block and the layout fault caught. doc/datasheet.md has every row with its distributions over the mismatch run and the noise estimate.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| channel error at full scale, 0 and 120 degrees (func_typ, func) | 1 % | 0.25 % | 0.25 % | 0.21 % | met |
-| sine THD at 1 kHz / 10 kHz (thd_sin_*) | 0.5 % | 0.12 / 0.35 % | 0.13 / 0.36 % | 0.11 / 0.35 % | met |
-| cosine THD at 1 kHz / 10 kHz (thd_cos_*) | 0.5 % | 0.18 / 0.32 % | 0.18 / 0.32 % | 0.18 / 0.31 % | met |
-| quadrature error after trim, worst of 20 samples (quad) | 0.5 deg | 0.16 deg | 0.16 deg | 0.21 deg | met |
-| quadrature error at mid code, 27 C and 3.3 V, worst of 20 (quad_untrimmed) | | 1.84 deg | 1.85 deg | 1.85 deg | reported |
-| error at the pins from the trimmed DC shapes, worst of 20 (pins, own row) | 1 % | 0.32 % | 0.42 % | 0.46 % | met |
-| move of the trimmed quadrature error from 27 C, no mismatch (quad_drift) | | 0 | +0.011 deg | -0.012 deg | reported |
-| 2D-INLF of I / Q (inlf_i, inlf_q) | 1 % | 0.17 / 0.20 % | 0.19 / 0.22 % | 0.15 / 0.18 % | met |
-| output offset I / Q, worst of 20 samples, mid codes (offset_i, offset_q) | 10 mV | 2.45 / 1.27 mV | - | - | met |
-| phase margins, differential / worst other loop (pm_dm, pm_aux) | 55 deg | 71.1 / 67.5 deg | 72.2 / 69.2 deg | 69.4 / 65.5 deg | met |
-| start-up to 1 % of final (startup) | 100 us | 10.1 us | 10.0 us | 10.0 us | met |
-| supply current (idd) | 2 mA | 1.28 mA | - | - | met |
-| DC-shape THD over the mismatch run, sine / cosine, range of 20 (reported) | | 0.10 to 0.42 / 0.17 to 1.31 % | 0.13 to 0.60 / 0.19 to 1.28 % | 0.14 to 0.47 / 0.17 to 1.36 % | reported |
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| channel error at full scale, 0 and 120 degrees (func_typ, func) | 1 % | 0.25 % | 0.25 % | 0.21 % |
+| sine THD at 1 kHz / 10 kHz (thd_sin_*) | 0.5 % | 0.12 / 0.35 % | 0.13 / 0.36 % | 0.11 / 0.35 % |
+| cosine THD at 1 kHz / 10 kHz (thd_cos_*) | 0.5 % | 0.18 / 0.32 % | 0.18 / 0.32 % | 0.18 / 0.31 % |
+| quadrature error, worst of 20 samples (quad) | 0.5 deg | 0.16 deg | 0.16 deg | 0.21 deg |
+| quadrature error untrimmed, worst of 20 (quad_untrimmed) | | 1.84 deg | 1.85 deg | 1.85 deg |
+| error at the pins from the DC shapes, worst of 20 (pins, own row) | 1 % | 0.32 % | 0.42 % | 0.46 % |
+| 2D-INLF of I / Q (inlf_i, inlf_q) | 1 % | 0.17 / 0.20 % | 0.19 / 0.22 % | 0.15 / 0.18 % |
+| vector magnitude error, model (mag_err, stretch 0.3 %) | 1 % | 0.050 % | 0.015 % | 0.010 % |
+| in-phase reading at full scale and 0 degrees, model (gain) | | 0.975 V | 0.980 V | 0.925 V |
+| model against transistors at 1 kHz (model_agree) | 0.2 % | 0.004 % | 0.013 % | 0.021 % |
+| output offset I / Q, untrimmed, worst of 20 (offset_i, offset_q) | 10 mV | 2.45 / 1.27 mV | - | - |
+| phase margins, differential / worst other loop (pm_dm, pm_aux) | 55 deg | 71.1 / 67.5 deg | 72.2 / 69.2 deg | 69.4 / 65.5 deg |
+| start-up to 1 % of final (startup) | 100 us | 10.1 us | 10.0 us | 10.0 us |
+| supply current (idd) | 2 mA | 1.28 mA | - | - |
+| logic bench failures, reset test unknown outputs (logic_bench, logic_reset) | 0 | 0, 0 | - | - |
+| flow violations, setup / hold slack at slow and fast (flow_*) | 0, 0 ns | 0, 8.51 / 0.154 ns | - | - |
 
-In the same run the planted circuit fault (the quadrature current returned through RAMPN instead of the cosine ladder's far end) was caught (298 s). signoff/shaper_core.toml ended in SIGNOFF PASS in 25 s: no DRC error with the kit's KLayout deck (density and antenna rules not run on this cell), LVS match, capacitance extraction, both THD rows on the extracted block at every corner without mismatch, and the planted layout fault (two ladder taps crossed) caught by LVS. The whole run took 3698 s (62 minutes) and 434.6 core-minutes (user 25986.6 s, system 89.2 s), over the budget of 200 core-minutes (ci_time in signoff/pending; note on the CPU of a CI run). Against the CI run of b09cc4c, the circuit before, made on the same machine in the same session (2821 s, 322.9 core-minutes), the offset rows fell from 6.7 / 3.6 mV to 2.45 / 1.27 mV and the worst phase margins by 0.6 to 1.8 deg, as the I/V amplifiers' input devices grew, and the worst figure of every other row moved by no more than 0.025 points (the note on the CPU of a CI run has every row side by side). The CPU rose because the quadrature deck now runs at reltol 1e-4: at 1e-3 its tester pass of tt sample 15 stops in the supply ramp on this circuit (note on the stair decks' time points).
+The planted faults were caught in the same run: the quadrature current returned through RAMPN (func_typ), the cosine tail copies' fixed branches drawn short (mag_err), the trim register shifting toward its low end (logic_bench), and two crossed ladder taps in the drawn core (LVS). The whole run took 5145 s (86 minutes) and 551.0 core-minutes (user 32945.9 s, system 115.4 s), over the budget of 200 core-minutes (ci_time in signoff/pending). Scratch simulations of the level shifters at power-up ran on 3 to 4 other cores during its first 25 minutes, which lengthened its wall time. Against the run of 2f602ef (434.6 core-minutes) it rose by 116 core-minutes. No CPU table by bench was made for this run, because ngspice did not run under a timer. By single runs of each while it was built, the model and agreement benches take about 25 core-minutes over the three corners, their fault about 10 and the flow about 1, and loading the codes added about 20 s to a scratch run of a quadrature evaluation's first 12 us at tt (3705 time points against 3069), which about 70 evaluation runs pay. The rest of the rise, about 60 core-minutes, is not accounted for; the 21 level shifters and buffers in every whole-channel run and the shared cores are the likely part of it. The quadrature run chose the same codes in all 63 tester passes as the run of 2f602ef, before the trim register, and read the same figures to about 1e-6, so the register, its buffers and level shifters, placed after the core in netlist order, left every mismatch draw as it was.
 
-The channel's in-phase reading G moves from tt by about -5 percent at fast_hot, past the plan's plus or minus 5 percent; the largest term is the rppd corner in the V/I's transconductance (see the channel gain spread note).
-
-Two records outside CI. `make channel-mismatch` on the benches of dfbc457 ran the whole channel after trim over the 20 mismatch samples at tt, slow_cold and fast_hot, with the shaper core extracted: every sample read within 1 % of its own in-phase reading, worst 0.565 % at tt (sample 12), 0.552 % at slow_cold (sample 13) and 0.611 % at fast_hot (sample 18); sample 18, which read 1.12 % at tt before the I/V amplifiers' change, read 0.548 %. Its tester pass of tt sample 15 stopped at reltol 1e-3 and ran again, so signoff voided that run and the record's row reads 'not measured' at tt; the CI run of 2f602ef chose the same codes in all 63 tester passes, so the record holds for the tree (note on the channel error over the mismatch run). `make crossings` on d1b4176 met the shaper, start-up and loop rows at all four crossings (worst THD 0.46 %, sine at 10 kHz at fast_hot_low; start-up 10.0 to 10.1 us; pm_dm 67.6 deg worst), and the cascode block bench read the gate-bias chain +56 mV out of triode at fast_hot_low, where it was 98 mV into triode before; at slow_cold_high that bench finds no operating point, on this circuit as on the one before (cascode_chain_margin in signoff/pending; note on the runs at the crossings).
-
-The start-up bench prints the largest emitter-over-base voltage of any core HBT from the supply ramp through the first two ramp wraps (reverse_eb_v): 1.34, 1.44 and 1.15 V at tt, slow_cold and fast_hot in the run above, and 1.48 V at the crossing slow_passives_fast, against an aim of 1 V and the kit's 1.6 V check, because the V/I's subtraction sources push the tail nodes up before the tail copies conduct. Three fixes were tried (one made tester passes stop in the simulator, a second kept the shapers' collector common modes from settling at fast_hot, and thick-oxide clamps from the tail nodes to the ramp pins left 1.01 V at slow_cold in scratch runs and are not in the tree yet); the fault is listed in signoff/pending, and a row that holds it below 1 V is to come with its fix (note on the tail nodes at power-up). The 'timestep too small' stops of the stair decks came in the supply ramp at reltol 1e-3, in a different mismatch draw for each change of the deck's time points; the quadrature deck now runs at the configuration's reltol (note on the stair decks' time points).
+The start-up bench prints the largest emitter-over-base voltage of any core HBT from the supply ramp through the first two ramp wraps (reverse_eb_v): 1.34, 1.44 and 1.15 V at tt, slow_cold and fast_hot, against an aim of 1 V and the kit's 1.6 V check, because the V/I's subtraction sources push the tail nodes up before the tail copies conduct (startup_reverse_bias in signoff/pending, three attempts). The channel's in-phase reading G moves from tt by -5.1 percent at fast_hot, past the plan's plus or minus 5 percent (note on the channel gain spread).
 
 ## Ports
 
