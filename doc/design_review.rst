@@ -31,21 +31,22 @@ row passes but with little to spare.
      - blocks quad
      - 16 separate npn13G2 per position; code taken from the phase of the first DFT bin of
        uniformly spaced DC ramp points.
-     - quadrature bench, 20 samples at three corners (quad, quad_untrimmed). The trim procedure
-       and its tests are not built yet (pending).
+     - quadrature bench, 20 samples at three corners (quad, quad_untrimmed); the trim procedure
+       (luzquad/trim.py) and its tests.
    * - R3
      - The index code taken from crossings scatters to the edge of the DAC range.
      - margin
      - 16 devices; span from the fitted shape.
-     - pending: trim procedure and its tests at both DAC ends.
+     - trim procedure tests at both ends of every code; the codes that the quadrature bench
+       prints for every sample.
    * - R4
      - Sine phase and Q/I ratio move with core mismatch and no code trims them, while func and
        mag_err run without mismatch.
      - blocks the 1 percent statement
      - 16 devices; calibration constants from the trim procedure; datasheet accuracy with and
        without them.
-     - quadrature bench prints sine_phase_deg and ratio_qi for every sample. The constants and
-       the channel error over mismatch wait for the trim procedure (pending).
+     - quadrature bench prints sine_phase_deg and ratio_qi for every sample; PHASE and QGAIN trim
+       them (pins row); make channel-mismatch records the channel error over the mismatch run.
    * - R5
      - The cross-coupled quad is exactly linear only up to a modulation of 1/3; 0.6 gives
        2.1 percent INL.
@@ -82,7 +83,8 @@ row passes but with little to spare.
      - V/I INL of 0.4 percent leaves little margin on magnitude error and 2D-INLF.
      - margin
      - V/I INL budget of 0.2 percent.
-     - surface rows; mag_err waits for the model (pending).
+     - surface rows; mag_err from the model with the V/I's third-order term fitted at each
+       corner.
 
 Second review
 -------------
