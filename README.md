@@ -44,6 +44,8 @@ The figures below are from one run of `.ci/run` on commit 15abafa in a fresh clo
 
 The planted faults were caught in the same run: the quadrature current returned through RAMPN (func_typ), the cosine tail copies' fixed branches drawn short (mag_err), the trim register shifting toward its low end (logic_bench), and two crossed ladder taps in the drawn core (LVS). The whole run took 5145 s (86 minutes) and 551.0 core-minutes (user 32945.9 s, system 115.4 s), over the budget of 200 core-minutes (ci_time in signoff/pending). Scratch simulations of the level shifters at power-up ran on 3 to 4 other cores during its first 25 minutes, which lengthened its wall time. Against the run of 2f602ef (434.6 core-minutes) it rose by 116 core-minutes. No CPU table by bench was made for this run, because ngspice did not run under a timer. By single runs of each while it was built, the model and agreement benches take about 25 core-minutes over the three corners, their fault about 10 and the flow about 1, and loading the codes added about 20 s to a scratch run of a quadrature evaluation's first 12 us at tt (3705 time points against 3069), which about 70 evaluation runs pay. The rest of the rise, about 60 core-minutes, is not accounted for; the 21 level shifters and buffers in every whole-channel run and the shared cores are the likely part of it. The quadrature run chose the same codes in all 63 tester passes as the run of 2f602ef, before the trim register, and read the same figures to about 1e-6, so the register, its buffers and level shifters, placed after the core in netlist order, left every mismatch draw as it was.
 
+Two records outside CI, on 28d176a (the circuit and benches of the run above): `make channel-mismatch` ran the whole channel after trim over the 20 mismatch samples at tt, slow_cold and fast_hot, and every sample read within 1 % of its own in-phase reading (worst 0.565, 0.552 and 0.611 %, note on the channel error over the mismatch run). `make crossings` met the shaper, start-up and loop rows at the four crossings (worst THD 0.46 %, sine at 10 kHz at fast_hot_low), and its cascode block bench still finds no operating point at slow_cold_high (cascode_chain_margin in signoff/pending; note on the runs at the crossings).
+
 The start-up bench prints the largest emitter-over-base voltage of any core HBT from the supply ramp through the first two ramp wraps (reverse_eb_v): 1.34, 1.44 and 1.15 V at tt, slow_cold and fast_hot, against an aim of 1 V and the kit's 1.6 V check, because the V/I's subtraction sources push the tail nodes up before the tail copies conduct (startup_reverse_bias in signoff/pending, three attempts). The channel's in-phase reading G moves from tt by -5.1 percent at fast_hot, past the plan's plus or minus 5 percent (note on the channel gain spread).
 
 ## Ports

@@ -177,7 +177,7 @@ Unless a row says otherwise, every figure is from one run of `.ci/run` on commit
 
 The same run caught every planted fault: the quadrature current returned through RAMPN (func_typ read 79 %), the cosine tail copies' fixed branches drawn with 15 fingers in place of 17 (mag_err read 5.5 to 6.6 %, QGAIN at its top code), the trim register shifting toward its low end (29 failed checks of the logic bench), and two crossed ladder taps in the drawn core (LVS).
 
-Two records were made outside CI. `make channel-mismatch` on the benches of dfbc457 ran the whole channel after trim over the 20 mismatch samples at tt, slow_cold and fast_hot, and every sample read within 1 % of its own in-phase reading (worst 0.565, 0.552 and 0.611 %). The quadrature run of the CI run above chose the same codes in all 63 tester passes and read the same figures to about 1e-6, so the codes that now come through the trim register reach the same circuit. `make crossings` on d1b4176, before the codes came through the trim register and VDDD was brought up first in the fixture, met the shaper, start-up and loop rows at the four crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and slow transistors with fast passives and the other way round), with the worst THD 0.46 % (sine at 10 kHz, fast and hot at 3.0 V). It has not been run again on this tree.
+Two records were made outside CI, on 28d176a, whose circuit and benches are those of the CI run. `make channel-mismatch` ran the whole channel at 10 kHz after trim over the 20 mismatch samples at tt, slow_cold and fast_hot, and every sample read within 1 % of its own in-phase reading (func_mismatch, worst 0.565 % at tt, 0.552 % at slow_cold and 0.611 % at fast_hot; G over the samples 0.913 to 1.042 V at tt). `make crossings` met the shaper, start-up and loop rows at the four crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and slow transistors with fast passives and the other way round), with the worst THD 0.46 % (sine at 10 kHz, fast and hot at 3.0 V), start-up 10.04 to 10.10 us and the worst loop margin 65.7 deg. Its cascode block bench finds no operating point at slow and cold with 3.6 V, an open item.
 
 ## Curves
 
@@ -241,7 +241,7 @@ All figures are from `make noise` on commit c2ba209 (the schematic with the extr
 - The cosine keeps a step at the ramp wrap over mismatch. The HBT area draws leave a step where the ramp wraps. The sine crosses the wrap at its steepest slope, so INDEX absorbs its step, but the cosine crosses at its flat peak and its step stays. The cosine's DC-shape THD over the mismatch run reaches 1.31 to 1.36 % at the trimmed codes, against 0.18 % without mismatch. The THD rows of the specification are corner rows without mismatch. The lever is the number of instances per position, as one over its square root.
 - Average over an even number of reference cycles. Over N odd cycles the chopped core offset leaves S/N, where S is the one-cycle mean at zero input: up to 140 mV (I) and 158 mV (Q) in the mismatch run at tt, so 47 and 53 mV over three cycles. CHOPO tells you which chop phase a cycle ran in.
 - G moves with the corner. The in-phase reading at fast_hot is 5.1 % below tt in the channel bench, past the plan's plus or minus 5 percent, mostly through the rppd corner in the V/I's transconductance (note on the channel gain spread). The specification's figures are relative to G at the same corner, so you must calibrate G at the product's own temperature if you need absolute volts.
-- The core HBTs see up to 1.44 V of reverse emitter-base bias at power-up (slow_cold; 1.48 V at the crossing of slow transistors with fast passives on d1b4176), below the kit's 1.6 V check but above the design's aim of 1 V. It is listed as an open item.
+- The core HBTs see up to 1.44 V of reverse emitter-base bias at power-up (slow_cold; 1.48 V at the crossing of slow transistors with fast passives, make crossings on 28d176a), below the kit's 1.6 V check but above the design's aim of 1 V. It is listed as an open item.
 - VDDD must come up before VDD passes 1 V (see Operating conditions).
 - The trim register loses its codes without VDDD, so the product must write them after every power-up.
 - The cascode gate-bias chain keeps 56 mV of margin at fast and hot with VDD at 3.0 V. At slow and cold with 3.6 V its block bench finds no operating point, so that margin is not shown, although the shaper and start-up benches meet their rows there.

@@ -15,3 +15,5 @@ The cascode block bench shows one margin below zero. In the cascode gate-bias ch
 `make crossings` on d1b4176 (build/records/crossings), with the I/V amplifiers' larger input devices and the cascode chain's Vbe-diode offset in its own cell, ran the same benches at the four crossings. Every shaper and start-up run completed and met its rows: the worst THD is 0.29 % (sine, 1 kHz) and 0.46 % (sine, 10 kHz) at fast_hot_low, and 0.21 % and 0.37 % for the cosine at fast_passives_slow; start-up took 10.04 to 10.10 us. The start-up bench's reverse_eb_v read 1.44, 1.09, 1.48 and 1.11 V at slow_cold_high, fast_hot_low, slow_passives_fast and fast_passives_slow, so slow_passives_fast is the worst case of the open fault on the tail nodes at power-up, 0.12 V below the kit's 1.6 V check.
 
 The cascode block bench now reads chain_margin +56 mV at fast_hot_low, +248 mV at slow_passives_fast and +645 mV at fast_passives_slow, with vce_min 0.41, 0.66 and 0.44 V and gate_headroom 0.21, 0.34 and 0.79 V. At slow_cold_high it found no operating point ('Transient op failed, timestep too small'), as on the circuit before the change (note on the cascode gate-bias chain at fast, hot and 3.0 V), so the chain's margin at that crossing is not shown by this bench and stays open. The I/V amplifier's loop bench met 55 degrees at every crossing: pm_dm 72.5, 69.0, 67.6 and 74.2 deg and pm_cmfb 69.2, 65.7, 65.7 and 69.5 deg. The V/I, chopper, I/V transient and level-shifter benches completed at every crossing. make ended with an error because of the cascode run at slow_cold_high.
+
+`make crossings` on 28d176a (build/records/crossings), with the codes loaded through the trim register and VDDD brought up ahead of VDD in the fixture, read the same figures: the worst THD 0.29 % (sine, 1 kHz) and 0.46 % (sine, 10 kHz) at fast_hot_low, and 0.21 % and 0.37 % for the cosine at fast_passives_slow; start-up 10.04 to 10.10 us; reverse_eb_v 1.44, 1.09, 1.48 and 1.11 V; chain_margin +56, +248 and +645 mV at fast_hot_low, slow_passives_fast and fast_passives_slow; the worst loop margin 65.7 deg (pm_cmfb) and pm_dm 67.6 deg. The cascode block bench at slow_cold_high still finds no operating point, so the make target ends with an error there, as before.
