@@ -14,7 +14,7 @@ The I/V amplifiers' input pair and CMFB loads were made three times as wide and 
 
 The tester pass of tt sample 15 stopped in the supply ramp with that deck and ran again without its loosenings; signoff voided that run, so the record's func_mismatch row reads 'not measured' at tt, and the 0.311 % of that sample is the rerun's. The quadrature deck of the tree since 2f602ef loosens nothing, so its tester pass is the deck of that rerun. In the CI run of 2f602ef the tester passes of the 60 samples and the three corners chose the same four codes as this record in all 63 runs, and the channel's own deck did not change between the two commits, so the record's figures are those of the circuit and benches of the tree, tt sample 15 included. The channel over the mismatch run is within 1 % at every sample and corner (no longer an open item).
 
-`make channel-mismatch` on 28d176a (build/records/channel), with the codes loaded through the trim register and VDDD up ahead of VDD, ran all 60 samples with no stop and no rerun, and its func_mismatch row was met at every sample: worst 0.565 % at tt (sample 12), 0.552 % at slow_cold (sample 13) and 0.611 % at fast_hot (sample 18); every sample reads the figure of the table below within 0.001 points, tt sample 15 included, now without a rerun.
+`make channel-mismatch` on 28d176a (build/records/channel), with the codes loaded through the trim register and VDDD up ahead of VDD, ran all 60 samples with no stop and no rerun, and its func_mismatch row was met at every sample: worst 0.565 % at tt (sample 12), 0.552 % at slow_cold (sample 13) and 0.611 % at fast_hot (sample 18); every sample reads the figure of the table below within 0.002 points, tt sample 15 included, now without a rerun.
 
 Error in percent of each sample's own in-phase reading at full scale and 0 degrees:
 
