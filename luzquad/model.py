@@ -357,9 +357,9 @@ def block_parameters(vi, shapes, iv_low, iv_high, iv_ac, codes, points=32):
     return parameters, figures
 
 
-def magnitude_error(readings):
-    """Largest vector magnitude error, percent of the in-phase reading at full scale and 0 degrees,
-    and that reading. readings: (amplitude, phase in degrees, I, Q) of each run."""
+def magnitude_errors(readings):
+    """Vector magnitude error of each run, signed, percent of the in-phase reading at full scale and
+    0 degrees, and that reading. readings: (amplitude, phase in degrees, I, Q) of each run."""
     if len(readings) < 2:
         raise MeasureError("the magnitude figure needs the full-scale 0 degree run and at least one more")
     reference = [reading for reading in readings
@@ -369,5 +369,13 @@ def magnitude_error(readings):
     gain = reference[0][2]
     if gain <= 0:
         raise MeasureError(f"the in-phase reading at full scale and 0 degrees is {gain:.4g} V, not positive")
-    worst = max(abs(math.hypot(out_i, out_q) - gain * amplitude / FULL_SCALE) for amplitude, _, out_i, out_q in readings)
-    return 100 * worst / gain, gain
+    errors = [100 * (math.hypot(out_i, out_q) - gain * amplitude / FULL_SCALE) / gain
+              for amplitude, _, out_i, out_q in readings]
+    return errors, gain
+
+
+def magnitude_error(readings):
+    """Largest vector magnitude error, percent of the in-phase reading at full scale and 0 degrees,
+    and that reading."""
+    errors, gain = magnitude_errors(readings)
+    return max(abs(error) for error in errors), gain

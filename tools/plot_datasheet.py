@@ -40,7 +40,8 @@ def plot_shapes(folder, output, plt):
     axes.plot(theta, cosine, "o-", markersize=2, linewidth=0.8, label="Q shape")
     axes.set_xlabel("ramp phase from the wrap (degrees)")
     axes.set_ylabel("V, differential")
-    axes.set_title("Trimmed DC shapes at plus full scale, mean of both chop states (mismatch sample 1, tt)", fontsize=9)
+    run = os.path.basename(os.path.normpath(folder)).replace("_", " ")
+    axes.set_title(f"Trimmed DC shapes at plus full scale, mean of both chop states ({run})", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(linewidth=0.3)
     figure.tight_layout()
@@ -50,17 +51,17 @@ def plot_shapes(folder, output, plt):
 
 def plot_magnitude(path, output, plt):
     readings = modelbench.magnitude_readings(measure.read_wrdata(path))
-    _, gain = model.magnitude_error(readings)
+    errors, _ = model.magnitude_errors(readings)
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
     for phase in sorted({reading[1] for reading in readings}):
-        runs = sorted(reading for reading in readings if reading[1] == phase)
-        level = [100 * amplitude / model.FULL_SCALE for amplitude, _, _, _ in runs]
-        error = [100 * (np.hypot(out_i, out_q) - gain * amplitude / model.FULL_SCALE) / gain
-                 for amplitude, _, out_i, out_q in runs]
-        axes.plot(level, error, "o-", markersize=2, linewidth=0.8, label=f"{phase:g} deg")
+        runs = sorted((amplitude, error) for (amplitude, run_phase, _, _), error in zip(readings, errors)
+                      if run_phase == phase)
+        axes.plot([100 * amplitude / model.FULL_SCALE for amplitude, _ in runs], [error for _, error in runs],
+                  "o-", markersize=2, linewidth=0.8, label=f"{phase:g} deg")
     axes.set_xlabel("input, percent of full scale")
     axes.set_ylabel("magnitude error, % of G")
-    axes.set_title("Vector magnitude error (model, tt, trimmed codes)", fontsize=9)
+    corner = os.path.basename(os.path.dirname(os.path.abspath(path))).replace("_", " ")
+    axes.set_title(f"Vector magnitude error (model, {corner}, trimmed codes)", fontsize=9)
     axes.legend(fontsize=6, ncol=4)
     axes.grid(linewidth=0.3)
     figure.tight_layout()
