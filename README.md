@@ -37,10 +37,12 @@ The figures below are from one run of `.ci/run` on commit 15abafa in a fresh clo
 | model against transistors at 1 kHz (model_agree) | 0.2 % | 0.004 % | 0.013 % | 0.021 % |
 | output offset I / Q, untrimmed, worst of 20 (offset_i, offset_q) | 10 mV | 2.45 / 1.27 mV | - | - |
 | phase margins, differential / worst other loop (pm_dm, pm_aux) | 55 deg | 71.1 / 67.5 deg | 72.2 / 69.2 deg | 69.4 / 65.5 deg |
-| start-up to 1 % of final (startup) | 100 us | 10.1 us | 10.0 us | 10.0 us |
+| start-up of biases and output common modes to 1 % of final, zero input (startup) | 100 us | 10.1 us | 10.0 us | 10.0 us |
 | supply current (idd) | 2 mA | 1.28 mA | - | - |
 | logic bench failures, reset test unknown outputs (logic_bench, logic_reset) | 0 | 0, 0 | - | - |
 | flow violations, setup / hold slack at slow and fast (flow_*) | 0, 0 ns | 0, 8.51 / 0.154 ns | - | - |
+
+The THD rows are the shaper's output currents at a DC full-scale input with the chop held, harmonics 2 to 10.
 
 The planted faults were caught in the same run: the quadrature current returned through RAMPN (func_typ), the cosine tail copies' fixed branches drawn short (mag_err), the trim register shifting toward its low end (logic_bench), and two crossed ladder taps in the drawn core (LVS). The whole run took 5145 s (86 minutes) and 551.0 core-minutes (user 32945.9 s, system 115.4 s), over the budget of 200 core-minutes (ci_time in signoff/pending). Scratch simulations of the level shifters at power-up ran on 3 to 4 other cores during its first 25 minutes, which lengthened its wall time. Against the run of 2f602ef (434.6 core-minutes) it rose by 116 core-minutes. No CPU table by bench was made for this run, because ngspice did not run under a timer. By single runs of each while it was built, the model and agreement benches take about 25 core-minutes over the three corners, their fault about 10 and the flow about 1, and loading the codes added about 20 s to a scratch run of a quadrature evaluation's first 12 us at tt (3705 time points against 3069), which about 70 evaluation runs pay. The rest of the rise, about 60 core-minutes, is not accounted for; the 21 level shifters and buffers in every whole-channel run and the shared cores are the likely part of it. The quadrature run chose the same codes in all 63 tester passes as the run of 2f602ef, before the trim register, and read the same figures to about 1e-6, so the register, its buffers and level shifters, placed after the core in netlist order, left every mismatch draw as it was.
 

@@ -65,7 +65,7 @@ For a pickup input A sin(2 pi f t + phi), with t counted from a REF rising edge,
     I = G (A / 0.5 V) cos(phi)
     Q = G (A / 0.5 V) sin(phi)
 
-G is the in-phase mean at full scale and 0 degrees, nominally 1 V differential. The ramp rises: RAMPP-RAMPN runs from -span/2 to +span/2 over a reference period and wraps at the REF rising edge. The instantaneous outputs carry the double-frequency term and swing to 2 V peak differential at full scale, so you must average over whole cycles.
+G is the in-phase mean at full scale and 0 degrees, nominally 1 V differential. The ramp rises: RAMPP-RAMPN runs from -span/2 to +span/2 over a reference period and wraps at the REF rising edge. The instantaneous outputs carry the double-frequency term and swing to 2 V peak differential at full scale, so you must average over whole cycles. The Q output carries a short dip at each wrap while the chop edge settles, and the means over whole cycles include it.
 
 The chop phase toggles at every REF rising edge and is shown on CHOPO. Average over an even number of cycles: over an odd number N the chopped core offset leaves S/N, where S is the one-cycle mean at zero input given under Distributions over the mismatch run. RSTN low sets the chop phase to 0, so an even count that starts at the first REF edge after reset always starts in the same phase.
 
@@ -140,7 +140,7 @@ TRIM_SDO shows the top bit of the shift register. Shifting never disturbs the he
 | TRIM_SDI, TRIM_LD | change within 10 ns of the falling edge of TRIM_SCK |
 | TRIM_SDO | valid 10 ns before the falling edge of TRIM_SCK |
 | write and read back | 43 periods of TRIM_SCK, 4.3 us at 10 MHz |
-| start-up | outputs and biases within 1 % of final in the time given under Results, from the start of a 10 us supply ramp |
+| start-up | biases and output common modes within 1 % of final, with zero input, in the time given under Results, from the start of a 10 us supply ramp |
 
 ## Model
 
@@ -166,7 +166,7 @@ Unless a row says otherwise, every figure is from one run of `.ci/run` on commit
 | output offset I / Q, untrimmed, worst of 20 samples (offset_i, offset_q) | 10 mV | 2.45 / 1.27 mV | - | - | schematic, extracted core |
 | differential loop phase margin of each I/V amplifier (pm_dm) | 55 deg | 71.1 deg | 72.2 deg | 69.4 deg | schematic, extracted core |
 | phase margin of every other loop, worst (pm_aux) | 55 deg | 67.5 deg | 69.2 deg | 65.5 deg | schematic, extracted core |
-| start-up to 1 % of final from the supply ramp (startup) | 100 us | 10.1 us | 10.0 us | 10.0 us | schematic, extracted core |
+| start-up of the biases and output common modes to 1 % of final, with zero input, from the supply ramp (startup) | 100 us | 10.1 us | 10.0 us | 10.0 us | schematic, extracted core |
 | supply current (idd) | 2 mA | 1.28 mA | - | - | schematic, extracted core |
 | move of the trimmed quadrature error from 27 C, no mismatch (quad_drift, reported) | | 0 deg | +0.011 deg | -0.012 deg | schematic, extracted core |
 | npn13G2 collector-emitter voltage, least to greatest (channel bench, reported) | | 0.58 to 0.79 V | 0.67 to 0.85 V | 0.43 to 0.70 V | schematic, extracted core |
@@ -174,6 +174,8 @@ Unless a row says otherwise, every figure is from one run of `.ci/run` on commit
 | shaper core alone: worst sine or cosine THD at 1 and 10 kHz (thd of signoff/shaper_core.toml) | 0.5 % | 0.251 % | 0.231 % | 0.273 % | extracted block |
 | logic bench failures / reset test unknown outputs (logic_bench, logic_reset) | 0 | 0 of 59 checks / 0 | - | - | RTL in d_cosim around the model; RTL and gates in Icarus |
 | routing violations / worst setup / worst hold slack, slow and fast with 5 % derate (flow_*) | 0 / 0 ns / 0 ns | 0 / 8.51 ns / 0.154 ns | - | - | routed control logic |
+
+The sine and cosine THD rows are the shaper's output currents at a DC full-scale input with the chop held (no chopper, the I/V amplifiers' virtual grounds held by sources), over one period, harmonics 2 to 10.
 
 The same run caught every planted fault: the quadrature current returned through RAMPN (func_typ read 79 %), the cosine tail copies' fixed branches drawn with 15 fingers in place of 17 (mag_err read 5.5 to 6.6 %, QGAIN at its top code), the trim register shifting toward its low end (29 failed checks of the logic bench), and two crossed ladder taps in the drawn core (LVS).
 
