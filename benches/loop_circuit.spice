@@ -28,28 +28,27 @@ xdut vdd 0 inp inn rampp rampn rspanp rspann iptat outip outin outqp outqn
 + phase0 phase1 phase2 phase3 phase4 phase5 qgain0 qgain1 qgain2 qgain3 qgain4 chop
 + fbip fbin fbqp fbqn cmoi cmii cmoq cmiq cms_out cms_in cmc_out cmc_in luzquad_core_open
 
-* breakers: a short, or at AC a 1 GH series choke and a 1 F injection; all closed here, and
-* benches/loop.spice opens one loop at a time with alter, which leaves the DC circuit as it is
-* loops: 1 and 2 differential (I, Q), 3 and 4 output common mode, 5 and 6 input common mode
-lbreak1 outip fbip 1e-9
-cbreak1 fbip injp 1e-15
-lbreak2 outin fbin 1e-9
-cbreak2 fbin injn 1e-15
-lbreak3 outqp fbqp 1e-9
-cbreak3 fbqp injp 1e-15
-lbreak4 outqn fbqn 1e-9
-cbreak4 fbqn injn 1e-15
-lbreak5 cmoi cmii 1e-9
-cbreak5 cmii injc 1e-15
-lbreak6 cmoq cmiq 1e-9
-cbreak6 cmiq injc 1e-15
-lbreak7 cms_out cms_in 1e-9
-cbreak7 cms_in injc 1e-15
-lbreak8 cmc_out cmc_in 1e-9
-cbreak8 cmc_in injc 1e-15
-vinjectp injp 0 dc 0 ac 0.5
-vinjectn injn 0 dc 0 ac -0.5
-vinjectc injc 0 dc 0 ac 1
+* Breakers, one for each wire of a loop: a series voltage source from the return node to the
+* forward node and a shunt current source into the forward node, both zero at DC, so the loops are
+* closed here and the DC circuit is the product's. benches/loop.spice injects through one loop's
+* breakers at a time. Loops: 1 and 2 differential (I, Q), 3 and 4 output common mode, 5 and 6 input
+* common mode.
+vbreak1 fbip outip dc 0 ac 0
+ibreak1 0 fbip dc 0 ac 0
+vbreak2 fbin outin dc 0 ac 0
+ibreak2 0 fbin dc 0 ac 0
+vbreak3 fbqp outqp dc 0 ac 0
+ibreak3 0 fbqp dc 0 ac 0
+vbreak4 fbqn outqn dc 0 ac 0
+ibreak4 0 fbqn dc 0 ac 0
+vbreak5 cmii cmoi dc 0 ac 0
+ibreak5 0 cmii dc 0 ac 0
+vbreak6 cmiq cmoq dc 0 ac 0
+ibreak6 0 cmiq dc 0 ac 0
+vbreak7 cms_in cms_out dc 0 ac 0
+ibreak7 0 cms_in dc 0 ac 0
+vbreak8 cmc_in cmc_out dc 0 ac 0
+ibreak8 0 cmc_in dc 0 ac 0
 
 xloadi outip outin output_load
 xloadq outqp outqn output_load

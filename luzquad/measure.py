@@ -234,6 +234,29 @@ def _trapezoid_weights(axis):
     return weights
 
 
+def double_injection(voltage_return, voltage_forward, current_return, current_forward):
+    """Return ratio T at a break from Middlebrook's double injection.
+
+    The voltage run injects a series voltage at the break and gives Tv = -return/forward of the
+    voltages on its two sides; the current run injects a shunt current on the forward side and gives
+    Ti = -return/forward of the currents that flow towards the load on each side of the injection.
+    Both sides stay loaded, and T = (Tv Ti - 1)/(Tv + Ti + 2) whatever their impedances."""
+    arrays = [np.asarray(values, complex) for values in
+              (voltage_return, voltage_forward, current_return, current_forward)]
+    if len({values.shape for values in arrays}) != 1 or arrays[0].ndim != 1 or len(arrays[0]) < 3:
+        raise MeasureError("injection records too short or of unequal length")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise MeasureError("an injection record holds a value that is not finite")
+    if np.any(arrays[1] == 0) or np.any(arrays[3] == 0):
+        raise MeasureError("an injection reads zero on its forward side")
+    voltage_ratio = -arrays[0] / arrays[1]
+    current_ratio = -arrays[2] / arrays[3]
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasureError("the injections give no return ratio (Tv + Ti + 2 is zero)")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees of a return ratio T, and the unity-gain frequency.
 

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from collections import namedtuple
 
 import numpy as np
 
@@ -252,22 +253,102 @@ def shaper(arguments):
             _print(f"thd_{name}_{label}_pct", measure.record_thd_percent(time, _column(record, column), start + period, period))
 
 
-LOOPS = {1: ("pm_dm_deg", "I amplifier, differential"), 2: ("pm_dm_deg", "Q amplifier, differential"),
-         3: ("pm_aux_deg", "I amplifier, output common mode"), 4: ("pm_aux_deg", "Q amplifier, output common mode"),
-         5: ("pm_aux_deg", "I amplifier, input common mode"), 6: ("pm_aux_deg", "Q amplifier, input common mode")}
+# One wire of a break: a series source vbreakN from the return node to the forward node and a shunt
+# source ibreakN into the forward node, both zero at DC (benches/loop_circuit.spice)
+Wire = namedtuple("Wire", "returned forward breaker sign", defaults=(1,))
+Loop = namedtuple("Loop", "label figures wires")
+
+# Loops of the loop bench, each broken at its own ports of luzquad_core_open. A differential loop
+# takes its two wires with opposite signs. Each figure is the worst of the loops that feed it.
+LOOPS = {1: Loop("I amplifier, differential", ("pm_dm_deg",), (Wire("outip", "fbip", 1), Wire("outin", "fbin", 2, -1))),
+         2: Loop("Q amplifier, differential", ("pm_dm_deg",), (Wire("outqp", "fbqp", 3), Wire("outqn", "fbqn", 4, -1))),
+         3: Loop("I amplifier, output common mode", ("pm_ocm_deg", "pm_aux_deg"), (Wire("cmoi", "cmii", 5),)),
+         4: Loop("Q amplifier, output common mode", ("pm_ocm_deg", "pm_aux_deg"), (Wire("cmoq", "cmiq", 6),)),
+         5: Loop("I amplifier, input common mode", ("pm_icm_deg", "pm_aux_deg"), (Wire("cms_out", "cms_in", 7),)),
+         6: Loop("Q amplifier, input common mode", ("pm_icm_deg", "pm_aux_deg"), (Wire("cmc_out", "cmc_in", 8),))}
+
+INJECTIONS = ("voltage", "current")
+SWEEP = "dec 20 10 1g"
+
+
+def _signed(terms):
+    text = " ".join(f"{'+' if sign > 0 else '-'} {term}" for sign, term in terms)
+    return text[2:] if text.startswith("+ ") else text
+
+
+def loop_control(loops=None, sweep=SWEEP):
+    """The loop deck's control block: two AC runs for each loop, a series voltage and then a shunt
+    current injected at its break, each writing the return and forward sides to its own record."""
+    loops = LOOPS if loops is None else loops
+    wires = [wire for loop in loops.values() for wire in loop.wires]
+    saved = [f"v({node})" for wire in wires for node in (wire.returned, wire.forward)]
+    saved += [f"i(vbreak{wire.breaker})" for wire in wires]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}"]
+    for number, loop in loops.items():
+        for injection in INJECTIONS:
+            source = "vbreak" if injection == "voltage" else "ibreak"
+            lines.append(f"* {loop.label}, {injection} injection")
+            lines += [f"alter {source}{wire.breaker} acmag = {wire.sign}" for wire in loop.wires]
+            lines.append(f"ac {sweep}")
+            if injection == "voltage":
+                lines.append(f"let returned = {_signed((wire.sign, f'v({wire.returned})') for wire in loop.wires)}")
+                lines.append(f"let forward = {_signed((wire.sign, f'v({wire.forward})') for wire in loop.wires)}")
+            else:
+                # The series source's current flows from the forward side to the return side.
+                lines.append(f"let returned = {_signed((-wire.sign, f'i(vbreak{wire.breaker})') for wire in loop.wires)}")
+                lines.append(f"let forward = returned + {len(loop.wires)}")
+            lines += ["let returned_real = real(returned)", "let returned_imag = imag(returned)",
+                      "let forward_real = real(forward)", "let forward_imag = imag(forward)",
+                      f"wrdata loop_{number}_{injection} returned_real returned_imag forward_real forward_imag"]
+            lines += [f"alter {source}{wire.breaker} acmag = 0" for wire in loop.wires]
+    return lines + ["rusage all", ".endc"]
+
+
+def return_ratio(stem):
+    """Frequency and return ratio of one loop from its voltage and current injection records."""
+    records = [_record(f"{stem}_{injection}") for injection in INJECTIONS]
+    frequency = _column(records[0], "frequency")
+    if not np.array_equal(frequency, _column(records[1], "frequency")):
+        raise MeasureError(f"{stem}: the voltage and current injections ran at different frequencies")
+    sides = [_column(record, f"{side}_real") + 1j * _column(record, f"{side}_imag")
+             for record in records for side in ("returned", "forward")]
+    return frequency, measure.double_injection(*sides)
+
+
+def worst_margins(margins):
+    """Least margin of each figure, from (figures, margin) pairs."""
+    worst = {}
+    for figures, margin in margins:
+        for figure in figures:
+            worst[figure] = min(margin, worst.get(figure, math.inf))
+    return worst
+
+
+def _margin(stem, label):
+    frequency, ratio = return_ratio(stem)
+    margin, unity = measure.phase_margin(frequency, ratio)
+    print(f"{label}: {margin:.1f} deg at {unity / 1e6:.3f} MHz, {20 * np.log10(abs(ratio[0])):.1f} dB at {frequency[0]:g} Hz",
+          file=sys.stderr)
+    return margin
 
 
 def loop(arguments):
-    for number, (name, label) in LOOPS.items():
-        record = _record(f"loop_{number}")
-        frequency = _column(record, "frequency")
-        ratio = _column(record, "ratio_real") + 1j * _column(record, "ratio_imag")
-        margin, unity = measure.phase_margin(frequency, ratio)
-        print(f"{label}: {margin:.1f} deg at {unity / 1e6:.3f} MHz, {20 * np.log10(abs(ratio[0])):.1f} dB at {frequency[0]:g} Hz", file=sys.stderr)
-        _print(name, margin)
+    margins = [(loop.figures, _margin(f"loop_{number}", loop.label)) for number, loop in LOOPS.items()]
+    for figure, margin in worst_margins(margins).items():
+        _print(figure, margin)
 
 
-COMMANDS = {"channel": channel, "surface": surface, "offset": offset, "startup": startup, "shaper": shaper, "loop": loop}
+# the I/V amplifier's own loop bench, one copy of the amplifier pair for each loop
+BLOCK_LOOPS = {"dm": ("pm_dm_deg", "differential"), "cmfb": ("pm_cmfb_deg", "output common mode"),
+               "icm": ("pm_icm_deg", "input common mode")}
+
+
+def iv_loop(arguments):
+    for stem, (figure, label) in BLOCK_LOOPS.items():
+        _print(figure, _margin(f"iv_loop_{stem}", label))
+
+
+COMMANDS = {"channel": channel, "surface": surface, "offset": offset, "startup": startup, "shaper": shaper, "loop": loop, "iv_loop": iv_loop}
 
 
 def run_command(commands, program, argv):

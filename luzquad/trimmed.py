@@ -298,13 +298,14 @@ def loop(arguments):
     search; where that search fails, it runs again from the node voltages at the end of a start-up
     from the supply ramp, given as nodesets."""
     folder = Path(_environment("SIGNOFF_DIR"))
+    control = post.loop_control()
     try:
-        simulate("loop", "loop", {}, tester=False, stop_at=SEARCH_FAILED)
+        simulate("loop", "loop", {}, tester=False, extra=control, stop_at=SEARCH_FAILED)
         return post.loop(arguments)
     except SearchFailed as error:
         print(f"loop: {error}; the search starts again from the start-up", file=sys.stderr)
     simulate("loop_start", "loop_start", {}, tester=False)
-    simulate("loop", "loop_from_start", {}, tester=False, extra=nodesets(folder / "loop_start.ic"))
+    simulate("loop", "loop_from_start", {}, tester=False, extra=nodesets(folder / "loop_start.ic") + control)
     post.loop(arguments)
 
 

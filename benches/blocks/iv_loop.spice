@@ -34,12 +34,10 @@ Icp1 cp1 0 20u
 Icn1 cn1 0 20u
 Xi1 vdd 0 ib1 xsp1 xsn1 oip1 oin1 fbp1 fbn1 cmo1 cmo1 cms1 iv_amp
 Xq1 vdd 0 ib2 xcp1 xcn1 oqp1 oqn1 oqp1 oqn1 cmq1 cmq1 cmc1 iv_amp
-Lbp oip1 fbp1 1G
-Lbn oin1 fbn1 1G
-Cbp fbp1 injp 1
-Cbn fbn1 injn 1
-Vinjp injp 0 dc 0 ac 0.5
-Vinjn injn 0 dc 0 ac -0.5
+Vbp fbp1 oip1 dc 0 ac 0
+Ibp 0 fbp1 dc 0 ac 0
+Vbn fbn1 oin1 dc 0 ac 0
+Ibn 0 fbn1 dc 0 ac 0
 Cl1p oip1 0 10p
 Cl1n oin1 0 10p
 Rl1 oip1 oin1 200k
@@ -56,9 +54,8 @@ Icp2 cp2 0 20u
 Icn2 cn2 0 20u
 Xi2 vdd 0 ib3 xsp2 xsn2 oip2 oin2 oip2 oin2 cmo2 cmi2 cms2 iv_amp
 Xq2 vdd 0 ib4 xcp2 xcn2 oqp2 oqn2 oqp2 oqn2 cmq2 cmq2 cmc2 iv_amp
-Lbc cmo2 cmi2 1G
-Cbc cmi2 injc 1
-Vinjc injc 0 dc 0 ac 1
+Vbc cmi2 cmo2 dc 0 ac 0
+Ibc 0 cmi2 dc 0 ac 0
 Cl2p oip2 0 10p
 Cl2n oin2 0 10p
 Rl2 oip2 oin2 200k
@@ -75,11 +72,8 @@ Icp3 cp3 0 20u
 Icn3 cn3 0 20u
 Xi3 vdd 0 ib5 xsp3 xsn3 oip3 oin3 oip3 oin3 cmo3 cmo3 ico3 iv_amp
 Xq3 vdd 0 ib6 xcp3 xcn3 oqp3 oqn3 oqp3 oqn3 cmq3 cmq3 cmc3 iv_amp
-Lbi ico3 cms3 1G
-Cbi cms3 inji 1
-Vinji inji 0 dc 0 ac 1
-* keep the CMS gate load on the amplifier side
-Cico ico3 0 0.5p
+Vbi cms3 ico3 dc 0 ac 0
+Ibi 0 cms3 dc 0 ac 0
 Cl3p oip3 0 10p
 Cl3n oin3 0 10p
 Rl3 oip3 oin3 200k
@@ -100,30 +94,61 @@ let cas_bot = v(bot1)
 let ico = v(cms1)
 let idd_ma = -i(vdd)*1000
 print vg_cm out_cm cas_src cas_gate cas_top cas_bot ico idd_ma
-ac dec 40 10 1e9
-echo "ac sweep done"
-let tdm = -(v(oip1)-v(oin1))/(v(fbp1)-v(fbn1))
-let tcm = -v(cmo2)/v(cmi2)
-let tic = -v(ico3)/v(cms3)
-let dbdm = db(tdm)
-let dbcm = db(tcm)
-let dbic = db(tic)
-let phdm = 180/pi*cph(tdm)
-let phcm = 180/pi*cph(tcm)
-let phic = 180/pi*cph(tic)
-meas ac dc_gain_dm_db find dbdm at=10
-meas ac ugf_dm_hz when dbdm=0 fall=1
-meas ac ph_dm find phdm when dbdm=0 fall=1
-meas ac dc_gain_cmfb_db find dbcm at=10
-meas ac ugf_cmfb_hz when dbcm=0 fall=1
-meas ac ph_cmfb find phcm when dbcm=0 fall=1
-meas ac dc_gain_icm_db find dbic at=10
-meas ac ugf_icm_hz when dbic=0 fall=1
-meas ac ph_icm find phic when dbic=0 fall=1
-let pm_dm_deg = 180 + ph_dm
-let pm_cmfb_deg = 180 + ph_cmfb
-let pm_icm_deg = 180 + ph_icm
-print pm_dm_deg pm_cmfb_deg pm_icm_deg
+* Each copy is broken by a series voltage source and a shunt current source, both zero at DC.
+* The copies share only ideal sources, so one run injects into all three: first a series voltage,
+* then a shunt current, and luzquad.post iv_loop combines the two runs of each loop.
+set wr_singlescale
+set wr_vecnames
+alter vbp acmag = 1
+alter vbn acmag = -1
+alter vbc acmag = 1
+alter vbi acmag = 1
+ac dec 20 10 1e9
+echo "voltage injection done"
+let returned_real = real(v(oip1) - v(oin1))
+let returned_imag = imag(v(oip1) - v(oin1))
+let forward_real = real(v(fbp1) - v(fbn1))
+let forward_imag = imag(v(fbp1) - v(fbn1))
+wrdata iv_loop_dm_voltage returned_real returned_imag forward_real forward_imag
+let returned_real = real(v(cmo2))
+let returned_imag = imag(v(cmo2))
+let forward_real = real(v(cmi2))
+let forward_imag = imag(v(cmi2))
+wrdata iv_loop_cmfb_voltage returned_real returned_imag forward_real forward_imag
+let returned_real = real(v(ico3))
+let returned_imag = imag(v(ico3))
+let forward_real = real(v(cms3))
+let forward_imag = imag(v(cms3))
+wrdata iv_loop_icm_voltage returned_real returned_imag forward_real forward_imag
+alter vbp acmag = 0
+alter vbn acmag = 0
+alter vbc acmag = 0
+alter vbi acmag = 0
+alter ibp acmag = 1
+alter ibn acmag = -1
+alter ibc acmag = 1
+alter ibi acmag = 1
+ac dec 20 10 1e9
+echo "current injection done"
+* the series source's current flows from the forward side to the return side
+let returned = i(vbn) - i(vbp)
+let returned_real = real(returned)
+let returned_imag = imag(returned)
+let forward_real = real(returned + 2)
+let forward_imag = imag(returned + 2)
+wrdata iv_loop_dm_current returned_real returned_imag forward_real forward_imag
+let returned = -i(vbc)
+let returned_real = real(returned)
+let returned_imag = imag(returned)
+let forward_real = real(returned + 1)
+let forward_imag = imag(returned + 1)
+wrdata iv_loop_cmfb_current returned_real returned_imag forward_real forward_imag
+let returned = -i(vbi)
+let returned_real = real(returned)
+let returned_imag = imag(returned)
+let forward_real = real(returned + 1)
+let forward_imag = imag(returned + 1)
+wrdata iv_loop_icm_current returned_real returned_imag forward_real forward_imag
 rusage all
 .endc
 .end

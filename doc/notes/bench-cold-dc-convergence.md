@@ -22,7 +22,7 @@ The quadrature bench now takes 32 points a period instead of 64, to keep the mis
 
 The whole-channel benches (channel, offset, supply) start from a 10 us supply ramp as well. With the clamp in place, the channel bench's operating point at full supply at t = 0 no longer converged at slow_cold in the first CI run of this change, so func had no figure there. Every measurement window of these benches opens at 110 us or later, 100 us after the start-up bench's 1 percent settling (10.3 us at slow_cold). In the next CI run the start-up itself stopped on 'timestep too small' near 4.4 us in 2 of the 20 offset samples at tt and in the planted fault's channel run, with the 200 ns step limit of these benches. A clock source now puts a time point every 200 ns through the ramp only; the failing offset sample and the fault's channel run then pass the start-up, as does the sample with a 20 ns step limit.
 
-The loop bench keeps ngspice's normal operating point, because its breakers (1 GH in series, 1 F to the injection) would be open and shorted in a start-up transient. With the clamp its operating point converges at slow_cold. Since the trim cells were added it no longer did; the note on the operating point of the loop bench at slow_cold has what was done then.
+The loop bench kept ngspice's normal operating point, because its breakers of the time (1 GH in series, 1 F to the injection) would have been open and shorted in a start-up transient. With the clamp its operating point converges at slow_cold. Since the trim cells were added it no longer did; the note on the operating point of the loop bench at slow_cold has what was done then.
 
 ## Left as found
 

@@ -23,4 +23,4 @@ luzquad.trimmed loop runs benches/loop.spice with ngspice's own search first, on
 In the CI run of 19dcf2b on the slower machine (eight runs at once) the slow_cold path took longer than the bench's 6 minutes: the search ran 1 minute 17 before it reached the transient fallback, the start-up from the 20 us ramp to 150 us 2 minutes 50, and each of the six operating points from nodesets about 40 s, so the run was ended after the second loop and pm_dm and pm_aux had no figure at slow_cold. The start-up now takes the whole-channel fixture's 10 us ramp and ends 50 us after it (benches/loop_start.spice), five times the start-up bench's settling; the six searches from nodesets are as before.
 The search is now ended at its first failed fallback (dynamic gmin stepping) instead of at the transient fallback. At slow_cold on 462cd6e's circuit with two runs at once (`signoff sim` of the loop bench at slow_cold and at tt together) the slow_cold path took 3 minutes 5 (search 32 s, start-up 70 s, six loops 80 s) and read pm_dm 73.6 and pm_aux 69.8 deg; tt took its direct path in 1 minute 52. No CI run has been made with it.
 
-The six loops now run on one reading of the netlist: benches/loop.spice opens and closes the breakers (top-level chokes and injection capacitors in benches/loop_circuit.spice) with `alter` between AC runs instead of `alterparam` and `reset`, which read the netlist again for each loop. Each AC run still finds its own operating point, as before. On 02bb587's circuit, a scratch comparison of the slow_cold path from the same nodesets wrote the six loop records byte for byte the same as the reset version, 2 minutes against 2 minutes 30 alone; `signoff sim` of the loop bench at slow_cold, with three other runs on the machine, took 3 minutes 39 (search 28 s, start-up 70 s, six loops 107 s) and read pm_dm 73.6 and pm_aux 69.8 deg as before.
+The loops then ran on one reading of the netlist: benches/loop.spice opened and closed the breakers (top-level chokes and injection capacitors in benches/loop_circuit.spice at the time) with `alter` between AC runs instead of `alterparam` and `reset`, which read the netlist again for each loop. Each AC run still finds its own operating point. The breakers are now zero-valued sources for double injection, two AC runs a loop, which the note on the output common-mode loop under load describes. On 02bb587's circuit, a scratch comparison of the slow_cold path from the same nodesets wrote the six loop records byte for byte the same as the reset version, 2 minutes against 2 minutes 30 alone; `signoff sim` of the loop bench at slow_cold, with three other runs on the machine, took 3 minutes 39 (search 28 s, start-up 70 s, six loops 107 s) and read pm_dm 73.6 and pm_aux 69.8 deg as before.
