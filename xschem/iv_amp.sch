@@ -265,13 +265,14 @@ T {CMFB pair} 2470 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 300 0 0 {name=MC2 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matches MC1} 2230 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 500 0 0 {name=MC3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 500 0 0 {name=MC3 l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {10 uA CMFB tail} 2330 548 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -400 0 0 {name=MC4 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+T {30 uA CMFB tail} 2330 548 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -400 0 0 {name=MC4 l=2u w=13u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=4.42p ad=4.42p ps=26.68u pd=26.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {5 uA diode, low CMFB gain} 2430 -352 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -400 0 0 {name=MC5 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u
+T {15 uA diode, its gm puts the} 2430 -352 0 0 0.2 0.2 {}
+T {M3/M4 gate pole past 10 MHz} 2430 -332 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -400 0 0 {name=MC5 l=2u w=13u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=4.42p ad=4.42p ps=26.68u pd=26.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {balances MC4} 2230 -352 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -540 -450 0 0 {name=RR1 w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
