@@ -225,6 +225,12 @@ each with its note under doc/notes.
        not yet in the tree (open; note on the tail nodes at power-up).
      - reverse_eb_v, printed by the start-up bench at every corner in CI, no row yet:
        1.15 to 1.44 V on the circuit in the tree, 0.30 V worst with the withdrawn fix.
+   * - P3
+     - The loop bench's choke break left CMO without M3/M4's gate load; the output common-mode
+       loop's 49 deg at fast_hot read 65.
+     - blocks pm_aux
+     - Double injection; CMFB tail and diodes widened.
+     - loop bench (pm_ocm); iv_loop at crossings.
 
 Review of the trimmed channel and its drawn core
 ------------------------------------------------

@@ -164,8 +164,10 @@ Unless a row says otherwise, every figure is from one run of `.ci/run` on commit
 | absolute in-phase reading at full scale and 0 degrees (gain, reported) | | 0.975 V | 0.980 V | 0.925 V | model |
 | model against transistors, in-phase output at 1 kHz (model_agree) | 0.2 % of full scale | 0.0040 % | 0.0130 % | 0.0213 % | model and schematic, extracted core |
 | output offset I / Q, untrimmed, worst of 20 samples (offset_i, offset_q) | 10 mV | 2.45 / 1.27 mV | - | - | schematic, extracted core |
-| differential loop phase margin of each I/V amplifier (pm_dm) | 55 deg | 71.1 deg | 72.2 deg | 69.4 deg | schematic, extracted core |
-| phase margin of every other loop, worst (pm_aux) | 55 deg | 67.5 deg | 69.2 deg | 65.5 deg | schematic, extracted core |
+| differential loop phase margin of each I/V amplifier (pm_dm, loop bench on 7ddcf6b) | 55 deg | 69.0 deg | 70.3 deg | 67.2 deg | schematic, extracted core |
+| output common-mode loop phase margin, worst of I and Q (pm_ocm, loop bench on 7ddcf6b) | 55 deg | 66.1 deg | 68.7 deg | 63.4 deg | schematic, extracted core |
+| input common-mode loop phase margin, worst of I and Q (pm_icm, loop bench on 7ddcf6b) | 55 deg | 89.3 deg | 92.0 deg | 86.5 deg | schematic, extracted core |
+| phase margin of every other loop, worst (pm_aux, loop bench on 7ddcf6b) | 55 deg | 66.1 deg | 68.7 deg | 63.4 deg | schematic, extracted core |
 | start-up to 1 % of final from the supply ramp (startup) | 100 us | 10.1 us | 10.0 us | 10.0 us | schematic, extracted core |
 | supply current (idd) | 2 mA | 1.28 mA | - | - | schematic, extracted core |
 | move of the trimmed quadrature error from 27 C, no mismatch (quad_drift, reported) | | 0 deg | +0.011 deg | -0.012 deg | schematic, extracted core |
@@ -177,7 +179,9 @@ Unless a row says otherwise, every figure is from one run of `.ci/run` on commit
 
 The same run caught every planted fault: the quadrature current returned through RAMPN (func_typ read 79 %), the cosine tail copies' fixed branches drawn with 15 fingers in place of 17 (mag_err read 5.5 to 6.6 %, QGAIN at its top code), the trim register shifting toward its low end (29 failed checks of the logic bench), and two crossed ladder taps in the drawn core (LVS).
 
-Two records were made outside CI, on 28d176a, whose circuit and benches are those of the CI run. `make channel-mismatch` ran the whole channel at 10 kHz after trim over the 20 mismatch samples at tt, slow_cold and fast_hot, and every sample read within 1 % of its own in-phase reading (func_mismatch, worst 0.565 % at tt, 0.552 % at slow_cold and 0.611 % at fast_hot; G over the samples 0.913 to 1.042 V at tt). `make crossings` met the shaper, start-up and loop rows at the four crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and slow transistors with fast passives and the other way round), with the worst THD 0.46 % (sine at 10 kHz, fast and hot at 3.0 V), start-up 10.04 to 10.10 us and the worst loop margin 65.7 deg. Its cascode block bench finds no operating point at slow and cold with 3.6 V, an open item.
+The loop rows come from `signoff sim signoff/luzquad.toml loop --corner C` at each corner on commit 7ddcf6b, not from the CI run. The loop bench breaks each loop of both I/V amplifiers in the whole core and measures it by double injection (a series voltage and a shunt current, each in an AC run of its own), with the output load under Operating conditions, so both sides of every break keep their loads.
+
+Two records were made outside CI, on 28d176a, whose circuit and benches are those of the CI run. `make channel-mismatch` ran the whole channel at 10 kHz after trim over the 20 mismatch samples at tt, slow_cold and fast_hot, and every sample read within 1 % of its own in-phase reading (func_mismatch, worst 0.565 % at tt, 0.552 % at slow_cold and 0.611 % at fast_hot; G over the samples 0.913 to 1.042 V at tt). `make crossings` met the shaper and start-up rows at the four crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and slow transistors with fast passives and the other way round), with the worst THD 0.46 % (sine at 10 kHz, fast and hot at 3.0 V) and start-up 10.04 to 10.10 us. Its cascode block bench finds no operating point at slow and cold with 3.6 V, an open item. The I/V amplifier's own loop bench, by double injection with the same output load, met 55 deg at the four crossings on 7ddcf6b (`signoff sim benches/records.toml iv_loop --corner CROSSING`): the worst margins are 63.6 deg for the output common-mode loop (fast and hot at 3.0 V), 65.7 deg for the differential loop (slow transistors with fast passives) and 86.1 deg for the input common-mode loop.
 
 ## Curves
 
