@@ -238,7 +238,7 @@ The I and Q readings are means of the output over T = N / f whole reference cycl
 | the same, 2 cycles at 10 kHz | 27 uV | 25 uV | 30 uV |
 | the same, 32 cycles at 10 kHz | 6.7 uV | 6.2 uV | 7.5 uV |
 
-All figures are from `make noise` on commit c2ba209 (the schematic with the extracted shaper core). The circuit that it simulates has not changed since. Even the largest figure, 30 uV, is 0.006 percent of the 0.5 V full scale. The input-referred density rises toward low frequencies (11 uV/rtHz at 10 Hz at tt) as flicker noise, which is 99.9 percent of the output noise at 10 Hz and 52 percent at 10 kHz. At 10 Hz about half of it comes from the PMOS common-mode sources at the sine collectors (xmq1, xmq2 of shaper_cascode) and 29 percent from the V/I converter's tail copies. Both sit between the input reversal and the output swap, so chopping moves their flicker noise away from DC, which a `.noise` run at one chop state does not show. The estimate is pessimistic for that part.
+All figures are from `make noise` on commit c2ba209 (the schematic with the extracted shaper core). Since then the I/V amplifiers' CMFB devices and the loop breakers of the bench's circuit have changed, and `signoff sim signoff/luzquad.toml noise --corner tt,slow_cold,fast_hot` on 7139eeb read every figure of the table within one unit of its last digit. Even the largest figure, 30 uV, is 0.006 percent of the 0.5 V full scale. The input-referred density rises toward low frequencies (11 uV/rtHz at 10 Hz at tt) as flicker noise, which is 99.9 percent of the output noise at 10 Hz and 52 percent at 10 kHz. At 10 Hz about half of it comes from the PMOS common-mode sources at the sine collectors (xmq1, xmq2 of shaper_cascode) and 29 percent from the V/I converter's tail copies. Both sit between the input reversal and the output swap, so chopping moves their flicker noise away from DC, which a `.noise` run at one chop state does not show. The estimate is pessimistic for that part.
 
 ## Limits of the design
 
