@@ -73,6 +73,25 @@ def channel_error(readings):
     return 100 * max(errors) / gain, gain, float(np.mean(turns))
 
 
+# Collector-emitter records of every npn13G2 in the channel record: the column prefix of each
+# group and its count. The Vbe/R transistor's emitter is at VSS, so its record is its collector.
+COLLECTOR_EMITTER = {"shaper cores": ("v(xdut.xcore.xopen.xshaper.", 8),
+                     "V/I Vbe/R transistor": ("v(xdut.xcore.xopen.xvi.", 1),
+                     "cascode gate diode": ("v(xdut.xcore.xopen.diode,", 1)}
+
+
+def collector_emitter_groups(record):
+    """Collector-emitter records of the channel record by group; a group without exactly its own
+    count of columns fails."""
+    groups = {}
+    for label, (prefix, count) in COLLECTOR_EMITTER.items():
+        groups[label] = [values for key, values in record.items() if key.startswith(prefix)]
+        if len(groups[label]) != count:
+            raise MeasureError(f"the channel record holds {len(groups[label])} of the {count} collector-emitter "
+                               f"voltages of the {label}")
+    return groups
+
+
 def channel(arguments):
     frequency = float(arguments[0]) if arguments else 10e3
     start = float(arguments[1]) if len(arguments) > 1 else 10e-6
@@ -80,9 +99,7 @@ def channel(arguments):
     record = _record("channel.dat")
     # each phase: one settling cycle, then two measured ones (one of each chop state)
     readings = [channel_reading(record, frequency, start + (1 + 3 * run) * period, 2, start) for run in range(2)]
-    collectors = [values for key, values in record.items() if key.startswith("v(xdut.xcore.xopen.xshaper.")]
-    if len(collectors) != 8:
-        raise MeasureError(f"the channel record holds {len(collectors)} of the 8 collector-emitter voltages")
+    groups = collector_emitter_groups(record)
     error, gain, turn = channel_error(readings)
     for label, (out_i, out_q, amplitude, phase) in zip(("first", "second"), readings):
         print(f"{label} phase: I = {out_i:.5f} V, Q = {out_q:.5f} V, input {amplitude:.4f} V at {phase:.2f} deg", file=sys.stderr)
@@ -90,7 +107,11 @@ def channel(arguments):
     _print("gain_v", gain)
     _print("phase_deg", turn)
     # the supply ramp and the first cycle are start-up, not operation
-    least, greatest = measure.range_since(_column(record, "time"), collectors, start + period)
+    time = _column(record, "time")
+    for label, columns in groups.items():
+        least, greatest = measure.range_since(time, columns, start + period)
+        print(f"collector-emitter voltage of the {label}: {least:.4f} to {greatest:.4f} V", file=sys.stderr)
+    least, greatest = measure.range_since(time, [column for columns in groups.values() for column in columns], start + period)
     _print("vce_min_v", least)
     _print("vce_max_v", greatest)
 

@@ -390,3 +390,72 @@ def test_reverse_emitter_base_refuses_a_missing_node():
     del record["v(xdut.xcore.xopen.xshaper.ct2)"]
     with pytest.raises(MeasureError):
         post.reverse_emitter_base(record)
+
+
+CORE_PAIRS = [f"v(xdut.xcore.xopen.xshaper.{collector},xdut.xcore.xopen.{tail})"
+              for tail in ("tsa", "tsb", "tca", "tcb") for collector in (("sp", "sn") if tail[1] == "s" else ("cp", "cn"))]
+VBE_R = "v(xdut.xcore.xopen.xvi.nqc)"
+DIODE = "v(xdut.xcore.xopen.diode,xdut.xcore.xopen.bot)"
+
+
+def write_channel_record(path, core=0.8, vbe_r=1.2, diode=0.75, start_up=2.5, frequency=10e3, start=10e-6):
+    """A channel record of an ideal channel (G = 1 V) at 0 and then 120 degrees, with the given
+    collector-emitter voltages after the first cycle and start_up before it."""
+    period = 1 / frequency
+    time = np.linspace(0, start + 7 * period, 14001)
+    switch = start + 3 * period
+    phase = np.where(time < switch, 0.0, 120.0)
+    columns = {"time": time,
+               "v(outip,outin)": np.cos(np.radians(phase)),
+               "v(outqp,outqn)": np.sin(np.radians(phase)),
+               "v(inp,inn)": 0.5 * np.sin(2 * np.pi * frequency * (time - start) + np.radians(phase))}
+    settled = time >= start + period
+    for names, value in ((CORE_PAIRS, core), ([VBE_R], vbe_r), ([DIODE], diode)):
+        for number, name in enumerate(names):
+            columns[name] = np.where(settled, value - 0.01 * number, start_up)
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row)
+                                                            for row in np.column_stack(list(columns.values()))) + "\n")
+
+
+def channel_figures(tmp_path, monkeypatch, capsys, **voltages):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_channel_record(tmp_path / "channel.dat", **voltages)
+    assert post.main(["channel"]) == 0
+    printed = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines()}
+
+
+def test_channel_collector_emitter_range_covers_every_npn13g2(tmp_path, monkeypatch, capsys):
+    figures = channel_figures(tmp_path, monkeypatch, capsys, core=0.8, vbe_r=1.7, diode=0.75)
+    assert figures["error_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["vce_max_v"] == pytest.approx(1.7, abs=1e-9)
+    assert figures["vce_min_v"] == pytest.approx(0.73, abs=1e-9)
+
+    # the worst from each group in turn, and the start-up left out
+    figures = channel_figures(tmp_path, monkeypatch, capsys, core=1.6, vbe_r=0.6, diode=0.75)
+    assert figures["vce_max_v"] == pytest.approx(1.6, abs=1e-9)
+    assert figures["vce_min_v"] == pytest.approx(0.6, abs=1e-9)
+    figures = channel_figures(tmp_path, monkeypatch, capsys, core=0.8, vbe_r=0.6, diode=1.55)
+    assert figures["vce_max_v"] == pytest.approx(1.55, abs=1e-9)
+
+
+def test_channel_refuses_a_missing_or_extra_collector_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_channel_record(tmp_path / "channel.dat")
+    record = measure.read_wrdata(tmp_path / "channel.dat")
+    assert [len(columns) for columns in post.collector_emitter_groups(record).values()] == [8, 1, 1]
+    for name in (VBE_R, DIODE, CORE_PAIRS[3]):
+        short = dict(record)
+        del short[name]
+        with pytest.raises(MeasureError, match="collector-emitter"):
+            post.collector_emitter_groups(short)
+    record["v(xdut.xcore.xopen.xvi.nb)"] = record[VBE_R]
+    with pytest.raises(MeasureError, match="2 of the 1"):
+        post.collector_emitter_groups(record)
+    del record["v(xdut.xcore.xopen.xvi.nb)"]
+    del record[DIODE]
+    path = tmp_path / "channel.dat"
+    path.write_text(" ".join(record) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row)
+                                                         for row in np.column_stack(list(record.values()))) + "\n")
+    assert post.main(["channel"]) == 1
+    assert "cascode gate diode" in capsys.readouterr().err
