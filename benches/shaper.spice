@@ -15,7 +15,7 @@ xiptat iptat bench 0 iptat_source
 xbias vdd 0 iptat ib_dac ib_cas ib_ivi ib_ivq ib_vi bias
 vplus vip 0 1.45
 vminus vin 0 0.95
-xvi vdd 0 vip vin ib_vi tsa tsb tca tcb ga gb vcn pc vi_converter
+xvi vdd 0 vip vin ib_vi tsa tsb tca tcb ga gb vcn pc qc qc vi_converter
 
 * ramp with a 10 ns flyback, span read from the replica
 xsaw unit sawtooth period={period} start={start}

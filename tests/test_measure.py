@@ -394,7 +394,7 @@ def test_reverse_emitter_base_refuses_a_missing_node():
 
 CORE_PAIRS = [f"v(xdut.xcore.xopen.xshaper.{collector},xdut.xcore.xopen.{tail})"
               for tail in ("tsa", "tsb", "tca", "tcb") for collector in (("sp", "sn") if tail[1] == "s" else ("cp", "cn"))]
-VBE_R = "v(xdut.xcore.xopen.xvi.nqc)"
+VBE_R = "v(xdut.xcore.qc)"
 DIODE = "v(xdut.xcore.xopen.diode,xdut.xcore.xopen.bot)"
 
 
@@ -449,10 +449,10 @@ def test_channel_refuses_a_missing_or_extra_collector_record(tmp_path, monkeypat
         del short[name]
         with pytest.raises(MeasureError, match="collector-emitter"):
             post.collector_emitter_groups(short)
-    record["v(xdut.xcore.xopen.xvi.nb)"] = record[VBE_R]
-    with pytest.raises(MeasureError, match="2 of the 1"):
+    record["v(xdut.xcore.xopen.xshaper.sp,xdut.xcore.xopen.xshaper.snear)"] = record[CORE_PAIRS[0]]
+    with pytest.raises(MeasureError, match="9 of the 8"):
         post.collector_emitter_groups(record)
-    del record["v(xdut.xcore.xopen.xvi.nb)"]
+    del record["v(xdut.xcore.xopen.xshaper.sp,xdut.xcore.xopen.xshaper.snear)"]
     del record[DIODE]
     path = tmp_path / "channel.dat"
     path.write_text(" ".join(record) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row)

@@ -53,10 +53,11 @@ N -1580 -530 -1550 -530 {lab=VDD}
 N -1550 -530 -1550 -800 {lab=VDD}
 N -1640 -460 -1640 -530 {lab=PC}
 N -1640 -530 -1620 -530 {lab=PC}
-N -1580 -500 -1580 370 {lab=NQC}
+N -1580 -500 -1580 370 {lab=QCO}
 N -1580 400 -1580 430 {lab=VSS}
 N -1580 430 -1580 800 {lab=VSS}
-N -1580 200 -1420 200 {lab=NQC}
+N -1580 150 -1500 150 {lab=QCO}
+N -1460 200 -1420 200 {lab=QCI}
 N -1380 230 -1380 450 {lab=NB}
 N -1380 400 -1540 400 {lab=NB}
 N -1380 510 -1380 800 {lab=VSS}
@@ -72,8 +73,8 @@ N -1380 -590 -1460 -590 {lab=PGC}
 N -1460 -590 -1460 -740 {lab=PGC}
 N -1460 -650 -1420 -650 {lab=PGC}
 N -1680 -230 -1680 -800 {lab=VDD}
-N -1680 -170 -1680 -100 {lab=NQC}
-N -1680 -100 -1580 -100 {lab=NQC}
+N -1680 -170 -1680 -100 {lab=QCO}
+N -1680 -100 -1580 -100 {lab=QCO}
 N -980 -650 -980 -680 {lab=VDD}
 N -980 -680 -980 -800 {lab=VDD}
 N -980 -620 -980 520 {lab=PGM}
@@ -443,6 +444,9 @@ C {iopin.sym} 1740 50 0 0 {name=p10 lab=GA}
 C {iopin.sym} 1740 80 0 0 {name=p11 lab=GB}
 C {iopin.sym} 1740 350 0 0 {name=p12 lab=VCN}
 C {iopin.sym} 5300 -460 0 0 {name=p13 lab=PC}
+C {iopin.sym} -1500 150 0 0 {name=p14 lab=QCO}
+C {iopin.sym} -1460 200 0 1 {name=p15 lab=QCI}
+T {Vbe/R loop break, QCO to QCI outside} -1560 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -2000 550 0 0 {name=MNREF l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {long L, mirror accuracy} -1970 598 0 0 0.2 0.2 {}
@@ -652,7 +656,7 @@ C {lab_wire.sym} -1710 -460 0 0 {name=l4 lab=PC}
 C {lab_wire.sym} -300 690 0 0 {name=l5 lab=NGM}
 C {lab_wire.sym} -580 0 0 0 {name=l6 lab=SU}
 C {lab_wire.sym} -1580 -590 0 0 {name=l7 lab=YCQ}
-C {lab_wire.sym} -1580 0 0 0 {name=l8 lab=NQC}
+C {lab_wire.sym} -1580 0 0 0 {name=l8 lab=QCO}
 C {lab_wire.sym} -1380 300 0 0 {name=l9 lab=NB}
 C {lab_wire.sym} -780 -620 0 0 {name=l10 lab=RSB}
 C {lab_wire.sym} 20 -500 0 0 {name=l11 lab=G2P}

@@ -59,7 +59,7 @@ xrcm vdd qcm 0 rppd w=1e-6 l=9.6e-6 m=1 b=0
 vcmc cmc cms 0
 
 xbias vdd 0 iptat ib_dac ib_cas ib_ivi ib_ivq ib_vi bias
-xvi vdd 0 vip vin ib_vi tsa tsb tca tcb ga gb vcn pc vi_converter
+xvi vdd 0 vip vin ib_vi tsa tsb tca tcb ga gb vcn pc qc qc vi_converter
 xqgain vdd 0 ga gb vcn pc tca tcb 0 0 0 0 qgain4 qgain_trim
 xcore 0 snear sfar cnear cfar st1 st2 st3 st4 ct1 ct2 ct3 ct4 tsa tsb tca tcb sp sn cp cn shaper_core
 xstring vdd 0 rampp rampn snear sfar cnear cfar iq ip ipmid quad0 quad1 quad2 quad3 quad4

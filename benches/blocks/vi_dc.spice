@@ -9,7 +9,7 @@ bptat IPTAT 0 I = 8.617333e-5*(temper+273.15)*ln(8)*(-i(vref))*min(1, max(v(IPTA
 
 * cells, cosine tail copies at mid QGAIN
 xbias VDD 0 IPTAT nc_dac nc_cas nc_ivi nc_ivq IB_VI bias
-xvi VDD 0 VIP VIN IB_VI TSA TSB TCA TCB GA GB VCN PC vi_converter
+xvi VDD 0 VIP VIN IB_VI TSA TSB TCA TCB GA GB VCN PC QC QC vi_converter
 xqgain VDD 0 GA GB VCN PC TCA TCB 0 0 0 0 QG4 qgain_trim
 vqg4 QG4 0 {vdd}
 

@@ -23,7 +23,7 @@ evp vip cm vd 0 0.5
 evn vin cm vd 0 -0.5
 
 * V/I converter and cosine tail copies
-xvi vdd 0 vip vin ib_vi tsa tsb tca tcb ga gb vcn pc vi_converter
+xvi vdd 0 vip vin ib_vi tsa tsb tca tcb ga gb vcn pc qc qc vi_converter
 xqgain vdd 0 ga gb vcn pc tca tcb qgain0 qgain1 qgain2 qgain3 qgain4 qgain_trim
 
 * tail ammeters between the V/I and the core emitters
