@@ -76,7 +76,7 @@ def channel_error(readings):
 # Collector-emitter records of every npn13G2 in the channel record: the column prefix of each
 # group and its count. The Vbe/R transistor's emitter is at VSS, so its record is its collector.
 COLLECTOR_EMITTER = {"shaper cores": ("v(xdut.xcore.xopen.xshaper.", 8),
-                     "V/I Vbe/R transistor": ("v(xdut.xcore.qc)", 1),
+                     "V/I Vbe/R transistor": ("v(xdut.xcore.xopen.xvi.", 1),
                      "cascode gate diode": ("v(xdut.xcore.xopen.diode,", 1)}
 
 

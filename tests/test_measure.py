@@ -394,7 +394,7 @@ def test_reverse_emitter_base_refuses_a_missing_node():
 
 CORE_PAIRS = [f"v(xdut.xcore.xopen.xshaper.{collector},xdut.xcore.xopen.{tail})"
               for tail in ("tsa", "tsb", "tca", "tcb") for collector in (("sp", "sn") if tail[1] == "s" else ("cp", "cn"))]
-VBE_R = "v(xdut.xcore.qc)"
+VBE_R = "v(xdut.xcore.xopen.xvi.qcc)"
 DIODE = "v(xdut.xcore.xopen.diode,xdut.xcore.xopen.bot)"
 
 

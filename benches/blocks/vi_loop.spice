@@ -38,7 +38,7 @@ echo "vi_loop: operating point"
 op
 let tsa_op_ua = -i(vtsa)*1e6
 let vbe_v = v(xvi.nb)
-let vce_v = v(QCO)
+let vce_v = v(xvi.qcc)
 let vbc_v = vbe_v - vce_v
 print tsa_op_ua vbe_v vce_v vbc_v v(QCO) v(VCN)
 
@@ -46,10 +46,10 @@ print tsa_op_ua vbe_v vce_v vbc_v v(QCO) v(VCN)
 * alone, T = (Tv Ti - 1)/(Tv + Ti + 2)
 echo "vi_loop: return ratio"
 alter vbreak ac = 1
-ac dec 40 1k 10g
+ac dec 20 1 10g
 alter vbreak ac = 0
 alter ibreak ac = 1
-ac dec 40 1k 10g
+ac dec 20 1 10g
 let tv = -ac1.v(QCO)/ac1.v(QCI)
 let returned = -ac2.i(vbreak)
 let ti = -returned/(returned + 1)
