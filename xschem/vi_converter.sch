@@ -58,9 +58,8 @@ N -1580 320 -1580 370 {lab=QCC}
 N -1580 290 -1620 290 {lab=VSS}
 N -1620 290 -1620 430 {lab=VSS}
 N -1620 430 -1580 430 {lab=VSS}
-N -1540 290 -1500 290 {lab=VCN}
-N -1500 290 -1500 250 {lab=VCN}
-N -1500 250 660 250 {lab=VCN}
+N -1540 290 -1540 240 {lab=QCO}
+N -1540 240 -1580 240 {lab=QCO}
 N -1580 400 -1580 430 {lab=VSS}
 N -1580 430 -1580 800 {lab=VSS}
 N -1580 150 -1500 150 {lab=QCO}
@@ -698,7 +697,7 @@ C {lab_wire.sym} 4720 -590 0 0 {name=l39 lab=Y17}
 C {lab_wire.sym} 4920 -590 0 0 {name=l40 lab=Y19}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1560 290 0 1 {name=MNQC l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {cascode on VCN, QC near 0.5 V;} -1770 190 0 0 0.2 0.2 {}
-T {short L keeps its pole far} -1770 210 0 0 0.2 0.2 {}
-T {above the loop's 40 MHz} -1770 230 0 0 0.2 0.2 {}
+T {diode, drops a Vgs as MNF does,} -1770 190 0 0 0.2 0.2 {}
+T {so QC's collector sits just above its base;} -1770 210 0 0 0.2 0.2 {}
+T {short L: pole far above 40 MHz} -1770 230 0 0 0.2 0.2 {}
 C {lab_wire.sym} -1580 345 0 0 {name=l41 lab=QCC}
