@@ -188,8 +188,9 @@ quadrature bench on the first channel's netlists and small numerical models.
 Found in the project's own runs
 -------------------------------
 
-Cases that the crossings of the specification's ranges brought out on this project's netlists,
-each with its note under doc/notes.
+Cases that the project's own runs brought out on its netlists, at the crossings of the
+specification's ranges and in benches that read more of the circuit, each with its note under
+doc/notes.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +226,11 @@ each with its note under doc/notes.
        not yet in the tree (open; note on the tail nodes at power-up).
      - reverse_eb_v, printed by the start-up bench at every corner in CI, no row yet:
        1.15 to 1.44 V on the circuit in the tree, 0.30 V worst with the withdrawn fix.
+   * - P3
+     - The V/I's Vbe/R transistor had no cascode: Vce 1.71 V at tt, 1.89 V at slow_cold.
+     - blocks the 1.5 V rule
+     - Diode-connected hv NMOS in its collector; a VCN cascode starved it at power-up.
+     - vce_max row (channel bench); vi_loop.
 
 Review of the trimmed channel and its drawn core
 ------------------------------------------------

@@ -4,7 +4,7 @@ luzquad measures the in-phase and quadrature components of a vibration pickup's 
 
 ## Design
 
-The pickup voltage is turned into current at the input and stays a current until the outputs. A V/I converter of two cross-coupled sg13_hv PMOS differential pairs with a floating-voltage device gives a pair of tail currents I0 plus and minus the signal current. These currents are the tails of four Gilbert multiple-differential-pair shapers, each six npn13G2 positions on an rppd interbase ladder: two make the sine of the ramp phase and two the cosine. Because the signal is the tail current, each shaper's output is the product of the pickup and the shape. The A and B cores of each shaper take the two tails, and their collectors are cross-connected so that I0 cancels and only the product is left. Cascodes hold every npn13G2 below 1.5 V collector-emitter, and two I/V amplifiers with R parallel C feedback deliver the outputs.
+The pickup voltage is turned into current at the input and stays a current until the outputs. A V/I converter of two cross-coupled sg13_hv PMOS differential pairs with a floating-voltage device gives a pair of tail currents I0 plus and minus the signal current. These currents are the tails of four Gilbert multiple-differential-pair shapers, each six npn13G2 positions on an rppd interbase ladder: two make the sine of the ramp phase and two the cosine. Because the signal is the tail current, each shaper's output is the product of the pickup and the shape. The A and B cores of each shaper take the two tails, and their collectors are cross-connected so that I0 cancels and only the product is left. Every npn13G2 stays below 1.5 V collector-emitter. Cascodes hold the 384 core transistors there. The V/I's Vbe/R transistor takes its collector current through a diode-connected hv NMOS, which keeps its collector just above its base, and the diode that offsets the cascode gates runs at its own Vbe. Two I/V amplifiers with R parallel C feedback deliver the outputs.
 
 ```
  INP/INN --[chopper]--> vi_converter --(I0 +/- Is, sine tails)------------------+
@@ -169,7 +169,7 @@ Unless a row says otherwise, every figure is from one run of `.ci/run` on commit
 | start-up to 1 % of final from the supply ramp (startup) | 100 us | 10.1 us | 10.0 us | 10.0 us | schematic, extracted core |
 | supply current (idd) | 2 mA | 1.28 mA | - | - | schematic, extracted core |
 | move of the trimmed quadrature error from 27 C, no mismatch (quad_drift, reported) | | 0 deg | +0.011 deg | -0.012 deg | schematic, extracted core |
-| npn13G2 collector-emitter voltage, least to greatest (channel bench, reported) | | 0.58 to 0.79 V | 0.67 to 0.85 V | 0.43 to 0.70 V | schematic, extracted core |
+| collector-emitter voltage of every npn13G2, least to greatest (vce_max; `signoff sim signoff/luzquad.toml channel --corner tt,slow_cold,fast_hot` on 6ce435b) | 1.5 V | 0.58 to 0.84 V | 0.67 to 0.93 V | 0.43 to 0.70 V | schematic, extracted core |
 | largest emitter-over-base voltage of a core HBT at power-up (startup bench, reported) | | 1.34 V | 1.44 V | 1.15 V | schematic, extracted core |
 | shaper core alone: worst sine or cosine THD at 1 and 10 kHz (thd of signoff/shaper_core.toml) | 0.5 % | 0.251 % | 0.231 % | 0.273 % | extracted block |
 | logic bench failures / reset test unknown outputs (logic_bench, logic_reset) | 0 | 0 of 59 checks / 0 | - | - | RTL in d_cosim around the model; RTL and gates in Icarus |
