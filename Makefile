@@ -80,7 +80,7 @@ clean:
 # Records outside CI, each written to its own folder under build/records
 JOBS ?= 4
 CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
-BLOCK_BENCHES := vi_dc chop_tran cascode_core iv_loop iv_tran ls_tran
+BLOCK_BENCHES := vi_dc vi_loop chop_tran cascode_core iv_loop iv_tran ls_tran
 
 crossings: all
 	signoff sim -j $(JOBS) --out build/records/crossings benches/records.toml startup shaper $(BLOCK_BENCHES) --corner $(CROSSINGS)

@@ -26,13 +26,13 @@ xiptat iptat bench 0 iptat_source
 xdut vdd 0 inp inn rampp rampn rspanp rspann iptat outip outin outqp outqn
 + index0 index1 index2 index3 index4 quad0 quad1 quad2 quad3 quad4
 + phase0 phase1 phase2 phase3 phase4 phase5 qgain0 qgain1 qgain2 qgain3 qgain4 chop
-+ fbip fbin fbqp fbqn cmoi cmii cmoq cmiq cms_out cms_in cmc_out cmc_in luzquad_core_open
++ fbip fbin fbqp fbqn cmoi cmii cmoq cmiq cms_out cms_in cmc_out cmc_in qco qci luzquad_core_open
 
 * Breakers, one for each wire of a loop: a series voltage source from the return node to the
 * forward node and a shunt current source into the forward node, both zero at DC, so the loops are
 * closed here and the DC circuit is the product's. benches/loop.spice injects through one loop's
 * breakers at a time. Loops: 1 and 2 differential (I, Q), 3 and 4 output common mode, 5 and 6 input
-* common mode.
+* common mode, 7 the V/I's Vbe/R bias loop.
 vbreak1 fbip outip dc 0 ac 0
 ibreak1 0 fbip dc 0 ac 0
 vbreak2 fbin outin dc 0 ac 0
@@ -49,6 +49,8 @@ vbreak7 cms_in cms_out dc 0 ac 0
 ibreak7 0 cms_in dc 0 ac 0
 vbreak8 cmc_in cmc_out dc 0 ac 0
 ibreak8 0 cmc_in dc 0 ac 0
+vbreak9 qci qco dc 0 ac 0
+ibreak9 0 qci dc 0 ac 0
 
 xloadi outip outin output_load
 xloadq outqp outqn output_load

@@ -286,7 +286,8 @@ LOOPS = {1: Loop("I amplifier, differential", ("pm_dm_deg",), (Wire("outip", "fb
          3: Loop("I amplifier, output common mode", ("pm_ocm_deg", "pm_aux_deg"), (Wire("cmoi", "cmii", 5),)),
          4: Loop("Q amplifier, output common mode", ("pm_ocm_deg", "pm_aux_deg"), (Wire("cmoq", "cmiq", 6),)),
          5: Loop("I amplifier, input common mode", ("pm_icm_deg", "pm_aux_deg"), (Wire("cms_out", "cms_in", 7),)),
-         6: Loop("Q amplifier, input common mode", ("pm_icm_deg", "pm_aux_deg"), (Wire("cmc_out", "cmc_in", 8),))}
+         6: Loop("Q amplifier, input common mode", ("pm_icm_deg", "pm_aux_deg"), (Wire("cmc_out", "cmc_in", 8),)),
+         7: Loop("V/I converter, Vbe/R bias loop", ("pm_aux_deg",), (Wire("qco", "qci", 9),))}
 
 INJECTIONS = ("voltage", "current")
 SWEEP = "dec 20 10 1g"

@@ -181,7 +181,7 @@ The sine and cosine THD rows are the shaper's output currents at a DC full-scale
 
 The same run caught every planted fault: the quadrature current returned through RAMPN (func_typ read 79 %), the cosine tail copies' fixed branches drawn with 15 fingers in place of 17 (mag_err read 5.5 to 6.6 %, QGAIN at its top code), the trim register shifting toward its low end (29 failed checks of the logic bench), and two crossed ladder taps in the drawn core (LVS).
 
-The loop rows come from `signoff sim signoff/luzquad.toml loop --corner C` at each corner on commit 7ddcf6b, not from the CI run. The loop bench breaks each loop of both I/V amplifiers in the whole core and measures it by double injection (a series voltage and a shunt current, each in an AC run of its own), with the output load under Operating conditions, so both sides of every break keep their loads.
+The loop rows come from `signoff sim signoff/luzquad.toml loop --corner C` at each corner on commit 7ddcf6b, not from the CI run. The loop bench breaks each loop of both I/V amplifiers and the V/I converter's Vbe/R bias loop in the whole core and measures it by double injection (a series voltage and a shunt current, each in an AC run of its own), with the output load under Operating conditions, so both sides of every break keep their loads.
 
 Two records were made outside CI, on 28d176a, whose circuit and benches are those of the CI run. `make channel-mismatch` ran the whole channel at 10 kHz after trim over the 20 mismatch samples at tt, slow_cold and fast_hot, and every sample read within 1 % of its own in-phase reading (func_mismatch, worst 0.565 % at tt, 0.552 % at slow_cold and 0.611 % at fast_hot; G over the samples 0.913 to 1.042 V at tt). `make crossings` met the shaper and start-up rows at the four crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and slow transistors with fast passives and the other way round), with the worst THD 0.46 % (sine at 10 kHz, fast and hot at 3.0 V) and start-up 10.04 to 10.10 us. Its cascode block bench finds no operating point at slow and cold with 3.6 V, an open item. The I/V amplifier's own loop bench, by double injection with the same output load, met 55 deg at the four crossings on 7ddcf6b (`signoff sim benches/records.toml iv_loop --corner CROSSING`): the worst margins are 63.6 deg for the output common-mode loop (fast and hot at 3.0 V), 65.7 deg for the differential loop (slow transistors with fast passives) and 86.1 deg for the input common-mode loop.
 

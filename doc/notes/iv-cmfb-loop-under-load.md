@@ -12,7 +12,7 @@ Every loop of the loop bench (benches/loop.spice on luzquad_core_open) and of th
 
 The method was checked first on a two-pole loop in a scratch deck: a driver of gain 2000 over a 1 kHz pole with 10 kohm of output resistance into 10 kohm parallel 31.8 pF, which gives T = 1000 over poles at 1 kHz and 1 MHz and 51.90 deg of margin at 786 kHz. Double injection read 51.90 deg at 786 kHz. The choke break read 90.0 deg, voltage injection alone never crossed unity, and current injection alone read 53.2 deg at 1.0 MHz.
 
-Twelve AC runs, each with its own operating-point search, take about 1.6 times the CPU of the six choke-break runs. The deck saves only the break nodes and currents, which cut ngspice's memory from 1.8 GB to 82 MB and the CPU at tt from 191 to 135 s. Where ngspice's own operating-point search fails, the runner takes the nodesets of the start-up deck as before (note on the operating point of the loop bench at slow_cold). That path, forced in a scratch copy of 7ddcf6b at slow_cold, read every figure as the direct search did to 1e-4 deg, with 168 s of CPU. Forced at tt, it had not finished after the bench's 15 minutes, because a search from those nodesets takes about a minute at tt and the bench now makes twelve. The direct search completes at tt, slow_cold and fast_hot on this machine, so that path is not taken there.
+Twelve AC runs, each with its own operating-point search, take about 1.6 times the CPU of the six choke-break runs. The deck saves only the break nodes and currents, which cut ngspice's memory from 1.8 GB to 82 MB and the CPU at tt from 191 to 135 s. Where ngspice's own operating-point search fails, the runner takes the nodesets of the start-up deck as before (note on the operating point of the loop bench at slow_cold). That path, forced in a scratch copy of 7ddcf6b at slow_cold, read every figure as the direct search did to 1e-4 deg, with 168 s of CPU. Forced at tt, it had not finished after the bench's 15 minutes, because a search from those nodesets takes about a minute at tt and the bench now makes twelve. The direct search completes at tt, slow_cold and fast_hot on this machine, so that path is not taken there. With the V/I's Vbe/R loop added as a seventh loop the bench makes fourteen AC runs, and the direct search still completes at the three corners (147, 170 and 106 s of ngspice, three corners at once).
 
 ## Runs on the circuit of 8f053f3
 

@@ -51,4 +51,4 @@ The whole channel, `signoff sim signoff/luzquad.toml channel --corner tt,slow_co
 
 The mismatch runs (quadrature, offset, pins, the channel over the mismatch run) were not run on this circuit. Their samples are new draws, so their figures will move by chance alone.
 
-The whole-core loop bench does not break this loop yet, so vi_loop is the only measurement of its margin.
+The loop bench breaks this loop in the whole core too, at the same ports, as its seventh loop, and its margin counts in pm_aux. `signoff sim signoff/luzquad.toml loop --corner tt,slow_cold,fast_hot` on the merged circuit read 67.9, 71.6 and 65.4 deg at 35.0, 28.0 and 38.4 MHz, within 0.5 deg of vi_loop.
