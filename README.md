@@ -21,30 +21,32 @@ The sine and cosine come from Gilbert multiple-differential-pair shapers of npn1
 
 ## Results
 
-The figures below are from one run of `.ci/run` on commit 15abafa in a fresh clone with an empty HOME (2026-12-25, 8 cores), with the shaper core extracted from its layout and every other block from its schematic, after trim unless stated. Both configurations ended in SIGNOFF PASS: signoff/luzquad.toml with every row met and every planted fault caught, and signoff/shaper_core.toml with no DRC error (the kit's KLayout deck; density and antenna rules not run on this cell), an LVS match, the THD row on the extracted block and the layout fault caught. doc/datasheet.md has every row with its distributions over the mismatch run and the noise estimate.
+The figures below are from one run of `.ci/run` on commit be60810 in a fresh clone with an empty HOME (2026-12-25, 8 cores), with the shaper core extracted from its layout and every other block from its schematic, after trim unless stated. Both configurations ended in SIGNOFF PASS: signoff/luzquad.toml with every row met and every planted fault caught, and signoff/shaper_core.toml with no DRC error (the kit's KLayout deck; density and antenna rules not run on this cell), an LVS match, the THD row on the extracted block and the layout fault caught. doc/datasheet.md has every row with its distributions over the mismatch run and the noise estimate.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | channel error at full scale, 0 and 120 degrees (func_typ, func) | 1 % | 0.25 % | 0.25 % | 0.21 % |
 | sine THD at 1 kHz / 10 kHz (thd_sin_*) | 0.5 % | 0.12 / 0.35 % | 0.13 / 0.36 % | 0.11 / 0.35 % |
 | cosine THD at 1 kHz / 10 kHz (thd_cos_*) | 0.5 % | 0.18 / 0.32 % | 0.18 / 0.32 % | 0.18 / 0.31 % |
-| quadrature error, worst of 20 samples (quad) | 0.5 deg | 0.16 deg | 0.16 deg | 0.21 deg |
-| quadrature error untrimmed, worst of 20 (quad_untrimmed) | | 1.84 deg | 1.85 deg | 1.85 deg |
-| error at the pins from the DC shapes, worst of 20 (pins, own row) | 1 % | 0.32 % | 0.42 % | 0.46 % |
+| quadrature error, worst of 20 samples (quad) | 0.5 deg | 0.17 deg | 0.12 deg | 0.23 deg |
+| quadrature error untrimmed, worst of 20 (quad_untrimmed) | | 2.76 deg | 2.79 deg | 2.71 deg |
+| error at the pins from the DC shapes, worst of 20 (pins, own row) | 1 % | 0.31 % | 0.44 % | 0.53 % |
 | 2D-INLF of I / Q (inlf_i, inlf_q) | 1 % | 0.17 / 0.20 % | 0.19 / 0.22 % | 0.15 / 0.18 % |
-| vector magnitude error, model (mag_err, stretch 0.3 %) | 1 % | 0.050 % | 0.015 % | 0.010 % |
+| vector magnitude error, model (mag_err, stretch 0.3 %) | 1 % | 0.051 % | 0.017 % | 0.010 % |
 | in-phase reading at full scale and 0 degrees, model (gain) | | 0.975 V | 0.980 V | 0.925 V |
-| model against transistors at 1 kHz (model_agree) | 0.2 % | 0.004 % | 0.013 % | 0.021 % |
-| output offset I / Q, untrimmed, worst of 20 (offset_i, offset_q) | 10 mV | 2.45 / 1.27 mV | - | - |
-| phase margins, differential / worst other loop (pm_dm, pm_aux) | 55 deg | 71.1 / 67.5 deg | 72.2 / 69.2 deg | 69.4 / 65.5 deg |
-| start-up of biases and output common modes to 1 % of final, zero input (startup) | 100 us | 10.1 us | 10.0 us | 10.0 us |
-| supply current (idd) | 2 mA | 1.28 mA | - | - |
+| model against transistors at 1 kHz (model_agree) | 0.2 % | 0.005 % | 0.013 % | 0.022 % |
+| output offset I / Q, untrimmed, worst of 20 (offset_i, offset_q) | 10 mV | 1.64 / 1.98 mV | - | - |
+| phase margins, differential / worst other loop (pm_dm, pm_aux) | 55 deg | 69.0 / 66.1 deg | 70.3 / 68.7 deg | 67.2 / 63.4 deg |
+| phase margins, output / input common-mode loops (pm_ocm, pm_icm, own rows) | 55 deg | 66.1 / 89.3 deg | 68.7 / 92.0 deg | 63.4 / 86.5 deg |
+| start-up of biases and output common modes to 1 % of final, zero input (startup) | 100 us | 10.1 us | 10.1 us | 10.1 us |
+| largest npn13G2 collector-emitter voltage (vce_max, own row) | 1.5 V | 0.84 V | 0.93 V | 0.70 V |
+| supply current (idd) | 2 mA | 1.32 mA | - | - |
 | logic bench failures, reset test unknown outputs (logic_bench, logic_reset) | 0 | 0, 0 | - | - |
 | flow violations, setup / hold slack at slow and fast (flow_*) | 0, 0 ns | 0, 8.51 / 0.154 ns | - | - |
 
-The THD rows are the shaper's output currents at a DC full-scale input with the chop held, harmonics 2 to 10.
+The THD rows are the shaper's output currents at a DC full-scale input with the chop held, harmonics 2 to 10. The loop bench measures each loop by double injection in the whole core with the output load, and pm_aux holds the V/I's Vbe/R bias loop too (67.9, 71.6 and 65.4 deg).
 
-The planted faults were caught in the same run: the quadrature current returned through RAMPN (func_typ), the cosine tail copies' fixed branches drawn short (mag_err), the trim register shifting toward its low end (logic_bench), and two crossed ladder taps in the drawn core (LVS). The whole run took 5145 s (86 minutes) and 551.0 core-minutes (user 32945.9 s, system 115.4 s), over the budget of 200 core-minutes (ci_time in signoff/pending). Scratch simulations of the level shifters at power-up ran on 3 to 4 other cores during its first 25 minutes, which lengthened its wall time. Against the run of 2f602ef (434.6 core-minutes) it rose by 116 core-minutes. No CPU table by bench was made for this run, because ngspice did not run under a timer. By single runs of each while it was built, the model and agreement benches take about 25 core-minutes over the three corners, their fault about 10 and the flow about 1, and loading the codes added about 20 s to a scratch run of a quadrature evaluation's first 12 us at tt (3705 time points against 3069), which about 70 evaluation runs pay. The rest of the rise, about 60 core-minutes, is not accounted for; the 21 level shifters and buffers in every whole-channel run and the shared cores are the likely part of it. The quadrature run chose the same codes in all 63 tester passes as the run of 2f602ef, before the trim register, and read the same figures to about 1e-6, so the register, its buffers and level shifters, placed after the core in netlist order, left every mismatch draw as it was.
+The planted faults were caught in the same run: the quadrature current returned through RAMPN (func_typ), the cosine tail copies' fixed branches drawn short (mag_err), the trim register shifting toward its low end (logic_bench), and two crossed ladder taps in the drawn core (LVS). The whole run took 5247 s (87 minutes) and 617.0 core-minutes (user 36902.7 s, system 118.8 s), over the budget of 200 core-minutes (ci_time in signoff/pending), against 551.0 core-minutes for the run of 15abafa. The CPU table of the run (`tools/cpu_table.py` on its folder, from ngspice's elapsed times with eight runs on eight cores) puts 405 of 615 core-minutes in the 60 mismatch samples of the quadrature bench (222 in tester passes, 183 in evaluations), 44 in the 20 offset samples, 32 in the channel, 25 in the surface, 20 in the shaper, 30 in the model and agreement benches, 22 in the planted circuit faults, 21 in the nominal quadrature runs and 17 in start-up, loop and supply. The run of 15abafa has no such table, so the rise is not accounted for by bench. The loop bench's fourteen AC runs took 7.0 core-minutes over the three corners, against about 4.1 for its six choke-break runs on the circuit of 8f053f3. The V/I's added transistor moved every later mismatch draw, so the 20 samples of this run are other parts than those of 15abafa, and their figures are a new draw.
 
 Two records outside CI, on 28d176a (the circuit and benches of the run above): `make channel-mismatch` ran the whole channel after trim over the 20 mismatch samples at tt, slow_cold and fast_hot, and every sample read within 1 % of its own in-phase reading (worst 0.565, 0.552 and 0.611 %, note on the channel error over the mismatch run). `make crossings` met the shaper, start-up and loop rows at the four crossings (worst THD 0.46 %, sine at 10 kHz at fast_hot_low), and its cascode block bench still finds no operating point at slow_cold_high (cascode_chain_margin in signoff/pending; note on the runs at the crossings).
 

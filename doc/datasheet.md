@@ -148,30 +148,31 @@ model/luzquad.va (module luzquad_model, compiled with OpenVAF into build/model/l
 
 ## Results
 
-Unless a row says otherwise, every figure is from one run of `.ci/run` on commit 15abafa in a fresh clone with an empty HOME (2026-12-25, 8 cores), in which signoff/luzquad.toml and signoff/shaper_core.toml both ended in SIGNOFF PASS. The netlist column says what was simulated: the transistor rows run every block from its schematic with the shaper core from its extracted layout, and the model rows run the Verilog-A model with parameters fitted from block runs at the same corner. Rows are after trim, except where they say untrimmed. A dash marks a corner that the row does not name.
+Unless a row says otherwise, every figure is from one run of `.ci/run` on commit be60810 in a fresh clone with an empty HOME (2026-12-25, 8 cores), in which signoff/luzquad.toml and signoff/shaper_core.toml both ended in SIGNOFF PASS. The netlist column says what was simulated: the transistor rows run every block from its schematic with the shaper core from its extracted layout, and the model rows run the Verilog-A model with parameters fitted from block runs at the same corner. Rows are after trim, except where they say untrimmed. A dash marks a corner that the row does not name.
 
 | row | limit | tt | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
-| channel error at full scale, 0 and 120 degrees, 10 kHz (func_typ, func) | 1 % | 0.254 % | 0.250 % | 0.212 % | schematic, extracted core |
+| channel error at full scale, 0 and 120 degrees, 10 kHz (func_typ, func) | 1 % | 0.255 % | 0.249 % | 0.212 % | schematic, extracted core |
 | in-phase reading G at full scale, 0 degrees (channel bench, reported) | | 0.974 V | 0.980 V | 0.925 V | schematic, extracted core |
 | sine THD at 1 kHz / 10 kHz (thd_sin_1k, thd_sin_10k) | 0.5 % | 0.121 / 0.351 % | 0.130 / 0.357 % | 0.112 / 0.350 % | schematic, extracted core |
 | cosine THD at 1 kHz / 10 kHz (thd_cos_1k, thd_cos_10k) | 0.5 % | 0.180 / 0.315 % | 0.183 / 0.322 % | 0.178 / 0.307 % | schematic, extracted core |
-| quadrature error, worst of 20 samples (quad) | 0.5 deg | 0.160 deg | 0.156 deg | 0.210 deg | schematic, extracted core |
-| quadrature error untrimmed, worst of 20 samples (quad_untrimmed, reported) | | 1.84 deg | 1.85 deg | 1.85 deg | schematic, extracted core |
-| error at the pins from the DC shapes, 0 and 120 degrees, worst of 20 (pins) | 1 % | 0.316 % | 0.421 % | 0.464 % | schematic, extracted core |
+| quadrature error, worst of 20 samples (quad) | 0.5 deg | 0.172 deg | 0.124 deg | 0.230 deg | schematic, extracted core |
+| quadrature error untrimmed, worst of 20 samples (quad_untrimmed, reported) | | 2.76 deg | 2.79 deg | 2.71 deg | schematic, extracted core |
+| error at the pins from the DC shapes, 0 and 120 degrees, worst of 20 (pins) | 1 % | 0.312 % | 0.435 % | 0.530 % | schematic, extracted core |
 | 2D-INLF of I / Q (inlf_i, inlf_q) | 1 % | 0.171 / 0.202 % | 0.195 / 0.224 % | 0.151 / 0.181 % | schematic, extracted core |
-| vector magnitude error, 10 to 100 % input, 30 degree steps (mag_err, mag_err_stretch) | 1 % (stretch 0.3 %) | 0.050 % | 0.015 % | 0.010 % | model |
+| vector magnitude error, 10 to 100 % input, 30 degree steps (mag_err, mag_err_stretch) | 1 % (stretch 0.3 %) | 0.051 % | 0.017 % | 0.010 % | model |
 | absolute in-phase reading at full scale and 0 degrees (gain, reported) | | 0.975 V | 0.980 V | 0.925 V | model |
-| model against transistors, in-phase output at 1 kHz (model_agree) | 0.2 % of full scale | 0.0040 % | 0.0130 % | 0.0213 % | model and schematic, extracted core |
-| output offset I / Q, untrimmed, worst of 20 samples (offset_i, offset_q) | 10 mV | 2.45 / 1.27 mV | - | - | schematic, extracted core |
-| differential loop phase margin of each I/V amplifier (pm_dm, loop bench on 7ddcf6b) | 55 deg | 69.0 deg | 70.3 deg | 67.2 deg | schematic, extracted core |
-| output common-mode loop phase margin, worst of I and Q (pm_ocm, loop bench on 7ddcf6b) | 55 deg | 66.1 deg | 68.7 deg | 63.4 deg | schematic, extracted core |
-| input common-mode loop phase margin, worst of I and Q (pm_icm, loop bench on 7ddcf6b) | 55 deg | 89.3 deg | 92.0 deg | 86.5 deg | schematic, extracted core |
-| phase margin of every other loop, worst (pm_aux, loop bench on 7ddcf6b) | 55 deg | 66.1 deg | 68.7 deg | 63.4 deg | schematic, extracted core |
-| start-up of the biases and output common modes to 1 % of final, with zero input, from the supply ramp (startup) | 100 us | 10.1 us | 10.0 us | 10.0 us | schematic, extracted core |
-| supply current (idd) | 2 mA | 1.28 mA | - | - | schematic, extracted core |
+| model against transistors, in-phase output at 1 kHz (model_agree) | 0.2 % of full scale | 0.0049 % | 0.0129 % | 0.0219 % | model and schematic, extracted core |
+| output offset I / Q, untrimmed, worst of 20 samples (offset_i, offset_q) | 10 mV | 1.64 / 1.98 mV | - | - | schematic, extracted core |
+| differential loop phase margin of each I/V amplifier (pm_dm) | 55 deg | 69.0 deg | 70.3 deg | 67.2 deg | schematic, extracted core |
+| output common-mode loop phase margin, worst of I and Q (pm_ocm) | 55 deg | 66.1 deg | 68.7 deg | 63.4 deg | schematic, extracted core |
+| input common-mode loop phase margin, worst of I and Q (pm_icm) | 55 deg | 89.3 deg | 92.0 deg | 86.5 deg | schematic, extracted core |
+| phase margin of every other loop, worst (pm_aux) | 55 deg | 66.1 deg | 68.7 deg | 63.4 deg | schematic, extracted core |
+| phase margin of the V/I converter's Vbe/R bias loop (loop bench, in pm_aux) | 55 deg | 67.9 deg | 71.6 deg | 65.4 deg | schematic, extracted core |
+| start-up of the biases and output common modes to 1 % of final, with zero input, from the supply ramp (startup) | 100 us | 10.1 us | 10.1 us | 10.1 us | schematic, extracted core |
+| supply current (idd) | 2 mA | 1.32 mA | - | - | schematic, extracted core |
 | move of the trimmed quadrature error from 27 C, no mismatch (quad_drift, reported) | | 0 deg | +0.011 deg | -0.012 deg | schematic, extracted core |
-| collector-emitter voltage of every npn13G2, least to greatest (vce_max; `signoff sim signoff/luzquad.toml channel --corner tt,slow_cold,fast_hot` on 6ce435b) | 1.5 V | 0.58 to 0.84 V | 0.67 to 0.93 V | 0.43 to 0.70 V | schematic, extracted core |
+| collector-emitter voltage of every npn13G2, least to greatest (vce_max, greatest) | 1.5 V | 0.58 to 0.84 V | 0.67 to 0.93 V | 0.43 to 0.70 V | schematic, extracted core |
 | largest emitter-over-base voltage of a core HBT at power-up (startup bench, reported) | | 1.34 V | 1.44 V | 1.15 V | schematic, extracted core |
 | shaper core alone: worst sine or cosine THD at 1 and 10 kHz (thd of signoff/shaper_core.toml) | 0.5 % | 0.251 % | 0.231 % | 0.273 % | extracted block |
 | logic bench failures / reset test unknown outputs (logic_bench, logic_reset) | 0 | 0 of 59 checks / 0 | - | - | RTL in d_cosim around the model; RTL and gates in Icarus |
@@ -179,9 +180,9 @@ Unless a row says otherwise, every figure is from one run of `.ci/run` on commit
 
 The sine and cosine THD rows are the shaper's output currents at a DC full-scale input with the chop held (no chopper, the I/V amplifiers' virtual grounds held by sources), over one period, harmonics 2 to 10.
 
-The same run caught every planted fault: the quadrature current returned through RAMPN (func_typ read 79 %), the cosine tail copies' fixed branches drawn with 15 fingers in place of 17 (mag_err read 5.5 to 6.6 %, QGAIN at its top code), the trim register shifting toward its low end (29 failed checks of the logic bench), and two crossed ladder taps in the drawn core (LVS).
+The same run caught every planted fault: the quadrature current returned through RAMPN (func_typ read 79.5 %), the cosine tail copies' fixed branches drawn with 15 fingers in place of 17 (mag_err read 5.5 to 6.6 %, QGAIN at its top code), the trim register shifting toward its low end (29 failed checks of the logic bench), and two crossed ladder taps in the drawn core (LVS).
 
-The loop rows come from `signoff sim signoff/luzquad.toml loop --corner C` at each corner on commit 7ddcf6b, not from the CI run. The loop bench breaks each loop of both I/V amplifiers and the V/I converter's Vbe/R bias loop in the whole core and measures it by double injection (a series voltage and a shunt current, each in an AC run of its own), with the output load under Operating conditions, so both sides of every break keep their loads.
+The loop bench breaks each loop of both I/V amplifiers and the V/I converter's Vbe/R bias loop in the whole core and measures it by double injection (a series voltage and a shunt current, each in an AC run of its own), with the output load under Operating conditions, so both sides of every break keep their loads.
 
 Two records were made outside CI, on 28d176a, whose circuit and benches are those of the CI run. `make channel-mismatch` ran the whole channel at 10 kHz after trim over the 20 mismatch samples at tt, slow_cold and fast_hot, and every sample read within 1 % of its own in-phase reading (func_mismatch, worst 0.565 % at tt, 0.552 % at slow_cold and 0.611 % at fast_hot; G over the samples 0.913 to 1.042 V at tt). `make crossings` met the shaper and start-up rows at the four crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and slow transistors with fast passives and the other way round), with the worst THD 0.46 % (sine at 10 kHz, fast and hot at 3.0 V) and start-up 10.04 to 10.10 us. Its cascode block bench finds no operating point at slow and cold with 3.6 V, an open item. The I/V amplifier's own loop bench, by double injection with the same output load, met 55 deg at the four crossings on 7ddcf6b (`signoff sim benches/records.toml iv_loop --corner CROSSING`): the worst margins are 63.6 deg for the output common-mode loop (fast and hot at 3.0 V), 65.7 deg for the differential loop (slow transistors with fast passives) and 86.1 deg for the input common-mode loop.
 
@@ -207,21 +208,21 @@ The quadrature bench runs 20 mismatch samples at each of tt, slow_cold and fast_
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| quadrature error after trim | 0.006, 0.074, 0.160 deg | 0.000, 0.056, 0.156 deg | 0.010, 0.059, 0.210 deg |
-| quadrature error untrimmed | 0.003, 0.56, 1.84 deg | 0.006, 0.57, 1.85 deg | 0.018, 0.53, 1.85 deg |
-| error at the pins, 0 and 120 degrees | 0.060, 0.141, 0.316 % | 0.084, 0.170, 0.421 % | 0.051, 0.221, 0.464 % |
-| sine DC-shape THD at the trimmed codes | 0.10, 0.27, 0.42 % | 0.13, 0.28, 0.60 % | 0.14, 0.29, 0.47 % |
-| cosine DC-shape THD at the trimmed codes | 0.17, 0.82, 1.31 % | 0.19, 0.83, 1.28 % | 0.17, 0.77, 1.36 % |
-| sine phase before / after trim, range | -1.25 to +1.23 / -0.04 to +0.04 deg | -1.26 to +1.24 / -0.06 to +0.09 deg | -1.24 to +1.22 / -0.09 to +0.05 deg |
-| Q/I ratio before / after trim, range | 0.979 to 1.037 / 0.998 to 1.002 | 0.979 to 1.038 / 0.996 to 1.003 | 0.979 to 1.036 / 0.996 to 1.003 |
-| codes chosen (INDEX, PHASE, QUAD, QGAIN), range | 13 to 23, 19 to 45, 11 to 22, 12 to 20 | the same | 13 to 22, 19 to 45, 11 to 22, 12 to 20 |
+| quadrature error after trim | 0.001, 0.056, 0.172 deg | 0.007, 0.044, 0.124 deg | 0.010, 0.075, 0.230 deg |
+| quadrature error untrimmed | 0.009, 1.09, 2.76 deg | 0.000, 1.10, 2.79 deg | 0.035, 1.07, 2.71 deg |
+| error at the pins, 0 and 120 degrees | 0.010, 0.154, 0.312 % | 0.107, 0.186, 0.435 % | 0.054, 0.207, 0.530 % |
+| sine DC-shape THD at the trimmed codes | 0.13, 0.23, 0.40 % | 0.09, 0.28, 0.58 % | 0.10, 0.26, 0.48 % |
+| cosine DC-shape THD at the trimmed codes | 0.20, 1.06, 1.96 % | 0.14, 1.05, 1.96 % | 0.16, 1.08, 1.97 % |
+| sine phase before / after trim, range | -1.11 to +1.18 / -0.05 to +0.05 deg | -1.12 to +1.19 / -0.15 to +0.09 deg | -1.10 to +1.17 / -0.12 to +0.09 deg |
+| Q/I ratio before / after trim, range | 0.961 to 1.026 / 0.997 to 1.002 | 0.960 to 1.027 / 0.996 to 1.003 | 0.961 to 1.025 / 0.994 to 1.003 |
+| codes chosen (INDEX, PHASE, QUAD, QGAIN), range | 9 to 19, 21 to 44, 7 to 26, 12 to 21 | 9 to 19, 20 to 44, 7 to 26, 12 to 21 | 9 to 19, 21 to 44, 7 to 26, 12 to 21 |
 
 | figure at tt, mid codes | least | median | greatest |
 |---|---|---|---|
-| output offset I (over two cycles) | 0.03 mV | 0.76 mV | 2.45 mV |
-| output offset Q (over two cycles) | 0.02 mV | 0.34 mV | 1.27 mV |
-| one-cycle mean at zero input, I (S) | 2.9 mV | 54 mV | 140 mV |
-| one-cycle mean at zero input, Q (S) | 1.4 mV | 44 mV | 158 mV |
+| output offset I (over two cycles) | 0.03 mV | 0.35 mV | 1.64 mV |
+| output offset Q (over two cycles) | 0.02 mV | 0.51 mV | 1.98 mV |
+| one-cycle mean at zero input, I (S) | 5.3 mV | 54 mV | 149 mV |
+| one-cycle mean at zero input, Q (S) | 5.2 mV | 58 mV | 152 mV |
 
 No code reached the end of its range in any sample, and no tester pass or evaluation stopped in the simulator.
 
@@ -233,19 +234,19 @@ The I and Q readings are means of the output over T = N / f whole reference cycl
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| input-referred density at 1 kHz | 961 nV/rtHz | 875 nV/rtHz | 1074 nV/rtHz |
+| input-referred density at 1 kHz | 962 nV/rtHz | 875 nV/rtHz | 1076 nV/rtHz |
 | input-referred density at 10 kHz | 381 nV/rtHz | 351 nV/rtHz | 422 nV/rtHz |
 | rppd share of the output noise power at 1 kHz / 10 kHz | 2.0 / 7.7 % | 2.0 / 8.3 % | 2.2 / 7.2 % |
-| standard deviation of the amplitude reading, 2 cycles at 1 kHz | 21 uV | 20 uV | 24 uV |
+| standard deviation of the amplitude reading, 2 cycles at 1 kHz | 22 uV | 20 uV | 24 uV |
 | the same, 2 cycles at 10 kHz | 27 uV | 25 uV | 30 uV |
 | the same, 32 cycles at 10 kHz | 6.7 uV | 6.2 uV | 7.5 uV |
 
-All figures are from `make noise` on commit c2ba209 (the schematic with the extracted shaper core). Since then the I/V amplifiers' CMFB devices and the loop breakers of the bench's circuit have changed, and `signoff sim signoff/luzquad.toml noise --corner tt,slow_cold,fast_hot` on 7139eeb read every figure of the table within one unit of its last digit. Even the largest figure, 30 uV, is 0.006 percent of the 0.5 V full scale. The input-referred density rises toward low frequencies (11 uV/rtHz at 10 Hz at tt) as flicker noise, which is 99.9 percent of the output noise at 10 Hz and 52 percent at 10 kHz. At 10 Hz about half of it comes from the PMOS common-mode sources at the sine collectors (xmq1, xmq2 of shaper_cascode) and 29 percent from the V/I converter's tail copies. Both sit between the input reversal and the output swap, so chopping moves their flicker noise away from DC, which a `.noise` run at one chop state does not show. The estimate is pessimistic for that part.
+All figures are from `make noise` on commit be60810 (the schematic with the extracted shaper core). Even the largest figure, 30 uV, is 0.006 percent of the 0.5 V full scale. The input-referred density rises toward low frequencies as flicker noise. In the run of c2ba209 it read 11 uV/rtHz at 10 Hz at tt, flicker noise was 99.9 percent of the output noise at 10 Hz and 52 percent at 10 kHz, and at 10 Hz about half of it came from the PMOS common-mode sources at the sine collectors (xmq1, xmq2 of shaper_cascode) and 29 percent from the V/I converter's tail copies. Both sit between the input reversal and the output swap, so chopping moves their flicker noise away from DC, which a `.noise` run at one chop state does not show. The estimate is pessimistic for that part.
 
 ## Limits of the design
 
-- The cosine keeps a step at the ramp wrap over mismatch. The HBT area draws leave a step where the ramp wraps. The sine crosses the wrap at its steepest slope, so INDEX absorbs its step, but the cosine crosses at its flat peak and its step stays. The cosine's DC-shape THD over the mismatch run reaches 1.31 to 1.36 % at the trimmed codes, against 0.18 % without mismatch. The THD rows of the specification are corner rows without mismatch. The lever is the number of instances per position, as one over its square root.
-- Average over an even number of reference cycles. Over N odd cycles the chopped core offset leaves S/N, where S is the one-cycle mean at zero input: up to 140 mV (I) and 158 mV (Q) in the mismatch run at tt, so 47 and 53 mV over three cycles. CHOPO tells you which chop phase a cycle ran in.
+- The cosine keeps a step at the ramp wrap over mismatch. The HBT area draws leave a step where the ramp wraps. The sine crosses the wrap at its steepest slope, so INDEX absorbs its step, but the cosine crosses at its flat peak and its step stays. The cosine's DC-shape THD over the mismatch run reaches 1.96 to 1.97 % at the trimmed codes, against 0.18 % without mismatch. The THD rows of the specification are corner rows without mismatch. The lever is the number of instances per position, as one over its square root.
+- Average over an even number of reference cycles. Over N odd cycles the chopped core offset leaves S/N, where S is the one-cycle mean at zero input: up to 149 mV (I) and 152 mV (Q) in the mismatch run at tt, so 50 and 51 mV over three cycles. CHOPO tells you which chop phase a cycle ran in.
 - G moves with the corner. The in-phase reading at fast_hot is 5.1 % below tt in the channel bench, past the plan's plus or minus 5 percent, mostly through the rppd corner in the V/I's transconductance (note on the channel gain spread). The specification's figures are relative to G at the same corner, so you must calibrate G at the product's own temperature if you need absolute volts.
 - The core HBTs see up to 1.44 V of reverse emitter-base bias at power-up (slow_cold; 1.48 V at the crossing of slow transistors with fast passives, make crossings on 28d176a), below the kit's 1.6 V check but above the design's aim of 1 V. It is listed as an open item.
 - VDDD must come up before VDD passes 1 V (see Operating conditions).

@@ -213,3 +213,22 @@ Device loading was 67.8 % of the transient analysis time of the after run's 173 
 | luzquad_core | | 416 | 160 | 468 | 386 | 16 |
 
 quad_string holds 36 % of the MOS devices and 56 % of the rppd units, almost all of them the tap multiplexers of the PHASE and QUAD codes and the string units; the 384 VBIC HBTs of the core are the other large share. Fewer devices there (binary current DACs in place of the tap multiplexers) would change the architecture and was not tried; it would first need a review of its own.
+
+## Run of be60810
+
+`.ci/run` of be60810 (the loop bench by double injection with seven loops, the V/I's Vbe/R transistor with its collector level shift, the I/V amplifiers' larger CMFB tail), on a fresh clone with an empty HOME and nothing else running, took 5247 s wall and 617.0 core-minutes (user 36902.7 s, system 118.8 s), both configurations at SIGNOFF PASS. ngspice ran without the /usr/bin/time wrapper, so `tools/cpu_table.py build/signoff/luzquad` took each run's CPU from ngspice's elapsed time, with eight runs on eight cores for most of the run. Summed by bench:
+
+| runs | core-minutes |
+|---|---|
+| quadrature, 60 mismatch samples: tester passes / evaluations | 221.8 / 182.7 |
+| offset, 20 samples | 44.1 |
+| channel | 32.2 |
+| surface | 25.3 |
+| shaper | 19.5 |
+| agreement / model | 18.3 / 11.8 |
+| planted faults qgain_fixed_branch_short / iq_return_at_ramp_pin | 13.6 / 8.2 |
+| quadrature without mismatch: tester passes / evaluations | 11.8 / 8.8 |
+| startup / loop / supply | 7.2 / 7.0 / 2.7 |
+| all ngspice runs | 615.0 |
+
+The run of 15abafa (551.0 core-minutes) has no table, so its difference is not split by bench. The loop bench's 7.0 core-minutes compare with about 4.1 for its six choke-break runs on the circuit of 8f053f3, three corners at once. A quadrature tester pass now takes 7293 to 7385 accepted time points on average at the three corners, of which 2038 to 2120 fall in the supply ramp.
