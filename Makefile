@@ -94,6 +94,8 @@ noise: all
 # Unit tests, then the sign-off of every configuration
 test: all
 	python3 -m pytest -q tests
+	@# each run of the benches makes its own tester's passes
+	rm -rf build/tester_passes
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in signoff/*.toml; do \

@@ -67,9 +67,11 @@ racross P N 200k
 * rest of it; stair n is settled at start + (n + 1) hold. The tick source puts a time point at
 * every edge and at every stair end.
 .subckt stairs FRACTION SIGNAL CHOP points=32 levels=2 first=0.5 step=-1 start=100u hold=100u edge=10u
++ fall=1n
 
-* breakpoints at both ends of every step's edge, and 1 ns before it
-vtick tick 0 pulse(0 1 {start} {edge} 1n {hold-edge-1n} {hold})
+* breakpoints at both ends of every step's edge, and fall before it. Two breakpoints 1 ns apart
+* restart the time step from about 0.1 ns; a fall as long as the edge keeps them apart.
+vtick tick 0 pulse(0 1 {start} {edge} {fall} {hold-edge-fall} {hold})
 rtick tick 0 1meg
 
 * Every output is a function of time alone. A stair index passed through a node lags by a Newton

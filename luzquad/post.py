@@ -117,8 +117,9 @@ def channel(arguments):
     _print("vce_max_v", greatest)
 
 
-LOGIC_LOW = 0.3
-LOGIC_HIGH = 0.9
+# the core's chop pin, as a fraction of VDD
+CHOP_LOW = 0.25
+CHOP_HIGH = 0.75
 
 
 def half_step_fractions(points):
@@ -127,21 +128,22 @@ def half_step_fractions(points):
 
 
 def chop_states(values):
-    """Chop states read from CHOPO at 1.2 V logic; a level between the thresholds fails."""
+    """Chop states read at the core's chop pin as a fraction of VDD; a level between the thresholds
+    fails."""
     values = np.asarray(values, float)
-    undecided = (values > LOGIC_LOW) & (values < LOGIC_HIGH)
+    undecided = (values > CHOP_LOW) & (values < CHOP_HIGH)
     if np.any(undecided):
-        raise MeasureError(f"CHOPO reads {values[undecided][0]:.3f} V, neither low nor high")
-    return (values >= LOGIC_HIGH).astype(float)
+        raise MeasureError(f"the chop pin reads {values[undecided][0]:.3f} of VDD, neither low nor high")
+    return (values >= CHOP_HIGH).astype(float)
 
 
 def stair_points(record, points, levels, first, step, hold, start):
     """Rows (fraction, signal, chop, out_i, out_q) at the end of every stair of a tester-mode record.
-    The forced values are read back and checked against the grid, and the chop state is read from
-    CHOPO, so a record out of step with its stairs, or a chop that did not toggle, fails."""
+    The forced values are read back and checked against the grid, and the chop state is read at the
+    core's chop pin, so a record out of step with its stairs, or a chop that did not toggle, fails."""
     time = _column(record, "time")
     count = 2 * levels * points
-    columns = ("v(fraction)", "v(level)", "v(chopo)", "v(outip,outin)", "v(outqp,outqn)")
+    columns = ("v(fraction)", "v(level)", "chop_state", "v(outip,outin)", "v(outqp,outqn)")
     values = {column: measure.stair_values(time, _column(record, column), hold, count, start) for column in columns}
     index = np.arange(count)
     expected = {"v(fraction)": half_step_fractions(points)[index % points],
@@ -149,7 +151,7 @@ def stair_points(record, points, levels, first, step, hold, start):
     for column, target in expected.items():
         if np.max(np.abs(values[column] - target)) > 1e-6:
             raise MeasureError(f"{column} is out of step with the stair grid")
-    chop = chop_states(values["v(chopo)"])
+    chop = chop_states(values["chop_state"])
     if np.all(chop == chop[0]):
         raise MeasureError("the chop state never changed during the record")
     return np.column_stack([values["v(fraction)"], values["v(level)"], chop, values["v(outip,outin)"], values["v(outqp,outqn)"]])

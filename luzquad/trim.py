@@ -266,7 +266,21 @@ def _used_codes(used):
     return codes
 
 
+def _at_plus_full_scale_alone(points):
+    """Whether a pass holds no point at minus full scale; a table that can't be read is left to
+    _outputs, which says what is wrong with it."""
+    try:
+        signals = np.asarray(points, dtype=float)[:, 1]
+    except (TypeError, ValueError, IndexError):
+        return False
+    return not np.any(np.abs(signals + FULL_SCALE) <= GRID_TOLERANCE)
+
+
 def _shape_fundamentals(points):
+    """The shapes' fundamentals from a pass at plus full scale alone (32 points), or at plus and
+    minus full scale (64 points)."""
+    if _at_plus_full_scale_alone(points):
+        return _fundamentals(*plus_shapes(_outputs(points, PLUS)))
     return _fundamentals(*shapes(_outputs(points)))
 
 
@@ -278,8 +292,8 @@ def _fundamentals(sine, cosine):
 
 
 def shape_figures(points):
-    """Sine and cosine shapes of 64 DC points, with the sine phase, the cosine phase, the
-    quadrature error (degrees) and the Q/I ratio from their first bins."""
+    """Sine and cosine shapes of the DC points of one pass (32 or 64), with the sine phase, the
+    cosine phase, the quadrature error (degrees) and the Q/I ratio from their first bins."""
     sine, cosine, sine_amplitude, cosine_amplitude, sine_phase, cosine_phase = _shape_fundamentals(points)
     return sine, cosine, sine_phase, cosine_phase, _wrap(cosine_phase - sine_phase), cosine_amplitude / sine_amplitude
 
@@ -291,8 +305,8 @@ def plus_shape_figures(points):
 
 
 def codes_from_points(points, used=None, clamp=False):
-    """Four trim codes from the 64 DC points of one pass, the figures they come from and the
-    figures predicted at the new codes. A code out of its range is refused, or with clamp held
+    """Four trim codes from the DC points of one pass (32 at plus full scale, or 64 at plus and
+    minus full scale), the figures they come from and the figures predicted at the new codes. A code out of its range is refused, or with clamp held
     at the end of its range and described in the result's clamped list."""
     used = _used_codes(used)
     clamped = [] if clamp else None

@@ -1,7 +1,10 @@
-# Command benches: those taken after trim, and the loop bench, which starts from the supply ramp
+# Command benches: those taken after trim, the offset bench, and the loop bench
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,13 +26,19 @@ POINTS = 16
 HOLD = 40e-6
 START = 100e-6
 
+# Benches on the tester's fixture (the core alone, its codes and chop state from sources), which start
+# from the core's operating point, or where ngspice's search for it fails from a 10 us supply ramp;
+# their first stair starts at 100 us either way.
+TESTER_FIXTURE = {"quadrature", "surface"}
+FROM_RAMP = (".param supply_rise=10u",)
+
+# records of the tester's passes of a run, by what they depend on; .ci/run and make clean empty it
+TESTER_PASSES = ROOT / "build" / "tester_passes"
+
 # Runs at the corner load their codes through the trim register; the tester's pass runs at the
 # mid codes that the register resets to.
 LOAD = ".param trim_load=1"
 
-# The evaluation at the corner steps plus full scale alone, in both chop states. Its figures ignore a
-# constant, so the 32 stairs read them as the 64 do, at about two thirds of the time points.
-EVALUATION = (".param stair_levels=1",)
 
 # The stair decks loosen the step control with lines of these kinds, each on a line of its own: any
 # .options line (the configuration's own come with the header), a `set xtrtol`, and .param lines
@@ -40,6 +49,8 @@ PARAMETER = re.compile(r"^\.param\s+(.*)$", re.I)
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(?:\{[^}]*\}|\S+)")
 LOOSENED_PARAMETERS = {"clock_spacing"}
 TIMESTEP = re.compile(r"Timestep too small")
+# what a stair deck prints when ngspice has ended its transient short of the stop time
+ENDED_EARLY = re.compile(r"the transient ended at \S+ s, before its stop time")
 
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.I)
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -184,13 +195,15 @@ def simulate(bench, name, codes, tester, extra=(), stop_at=None):
         text = (folder / f"{log_name}.log").read_text(errors="replace")
         failure = FAILURE.search(text)
         if status or failure:
-            return failure.group(0).strip() if failure else f"exit status {status}"
+            ended = ENDED_EARLY.search(text)
+            return ended.group(0) if ended else failure.group(0).strip() if failure else f"exit status {status}"
         return None
 
     reason = attempt(body[:end], name)
-    if reason and loosened and TIMESTEP.search(reason):
+    if reason and loosened and (TIMESTEP.search(reason) or ENDED_EARLY.search(reason)):
         # The start-up of the V/I's Vbe/R loop stops in some mismatch draws with the loosened step
-        # control and completes with the configured one (note on the start of that loop).
+        # control and completes with the configured one (note on the start of that loop), and a
+        # loosened tester run can end short of its stop time.
         print(f"{name}: stopped on '{reason}'; run again without the deck's loosenings: {'; '.join(loosened)}",
               file=sys.stderr)
         reruns += 1
@@ -200,18 +213,71 @@ def simulate(bench, name, codes, tester, extra=(), stop_at=None):
         raise MeasureError(f"{name}: ngspice failed ({reason}), see {name}.log")
 
 
-def tester_points(name, levels=2):
-    """Rows of the tester points in a quadrature record: 64, or 32 at plus full scale with one level."""
+def from_operating_point(bench, name, codes, tester, extra=()):
+    """Run a tester-fixture deck from the core's operating point at full supply; where ngspice's own
+    search for that point fails, run it again from the supply ramp, with its first stair later."""
+    try:
+        simulate(bench, name, codes, tester, extra=extra, stop_at=SEARCH_FAILED)
+        return
+    except SearchFailed as error:
+        print(f"{name}: {error}; the run starts again from the supply ramp", file=sys.stderr)
+    simulate(bench, f"{name}_ramp", codes, tester, extra=(*extra, *FROM_RAMP))
+
+
+def tester_points(name, levels=1):
+    """Rows of the tester points in a quadrature record: 32 at plus full scale, as the deck steps
+    them, or 64 at plus and minus full scale with two levels."""
     folder = Path(_environment("SIGNOFF_DIR"))
     record = measure.read_wrdata(str(folder / "quadrature.dat"))
     os.replace(folder / "quadrature.dat", folder / f"{name}.dat")
     return post.stair_points(record, POINTS, levels, post.FULL_SCALE, -2 * post.FULL_SCALE, HOLD, START)
 
 
+def _tester_pass_key(codes):
+    """What a tester's pass depends on: the tester's header (process, models, seed), the netlist, the
+    deck with its includes, the codes and this module's way of running it."""
+    digest = hashlib.sha256()
+    netlist = Path(_environment("SIGNOFF_NETLIST"))
+    try:
+        netlist_lines = netlist.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error.strerror}") from None
+    # signoff heads each bench's copy of the netlist with a comment that names the bench
+    netlist_lines = [line for line in netlist_lines if not line.lstrip().startswith("*")]
+    for part in (*_header(True), *netlist_lines, *_flatten(BENCHES / "quadrature.spice"), *_codes(codes),
+                 *FROM_RAMP, Path(__file__).read_text()):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
+def tester_pass(codes):
+    """The tester's pass at the given codes, run in SIGNOFF_DIR, or where a bench of the same run has
+    already run it on the same netlist, process and sample, its record taken from there. The
+    channel, shaper, surface, model and agreement benches each begin with the same pass as the
+    quadrature bench at their corner; the first to start runs it and the others wait for it."""
+    folder = Path(_environment("SIGNOFF_DIR"))
+    TESTER_PASSES.mkdir(parents=True, exist_ok=True)
+    key = _tester_pass_key(codes)
+    stored = TESTER_PASSES / f"{key}.dat"
+    with open(TESTER_PASSES / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            origin = (TESTER_PASSES / f"{key}.from").read_text().strip()
+            shutil.copyfile(stored, folder / "quadrature.dat")
+            print(f"trim: the tester's pass of this netlist, process and sample ran in {origin}; its record is "
+                  "taken from there", file=sys.stderr)
+            return
+        from_operating_point("quadrature", "trim", codes, tester=True)
+        shutil.copyfile(folder / "quadrature.dat", TESTER_PASSES / f"{key}.part")
+        (TESTER_PASSES / f"{key}.from").write_text(f"{folder}\n")
+        os.replace(TESTER_PASSES / f"{key}.part", stored)
+
+
 def run_trim():
     """Tester's pass at mid codes, and the codes it chooses."""
     mid = {name: code.mid for name, code in trim.CODES.items()}
-    simulate("quadrature", "trim", mid, tester=True)
+    tester_pass(mid)
     points = tester_points("trim")
     # A part that can't be trimmed is measured at the ends of its codes, so that its rows fail
     # with a figure instead of giving none.
@@ -229,8 +295,8 @@ def run_trim():
 
 def quadrature():
     result = run_trim()
-    simulate("quadrature", "quadrature", result.codes, tester=False, extra=EVALUATION)
-    points = tester_points("quadrature", levels=1)
+    from_operating_point("quadrature", "quadrature", result.codes, tester=False)
+    points = tester_points("quadrature")
     sine, cosine, sine_phase, _, skew, ratio = trim.plus_shape_figures(points)
 
     # untrimmed figures from the tester's pass at mid codes
@@ -256,7 +322,10 @@ def quadrature():
 def after_trim(bench, arguments):
     def run():
         result = run_trim()
-        simulate(bench, bench, result.codes, tester=False)
+        if bench in TESTER_FIXTURE:
+            from_operating_point(bench, bench, result.codes, tester=False)
+        else:
+            simulate(bench, bench, result.codes, tester=False)
         post.COMMANDS[bench](arguments)
         post._print("strict_reruns", reruns)
     return run
@@ -309,7 +378,14 @@ def loop(arguments):
     post.loop(arguments)
 
 
+def offset(arguments):
+    """Offset at the mid codes, running from the core's operating point."""
+    from_operating_point("offset", "offset", {}, tester=False)
+    post.offset(arguments)
+
+
 BENCH_RUNS = {"loop": loop,
+              "offset": offset,
               "quadrature": lambda arguments: quadrature(),
               "channel": lambda arguments: after_trim("channel", arguments)(),
               "shaper": lambda arguments: after_trim("shaper", arguments)(),

@@ -30,19 +30,20 @@ aoutputs [chop_d chopo_d sdo_d
 + phase0_l quad4_l quad3_l quad2_l quad1_l quad0_l qgain4_l qgain3_l qgain2_l qgain1_l qgain0_l]
 + luzquad_outputs
 .model luzquad_outputs dac_bridge(out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=1n t_fall=1n)
-xbufchop chop_b chop_l VDDD VSS sg13g2_buf_1
-xbufchopo CHOPO chopo_l VDDD VSS sg13g2_buf_1
 
-* chop to the analog supply
-xshift VDD VSS VDDD chop_b chop chop_n level_shift
-
+* The core comes first because ngspice draws mismatch in netlist order: a device placed earlier
+* would redraw every sample of the core, and with the core first a mismatch sample of the whole
+* chip holds the same core as that sample of the tester's fixture, which holds the core alone.
 xcore VDD VSS INP INN RAMPP RAMPN RSPANP RSPANN IPTAT OUTIP OUTIN OUTQP OUTQN
 + index0 index1 index2 index3 index4 quad0 quad1 quad2 quad3 quad4
 + phase0 phase1 phase2 phase3 phase4 phase5 qgain0 qgain1 qgain2 qgain3 qgain4 chop luzquad_core
 
+* chop to the analog supply
+xbufchop chop_b chop_l VDDD VSS sg13g2_buf_1
+xbufchopo CHOPO chopo_l VDDD VSS sg13g2_buf_1
+xshift VDD VSS VDDD chop_b chop chop_n level_shift
+
 * trim codes to the analog supply
-* They come after the core because ngspice draws mismatch in netlist order, and a device placed
-* earlier would redraw every sample of the core.
 xbufsdo TRIM_SDO sdo_l VDDD VSS sg13g2_buf_1
 xbufindex4 index4_b index4_l VDDD VSS sg13g2_buf_1
 xbufindex3 index3_b index3_l VDDD VSS sg13g2_buf_1

@@ -290,7 +290,7 @@ def test_stair_values_refuses_short_or_misaligned_records():
         measure.stair_values(time, record[:-1], 100e-6, 3)
 
 
-def write_tester_record(path, skew_deg=0.0, ratio=1.0, signal_levels=(0.5, -0.5), chop_levels=(0.0, 1.2), offset=0.0):
+def write_tester_record(path, skew_deg=0.0, ratio=1.0, signal_levels=(0.5, -0.5), chop_levels=(0.0, 1.0), offset=0.0):
     points, hold = 16, 40e-6
     fraction, signal, state, out_i, out_q = [], [], [], [], []
     for chop, chop_level in zip((0, 1), chop_levels):
@@ -304,7 +304,7 @@ def write_tester_record(path, skew_deg=0.0, ratio=1.0, signal_levels=(0.5, -0.5)
                 out_i.append(2 * level * math.sin(theta) + core + 0.003)
                 out_q.append(2 * ratio * level * math.cos(theta + math.radians(skew_deg)) - core + 0.002)
     columns = [stepped_record(column, hold, settle=2e-6) for column in (fraction, signal, state, out_i, out_q)]
-    names = ("time", "v(fraction)", "v(level)", "v(chopo)", "v(outip,outin)", "v(outqp,outqn)")
+    names = ("time", "v(fraction)", "v(level)", "chop_state", "v(outip,outin)", "v(outqp,outqn)")
     rows = np.column_stack([columns[0][0]] + [record for _, record in columns])
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
@@ -347,7 +347,7 @@ def test_plus_full_scale_record_gives_the_evaluation_its_points(tmp_path):
 
 def test_tester_record_out_of_step_or_without_a_chop(tmp_path):
     for arguments, words in (({"signal_levels": (-0.5, 0.5)}, "out of step"), ({"offset": 0.5 / 16}, "out of step"),
-                             ({"chop_levels": (0.0, 0.0)}, "never changed"), ({"chop_levels": (0.0, 0.6)}, "neither")):
+                             ({"chop_levels": (0.0, 0.0)}, "never changed"), ({"chop_levels": (0.0, 0.5)}, "neither")):
         write_tester_record(tmp_path / "quadrature.dat", **arguments)
         with pytest.raises(MeasureError, match=words):
             read_tester_rows(tmp_path / "quadrature.dat")

@@ -45,12 +45,7 @@ def own_lines(bench):
     return body, [origin == deck for origin in origins]
 
 
-def test_the_quadrature_deck_loosens_nothing():
-    body, own = own_lines("quadrature")
-    assert trimmed.loosenings(body, own) == []
-
-
-@pytest.mark.parametrize("bench", ["surface"])
+@pytest.mark.parametrize("bench", ["quadrature", "surface"])
 def test_the_stair_decks_rerun_without_any_loosening(bench):
     body, own = own_lines(bench)
     kept, left_out = trimmed.strict(body, own)
@@ -137,3 +132,35 @@ def test_search_failure_is_found_inside_a_line_of_model_warnings():
     assert trimmed.SEARCH_FAILED.search("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
     assert trimmed.SEARCH_FAILED.search("OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage\nOSDIWarning: Dynamic gmin stepping failed\n")
     assert not trimmed.SEARCH_FAILED.search("Note: Dynamic gmin stepping completed\n")
+
+
+def test_benches_of_one_run_share_a_tester_pass(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=3.3\n.param vdd_core=1.2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setattr(trimmed, "TESTER_PASSES", tmp_path / "passes")
+    runs = []
+
+    def fake_run(bench, name, codes, tester, extra=()):
+        runs.append(name)
+        (trimmed.Path(trimmed._environment("SIGNOFF_DIR")) / "quadrature.dat").write_text(f"record {len(runs)}\n")
+
+    monkeypatch.setattr(trimmed, "from_operating_point", fake_run)
+    mid = {name: code.mid for name, code in trimmed.trim.CODES.items()}
+
+    def bench(folder_name, netlist_text):
+        folder = tmp_path / folder_name
+        folder.mkdir()
+        (folder / "cells.spice").write_text(netlist_text)
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+        trimmed.tester_pass(mid)
+        return (folder / "quadrature.dat").read_text()
+
+    # the same netlist under another bench's heading: one pass, its record taken
+    assert bench("quadrature", "* The cells of bench quadrature\nr1 a 0 1k\n") == "record 1\n"
+    assert bench("channel", "* The cells of bench channel\nr1 a 0 1k\n") == "record 1\n"
+    assert runs == ["trim"]
+    # another netlist runs its own pass
+    assert bench("fault", "* The cells of bench channel\nr1 a 0 2k\n") == "record 2\n"
+    assert runs == ["trim", "trim"]

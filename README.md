@@ -82,7 +82,7 @@ The four codes are set once, at 27 C and 3.3 V, and held over supply and tempera
 | QUAD | 5 | offset of the cosine's ladder against the sine's (Iq at a tap of its near string) | 90 plus or minus 4 deg | 0.26 deg |
 | QGAIN | 5 | ratio of the cosine cores' tail copies | plus or minus 6 % | 0.39 % |
 
-The tester forces 16 DC ramp points at (k + 0.5)/16 - 0.5 of the span at the RAMPP/RAMPN pins, a DC input of plus and minus full scale, and both chop states (one REF edge between them, read back on CHOPO), and reads both outputs. The trim procedure takes the 64 points and prints the codes:
+The tester forces 16 DC ramp points at (k + 0.5)/16 - 0.5 of the span at the RAMPP/RAMPN pins, a DC input of plus full scale, and both chop states (one REF edge between them, read back on CHOPO), and reads both outputs. The trim procedure takes the 32 points (or 64, with minus full scale too) and prints the codes:
 
     python3 -m luzquad.trim POINTS_FILE [--used INDEX=16,PHASE=32,QUAD=16,QGAIN=16]
 
@@ -93,14 +93,14 @@ The tester runs the trim as follows:
 | step | what the tester does |
 |---|---|
 | 1 | Power up, pulse RSTN low (100 ns or more) with TRIM_SCK low. The register holds the mid codes. |
-| 2 | Force the 64 points below at 27 C and 3.3 V and read OUTI and OUTQ at each. |
+| 2 | Force the 32 points below at 27 C and 3.3 V and read OUTI and OUTQ at each. |
 | 3 | Run the trim procedure on the points; it prints the four codes. |
 | 4 | Shift the frame in (21 periods, TRIM_LD low), then one period with TRIM_LD and TRIM_SDI high to load it. |
 | 5 | One period with TRIM_LD high and TRIM_SDI low to capture, then 20 more with TRIM_LD low, reading TRIM_SDO at the end of each of the 21 periods from the capture on, and check the frame read back. |
 
 Steps 4 and 5 take 43 periods of TRIM_SCK, 4.3 us at 10 MHz. `python3 -m luzquad.register frame INDEX=17,PHASE=34,QUAD=22,QGAIN=15` prints a frame, `parse` turns 21 read-back bits into codes, and `pwl` writes the sequence as ngspice sources. The note on the trim register has the timing and the logic bench that checks it. The register holds the codes only while the supply is on, so the product must load them at every power-up.
 
-The file holds one point a line, `fraction signal chop out_i out_q`. The procedure refuses a missing, repeated, non-finite or off-grid point, a level that is not full scale, a chop state other than 0 or 1, and a shape without a fundamental, and a part whose code would leave its range can't be trimmed. The benches measure such a part at the ends of its codes, so that its rows fail with a figure. Every bench taken after trim (quadrature, channel, shaper, surface) runs luzquad/trimmed.py, which simulates the tester's pass at 27 C and 3.3 V on the corner's process and sample, trims, and then simulates the bench at the corner with the codes it chose, shifted into the trim register and loaded during the supply ramp. The offset bench and the untrimmed quadrature figure stay at the mid codes.
+The file holds one point a line, `fraction signal chop out_i out_q`. The procedure refuses a missing, repeated, non-finite or off-grid point, a level that is not full scale, a chop state other than 0 or 1, and a shape without a fundamental, and a part whose code would leave its range can't be trimmed. The benches measure such a part at the ends of its codes, so that its rows fail with a figure. Every bench taken after trim (quadrature, channel, shaper, surface, model, agreement) runs luzquad/trimmed.py, which simulates the tester's pass at 27 C and 3.3 V on the corner's process and sample, trims, and then simulates the bench at the corner with the codes it chose. The tester's pass, and the quadrature and surface benches, run on the tester's fixture (benches/tester_fixture.spice): luzquad_core alone, with its codes and chop state from sources at 0 or VDD, as the level shifters give them, stepped through the points from its operating point. The channel, shaper, model and agreement benches run the whole chip from the supply ramp, with the codes shifted into the trim register and loaded during the ramp. The benches of one run that start from the same tester's pass (same netlist, process and sample) share it: the first runs it and the others take its record. The core comes first in the chip's netlist, so a mismatch sample of the whole chip holds the same core as that sample of the tester's fixture. The offset bench and the untrimmed quadrature figure stay at the mid codes.
 
 ## Phase and sign
 

@@ -80,14 +80,14 @@ Four codes are set once, at 27 C and 3.3 V, and held over supply and temperature
 | QUAD | 5 | offset of the cosine's ladder against the sine's | 90 plus or minus 4 deg | 0.26 deg |
 | QGAIN | 5 | ratio of the cosine cores' tail copies | plus or minus 6 % | 0.39 % |
 
-The tester forces 16 DC ramp points at (k + 0.5)/16 - 0.5 of the span at the RAMPP/RAMPN pins, a DC input of plus and minus full scale, and both chop states (one REF edge between them, read back on CHOPO), and reads both outputs. The trim procedure (`python3 -m luzquad.trim POINTS_FILE`) takes the 64 points. The mean of the two chop states removes the core offset and the difference of the two input signs removes the rest, so the points give the sine and cosine shapes. From the first DFT bin of each shape it takes the sine's phase (PHASE), the phase difference less 90 degrees (QUAD) and the amplitude ratio (QGAIN), and INDEX from the span error of the sine fitted with a free period. It refuses a missing, repeated, non-finite or off-grid point and a shape without a fundamental.
+The tester forces 16 DC ramp points at (k + 0.5)/16 - 0.5 of the span at the RAMPP/RAMPN pins, a DC input of plus full scale, and both chop states (one REF edge between them, read back on CHOPO), and reads both outputs. The trim procedure (`python3 -m luzquad.trim POINTS_FILE`) takes the 32 points. The mean of the two chop states removes the core offset, and what is left besides the shapes (the I/V amplifiers' offset) is a constant, which it takes out, so the points give the sine and cosine shapes. The procedure also takes a pass of 64 points at plus and minus full scale, from which the difference of the two input signs gives the shapes; on the 63 tester passes of the CI run of be60810 the two ways chose the same codes, with their figures within 0.00001 degree. From the first DFT bin of each shape it takes the sine's phase (PHASE), the phase difference less 90 degrees (QUAD) and the amplitude ratio (QGAIN), and INDEX from the span error of the sine fitted with a free period. It refuses a missing, repeated, non-finite or off-grid point and a shape without a fundamental.
 
 The codes are held in the trim register, which resets to the mid codes (INDEX 16, PHASE 32, QUAD 16, QGAIN 16) with RSTN. The tester therefore takes its points right after reset, and then writes the codes:
 
 | step | what the tester does |
 |---|---|
 | 1 | Power up, pulse RSTN low for 100 ns or more with TRIM_SCK low. |
-| 2 | Force the 64 points at 27 C and 3.3 V and read OUTI and OUTQ at each. |
+| 2 | Force the 32 points at 27 C and 3.3 V and read OUTI and OUTQ at each. |
 | 3 | Run the trim procedure on the points. |
 | 4 | Shift the 21-bit frame in (21 periods with TRIM_LD low), then load it (one period with TRIM_LD and TRIM_SDI high). |
 | 5 | Capture the held codes (one period with TRIM_LD high and TRIM_SDI low), shift them out over 20 more periods and compare the 21 bits read on TRIM_SDO with the frame. |
