@@ -13,6 +13,10 @@
 
 .param ramp_common=1.2
 
+* ngspice's plain Newton attempt at the operating point failed in every run seen here before its dynamic gmin
+* stepping finds it (1365 against 1264 iterations at tt), so the search starts with the stepping
+.options noopiter
+
 * VDD at full supply, or ramped from zero over supply_rise
 .param supply_rise=0
 vdd vdd 0 pwl(0 {supply_rise > 0 ? 0 : vdd} {max(supply_rise, 1u)} {vdd})
@@ -51,8 +55,13 @@ xsaw sawtooth_unit sawtooth period={period} start={running ? start : 1}
 bunit unit 0 v = running ? v(sawtooth_unit) : 2*v(fraction)
 xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common} rise={supply_rise}
 
-* pickup at the forced level, or running, the sine
-bsignal signal 0 v = running ? amplitude*sin(2*pi*frequency*(time - start)) : v(level)
+* Pickup at the forced level, or running, the sine. Stepped, the input dips to zero over the first
+* and last quarter of the edge in which the chop state changes and holds zero through that change,
+* so that the V/I never sees full scale reversed within 10 ns: a tester's pass at fast_hot sample 7
+* stopped there in QC with trtol 20.
+vdip dip 0 pwl(0 1 {chop_edge - stair_edge/2} 1 {chop_edge - stair_edge/4} 0 {chop_edge + stair_edge/4} 0
++ {chop_edge + stair_edge/2} 1)
+bsignal signal 0 v = running ? amplitude*sin(2*pi*frequency*(time - start)) : v(level)*v(dip)
 xpickup signal inp inn pickup rise={supply_rise}
 
 xbias iptat bench 0 iptat_source

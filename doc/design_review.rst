@@ -331,3 +331,10 @@ at fast_hot, and W1 to W5 are its cases, which changed the fixes taken. No limit
      - The Vbe-diode offset, placed after the amplifiers (V4), with the fixture benches of
        every corner and the fault's channel run completing on it.
      - cascode_core at the crossings; channel, supply and start-up at three corners.
+   * - W6
+     - The run of be60810 took 617 core-minutes, five hours on 2 cores; each tester pass ran
+       the whole chip from the supply ramp with XSPICE's trtol of 1.
+     - blocks CI
+     - Core alone from its operating point, plus full scale only, shared passes, offset on the
+       same fixture (note on the tester's fixture).
+     - CI run's CPU; same codes on 63 recorded passes.

@@ -45,4 +45,6 @@ Each a scratch run on one tester pass at tt without mismatch unless said (decks 
 | stair tick with a fall as long as its edge, so that no two breakpoints sit 1 ns apart at a stair's end (scratch run of the tester pass at tt on 02bb587, two runs at once) | 4036 time points and 12417 iterations against 4611 and 13483, 147 s against 157 s; the 64 points within 13 uV; not taken, as the saving is 6 percent and every earlier change of the breakpoints met stops elsewhere |
 | `set xtrtol=7` on that pass, with the changes listed in the note on the Vbe/R loop's start | each stopped at 7.52 us (5.04 us with RC ideal); the stop is a NaN solution, see that note |
 
-So the tester's pass stays one transient from the supply ramp. Every attempt that cut its time points further stopped on 'timestep too small', ngspice naming QC, the V/I's Vbe/R loop device; such a stop is a NaN solution and the named device only the first to fail its convergence test (note on the start of that loop). The one reproduced since came where the tail nodes, pushed up at power-up, snapped down; with the fix tried there (note on the tail nodes at power-up, since withdrawn) the looser step control completed the pass but read its points up to 180 uV off, and the supply ramp without its clock still stopped, at 2.3 us. The channel bench takes a 1 us step ceiling, and the channel and offset benches read two reference cycles (one of each chop state) instead of four. In the CI run of 19dcf2b, with the step ceiling and four channel cycles, no tester pass stopped, and the channel bench still ran out of its 15 minutes at slow_cold with eight runs at once; the two-cycle channel run is shorter by 400 us of its 1010.
+So the whole-chip tester's pass stayed one transient from the supply ramp. Every attempt that cut its time points further stopped on 'timestep too small', ngspice naming QC, the V/I's Vbe/R loop device; such a stop is a NaN solution and the named device only the first to fail its convergence test (note on the start of that loop). The one reproduced since came where the tail nodes, pushed up at power-up, snapped down; with the fix tried there (note on the tail nodes at power-up, since withdrawn) the looser step control completed the pass but read its points up to 180 uV off, and the supply ramp without its clock still stopped, at 2.3 us. The channel bench takes a 1 us step ceiling, and the channel and offset benches read two reference cycles (one of each chop state) instead of four. In the CI run of 19dcf2b, with the step ceiling and four channel cycles, no tester pass stopped, and the channel bench still ran out of its 15 minutes at slow_cold with eight runs at once; the two-cycle channel run is shorter by 400 us of its 1010.
+
+The tester's pass now runs on the core alone, from its operating point (note on the tester's fixture).
