@@ -13,8 +13,9 @@
 
 .param ramp_common=1.2
 
-* ngspice's plain Newton attempt at the operating point failed in every run seen here before its dynamic gmin
-* stepping finds it (1365 against 1264 iterations at tt), so the search starts with the stepping
+* ngspice's plain Newton attempt at the operating point failed in every run seen here before its
+* dynamic gmin stepping found it (1365 against 1264 iterations at tt), so the search starts with the
+* stepping
 .options noopiter
 
 * VDD at full supply, or ramped from zero over supply_rise
@@ -41,8 +42,8 @@ xstairs fraction level state stairs points={stair_points} levels={stair_levels} 
 .param running=0 frequency=10k period={1/frequency} start=10u amplitude=0
 
 * Chop state at the core's pin, 0 or VDD, through edges of 10 ns as the level shifter gives them.
-* Stepped: one edge, in the middle of the stairs' change to chop state 1 (the stairs' own 2 us edge
-* through the chopper's logic ended loosened runs there). Running: an edge at each wrap.
+* Stepped: one edge, in the middle of the stairs' change to chop state 1 (with the stairs' own 2 us
+* edge through the chopper's logic, loosened runs ended there). Running: an edge at each wrap.
 .param chop_edge={stair_start + stair_points*stair_levels*stair_hold + stair_edge/2}
 .if (running)
 vchop chop 0 pulse(0 {vdd} {start} 10n 10n {period - 10n} {2*period})
@@ -50,18 +51,28 @@ vchop chop 0 pulse(0 {vdd} {start} 10n 10n {period - 10n} {2*period})
 vchop chop 0 pulse(0 {vdd} {chop_edge} 10n 10n 1 2)
 .endif
 
+* Breakpoints every 5 ns for 100 ns from the stepped chop edge. The chopper's break and make come
+* about 6 and 18 ns after the edge at fast_hot and take steps of about 0.03 ns; with trtol 20 a step
+* of several ns ran into them, and a tester's pass at fast_hot sample 7 and an evaluation at
+* fast_hot sample 19 stopped there on 'timestep too small'. With the breakpoints both completed,
+* and no step past the edge grew beyond 2.6 ns before 100 ns.
+.param guard_step=5n
+vguard guard 0 pwl(0 0 {chop_edge} 0 {chop_edge + guard_step} 1 {chop_edge + 2*guard_step} 0
++ {chop_edge + 3*guard_step} 1 {chop_edge + 4*guard_step} 0 {chop_edge + 5*guard_step} 1
++ {chop_edge + 6*guard_step} 0 {chop_edge + 7*guard_step} 1 {chop_edge + 8*guard_step} 0
++ {chop_edge + 9*guard_step} 1 {chop_edge + 10*guard_step} 0 {chop_edge + 11*guard_step} 1
++ {chop_edge + 12*guard_step} 0 {chop_edge + 13*guard_step} 1 {chop_edge + 14*guard_step} 0
++ {chop_edge + 15*guard_step} 1 {chop_edge + 16*guard_step} 0 {chop_edge + 17*guard_step} 1
++ {chop_edge + 18*guard_step} 0 {chop_edge + 19*guard_step} 1 {chop_edge + 20*guard_step} 0)
+rguard guard 0 1meg
+
 * ramp point as a fraction of the span, sensed at the pins
 xsaw sawtooth_unit sawtooth period={period} start={running ? start : 1}
 bunit unit 0 v = running ? v(sawtooth_unit) : 2*v(fraction)
 xramp unit rspanp rspann rampp rampn ramp_source common={ramp_common} rise={supply_rise}
 
-* Pickup at the forced level, or running, the sine. Stepped, the input dips to zero over the first
-* and last quarter of the edge in which the chop state changes and holds zero through that change,
-* so that the V/I never sees full scale reversed within 10 ns: a tester's pass at fast_hot sample 7
-* stopped there in QC with trtol 20.
-vdip dip 0 pwl(0 1 {chop_edge - stair_edge/2} 1 {chop_edge - stair_edge/4} 0 {chop_edge + stair_edge/4} 0
-+ {chop_edge + stair_edge/2} 1)
-bsignal signal 0 v = running ? amplitude*sin(2*pi*frequency*(time - start)) : v(level)*v(dip)
+* pickup at the forced level, or running, the sine
+bsignal signal 0 v = running ? amplitude*sin(2*pi*frequency*(time - start)) : v(level)
 xpickup signal inp inn pickup rise={supply_rise}
 
 xbias iptat bench 0 iptat_source

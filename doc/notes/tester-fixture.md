@@ -12,7 +12,7 @@ A tester's point is a settled DC reading. Its value depends on the core, its cod
 
 - benches/tester_fixture.spice holds luzquad_core alone. Its codes come from sources at 0 or VDD and its chop pin is driven through 10 ns edges, as the level shifters drive them. The run starts from the core's operating point at full supply, with zero input and chop state 0. At 27 C (tt, ss and ff) and at slow_cold and fast_hot ngspice's dynamic gmin stepping finds that point in about 1400 to 1600 iterations (13 s at tt). Where the search fails, luzquad.trimmed runs the deck again from a 10 us supply ramp.
 - The tester's pass steps plus full scale alone in both chop states: 32 points. On the 63 tester passes of the CI run of be60810, the shapes from the plus-full-scale half chose the same four codes as the 64 points in every pass. Their skew, sine phase and Q/I ratio were within 7e-6 degree, 5e-6 degree and 1.2e-7 (a scratch script on that run's records). The trim procedure takes either pass.
-- The stair decks set trtol 20, a loosening that luzquad.trimmed takes back if a run stops. They also check that ngspice reached the stop time. The stair tick falls over the edge's length, so no two breakpoints sit 1 ns apart.
+- The stair decks set trtol 20. It is a loosening that luzquad.trimmed takes back if a run stops, but signoff voids a run that stopped, so the fixture has to keep every run from stopping. The decks check that ngspice reached the stop time. The stair tick falls over the edge's length, so no two breakpoints sit 1 ns apart. Breakpoints every 5 ns follow the chop edge (below).
 - Benches of one run that begin with the same tester's pass (same header, netlist, deck and codes) share it under a lock: the first runs it, and the others take its record.
 - The offset bench runs the core on the same fixture with its ramp wrapping and its chop toggling at each wrap.
 - The core comes first in the chip's netlist. ngspice draws mismatch in netlist order, so a mismatch sample of the chip now holds the same core as that sample of the fixture. Every sample is redrawn from those of earlier runs.
@@ -32,7 +32,7 @@ Scratch runs on this tree at tt without mismatch, 4 to 6 ngspice runs at once on
 
 With the stairs' own 2 us chop edge, runs at reltol 1e-3 and at trtol 50 ended at 1.29 ms, where the chop state changes. No message was printed and no error was returned, and the record stopped there. The decks therefore check the record's last time against the stop time, and the chop pin has its own 10 ns edge.
 
-In the first CI run of this fixture (3ec874b, 8 cores), the tester's pass of fast_hot sample 7 stopped at 741 us on 'timestep too small' in QC at trtol 20. That is the change of chop state, where the V/I saw full scale reversed within the 10 ns edge. Its run without the loosening completed, but signoff voids a run that printed a stop, so quad, pins and the stretch rows had no value there. The input now dips to zero around that change. The same pass then completed at trtol 20 in 49 s, within 13 uV of the strict run and with the same codes, and its evaluation read the same figures (skew -0.0129 deg, 0.0267 % at the pins).
+In the first CI run of this fixture (3ec874b, 8 cores), the tester's pass of fast_hot sample 7 stopped on 'timestep too small' in QC at 741 us, at trtol 20. That is the change of chop state. Its run without the loosening completed, but signoff voids a run that printed a stop, so quad, pins and the stretch rows had no value there. Taking the input to zero around the change (5045ed9) let that pass complete. In the CI run of 5045ed9 on 2 cores, the evaluation of fast_hot sample 19 then stopped at 741.017 us. The strict rerun of that evaluation shows the cause. The chopper's break and make come about 6 and 18 ns after the chop edge, and each needs steps of about 0.03 ns. At trtol 20 the step grew to 9.5 ns right after the edge, and a step of that size can run into either event. A 100 ns or a 1 ns chop edge, or the edge at the stair's start, let that evaluation complete, so the stop depends on where the steps happen to fall. The fixture therefore puts breakpoints every 5 ns for 100 ns after the chop edge, and the dip is gone. With them, both the pass of sample 7 without the dip and the evaluation of sample 19 completed, and no step past the edge grew beyond 2.6 ns before 100 ns. Their iterations rose by about 2 percent.
 
 A DC sweep through the points was tried first on the same core, with the chop state and levels as functions of a swept source. It converged over the 16 points at plus full scale in chop state 0, in 1778 iterations with its operating point. It did not converge at the change to minus full scale at the end of the span, nor at the operating point at minus full scale there, nor at the change of chop state at plus full scale. There dynamic and true gmin stepping and source stepping failed, and ngspice's transient operating point was still running after minutes. rshunt 1e9 or 1e8 and gmin 1e-8 did not change this. With the node voltages of a 60 us start-up as nodesets, the first point alone took over two minutes.
 
