@@ -51,19 +51,14 @@ vchop chop 0 pulse(0 {vdd} {start} 10n 10n {period - 10n} {2*period})
 vchop chop 0 pulse(0 {vdd} {chop_edge} 10n 10n 1 2)
 .endif
 
-* Breakpoints every 5 ns for 100 ns from the stepped chop edge. The chopper's break and make come
-* about 6 and 18 ns after the edge at fast_hot and take steps of about 0.03 ns; with trtol 20 a step
-* of several ns ran into them, and a tester's pass at fast_hot sample 7 and an evaluation at
-* fast_hot sample 19 stopped there on 'timestep too small'. With the breakpoints both completed,
-* and no step past the edge grew beyond 2.6 ns before 100 ns.
-.param guard_step=5n
-vguard guard 0 pwl(0 0 {chop_edge} 0 {chop_edge + guard_step} 1 {chop_edge + 2*guard_step} 0
-+ {chop_edge + 3*guard_step} 1 {chop_edge + 4*guard_step} 0 {chop_edge + 5*guard_step} 1
-+ {chop_edge + 6*guard_step} 0 {chop_edge + 7*guard_step} 1 {chop_edge + 8*guard_step} 0
-+ {chop_edge + 9*guard_step} 1 {chop_edge + 10*guard_step} 0 {chop_edge + 11*guard_step} 1
-+ {chop_edge + 12*guard_step} 0 {chop_edge + 13*guard_step} 1 {chop_edge + 14*guard_step} 0
-+ {chop_edge + 15*guard_step} 1 {chop_edge + 16*guard_step} 0 {chop_edge + 17*guard_step} 1
-+ {chop_edge + 18*guard_step} 0 {chop_edge + 19*guard_step} 1 {chop_edge + 20*guard_step} 0)
+* Breakpoints every 2 ns for 104 ns from the stepped chop edge. The chopper's break and make come
+* about 6 and 18 ns after the edge at fast_hot and take steps of about 0.03 ns, into which the
+* configuration's trtol of 7 entered with steps of 0.64 ns at most. With trtol 20 a step of 2.2 ns ran
+* into the make, and a tester's pass at fast_hot sample 7 and an evaluation at fast_hot sample 19
+* stopped there on 'timestep too small'. A corner of this pulse every 2 ns restarts the step at
+* 0.2 ns, so that it enters either event below 1 ns; with it both runs completed. The pulse's top
+* and foot keep its corners apart.
+vguard guard 0 pulse(0 1 {chop_edge} 2n 2n 2n 8n 13)
 rguard guard 0 1meg
 
 * ramp point as a fraction of the span, sensed at the pins
