@@ -136,7 +136,7 @@ def agreement(arguments):
     first = START + SETTLE
 
     # whole channel on transistors, then the model at the tone its pins saw
-    trimmed.simulate("agreement", "agreement", result.codes, tester=False)
+    trimmed.from_operating_point("agreement", "agreement", result.codes, tester=False)
     transistors, amplitude, phase = _in_phase(_record("agreement.dat"), first)
     print(f"transistors: I = {transistors:.6f} V, input {amplitude:.6f} V at {phase:.4f} deg", file=sys.stderr)
     run_model("agreement", "agreement_model", parameters, result.codes,

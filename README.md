@@ -100,7 +100,7 @@ The tester runs the trim as follows:
 
 Steps 4 and 5 take 43 periods of TRIM_SCK, 4.3 us at 10 MHz. `python3 -m luzquad.register frame INDEX=17,PHASE=34,QUAD=22,QGAIN=15` prints a frame, `parse` turns 21 read-back bits into codes, and `pwl` writes the sequence as ngspice sources. The note on the trim register has the timing and the logic bench that checks it. The register holds the codes only while the supply is on, so the product must load them at every power-up.
 
-The file holds one point a line, `fraction signal chop out_i out_q`. The procedure refuses a missing, repeated, non-finite or off-grid point, a level that is not full scale, a chop state other than 0 or 1, and a shape without a fundamental, and a part whose code would leave its range can't be trimmed. The benches measure such a part at the ends of its codes, so that its rows fail with a figure. Every bench taken after trim (quadrature, channel, shaper, surface, model, agreement) runs luzquad/trimmed.py, which simulates the tester's pass at 27 C and 3.3 V on the corner's process and sample, trims, and then simulates the bench at the corner with the codes it chose. The tester's pass, and the quadrature and surface benches, run on the tester's fixture (benches/tester_fixture.spice): luzquad_core alone, with its codes and chop state from sources at 0 or VDD, as the level shifters give them, stepped through the points from its operating point. The channel, shaper, model and agreement benches run the whole chip from the supply ramp, with the codes shifted into the trim register and loaded during the ramp. The benches of one run that start from the same tester's pass (same netlist, process and sample) share it: the first runs it and the others take its record. The core comes first in the chip's netlist, so a mismatch sample of the whole chip holds the same core as that sample of the tester's fixture. The offset bench and the untrimmed quadrature figure stay at the mid codes.
+The file holds one point a line, `fraction signal chop out_i out_q`. The procedure refuses a missing, repeated, non-finite or off-grid point, a level that is not full scale, a chop state other than 0 or 1, and a shape without a fundamental, and a part whose code would leave its range can't be trimmed. The benches measure such a part at the ends of its codes, so that its rows fail with a figure. Every bench taken after trim (quadrature, channel, shaper, surface, model, agreement) runs luzquad/trimmed.py, which simulates the tester's pass at 27 C and 3.3 V on the corner's process and sample, trims, and then simulates the bench at the corner with the codes it chose. The tester's pass, and the quadrature and surface benches, run on the tester's fixture (benches/tester_fixture.spice): luzquad_core alone, with its codes and chop state from sources at 0 or VDD, as the level shifters give them, stepped through the points from its operating point. The offset and agreement benches run the core on the same fixture with its ramp and chop running. The channel, shaper and model benches run the whole chip from the supply ramp, with the codes shifted into the trim register and loaded during the ramp. The benches of one run that start from the same tester's pass (same netlist, process and sample) share it: the first runs it and the others take its record. The core comes first in the chip's netlist, so a mismatch sample of the whole chip holds the same core as that sample of the tester's fixture. The offset bench and the untrimmed quadrature figure stay at the mid codes.
 
 ## Phase and sign
 

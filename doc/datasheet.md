@@ -204,7 +204,7 @@ The three plots are drawn by tools/plot_datasheet.py from the records of the CI 
 
 ## Distributions over the mismatch run
 
-The quadrature bench runs 20 mismatch samples at each of tt, slow_cold and fast_hot, each trimmed by its own tester pass at 27 C and 3.3 V, and the offset bench 20 samples at tt at the mid codes. Least, median and greatest of the 20:
+The quadrature bench runs 20 mismatch samples at each of tt, slow_cold and fast_hot, each trimmed by its own tester pass at 27 C and 3.3 V, and the offset bench 20 samples at tt at the mid codes, all on the tester's fixture (luzquad_core alone, its codes and chop state from sources, from its operating point; note on the tester's fixture). The core comes first in the chip's netlist, so each sample holds the same core as that sample of the whole chip, and these samples are new draws against those of earlier runs. Least, median and greatest of the 20:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -14,7 +14,7 @@ A tester's point is a settled DC reading. Its value depends on the core, its cod
 - The tester's pass steps plus full scale alone in both chop states: 32 points. On the 63 tester passes of the CI run of be60810, the shapes from the plus-full-scale half chose the same four codes as the 64 points in every pass. Their skew, sine phase and Q/I ratio were within 7e-6 degree, 5e-6 degree and 1.2e-7 (a scratch script on that run's records). The trim procedure takes either pass.
 - The stair decks set trtol 20. It is a loosening that luzquad.trimmed takes back if a run stops, but signoff voids a run that stopped, so the fixture has to keep every run from stopping. The decks check that ngspice reached the stop time. The stair tick falls over the edge's length, so no two breakpoints sit 1 ns apart. Breakpoints every 5 ns follow the chop edge (below).
 - Benches of one run that begin with the same tester's pass (same header, netlist, deck and codes) share it under a lock: the first runs it, and the others take its record.
-- The offset bench runs the core on the same fixture with its ramp wrapping and its chop toggling at each wrap.
+- The offset and agreement benches run the core on the same fixture with its ramp wrapping and its chop toggling at each wrap.
 - The core comes first in the chip's netlist. ngspice draws mismatch in netlist order, so a mismatch sample of the chip now holds the same core as that sample of the fixture. Every sample is redrawn from those of earlier runs.
 
 ## Runs
@@ -43,3 +43,4 @@ Checks through `signoff sim` on this tree:
 - surface at tt: 2D-INLF 0.1716 and 0.2020 % (0.1712 and 0.2016 in that run).
 - The whole-chip tester's pass of slow_cold sample 3 with the core first in the chip's netlist read the fixture's 64 points within 10.6 uV, with the same codes.
 - offset at tt, samples 1 and 2: the core running read I 0.0086 and 0.6694 mV and Q 0.2893 and 0.1672 mV in 58 s a run. The whole-chip deck with the reordered netlist read 0.0041, 0.6746, 0.2908 and 0.1681 mV in 203 to 210 s.
+- agreement at the three corners (`signoff sim`, three runs at once, on the tree that moved it to the fixture): the transistors' in-phase reading was 0.974404, 0.979885 and 0.92470 V at tt, slow_cold and fast_hot. The whole-chip deck read 0.974463, 0.979979 and 0.924668 V in the 2-core CI run of 5045ed9. model_agree was 0.0078, 0.0081 and 0.0203 % against 0.0049, 0.0129 and 0.0219 %, in 116 to 124 s a run against 267 s.
