@@ -21,21 +21,21 @@ The sine and cosine come from Gilbert multiple-differential-pair shapers of npn1
 
 ## Results
 
-The figures below are from one run of `.ci/run` on commit be60810 in a fresh clone with an empty HOME (2026-12-25, 8 cores), with the shaper core extracted from its layout and every other block from its schematic, after trim unless stated. Both configurations ended in SIGNOFF PASS: signoff/luzquad.toml with every row met and every planted fault caught, and signoff/shaper_core.toml with no DRC error (the kit's KLayout deck; density and antenna rules not run on this cell), an LVS match, the THD row on the extracted block and the layout fault caught. doc/datasheet.md has every row with its distributions over the mismatch run and the noise estimate.
+The figures below are from one run of `.ci/run` on commit fb7065f in a fresh clone with an empty HOME (2026-12-26, 8 cores), with the shaper core extracted from its layout and every other block from its schematic, after trim unless stated. Both configurations ended in SIGNOFF PASS: signoff/luzquad.toml with every row met and every planted fault caught, and signoff/shaper_core.toml with no DRC error (the kit's KLayout deck; density and antenna rules not run on this cell), an LVS match, the THD row on the extracted block and the layout fault caught. doc/datasheet.md has every row with its distributions over the mismatch run and the noise estimate.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | channel error at full scale, 0 and 120 degrees (func_typ, func) | 1 % | 0.25 % | 0.25 % | 0.21 % |
 | sine THD at 1 kHz / 10 kHz (thd_sin_*) | 0.5 % | 0.12 / 0.35 % | 0.13 / 0.36 % | 0.11 / 0.35 % |
 | cosine THD at 1 kHz / 10 kHz (thd_cos_*) | 0.5 % | 0.18 / 0.32 % | 0.18 / 0.32 % | 0.18 / 0.31 % |
-| quadrature error, worst of 20 samples (quad) | 0.5 deg | 0.17 deg | 0.12 deg | 0.23 deg |
-| quadrature error untrimmed, worst of 20 (quad_untrimmed) | | 2.76 deg | 2.79 deg | 2.71 deg |
-| error at the pins from the DC shapes, worst of 20 (pins, own row) | 1 % | 0.31 % | 0.44 % | 0.53 % |
+| quadrature error, worst of 20 samples (quad) | 0.5 deg | 0.20 deg | 0.25 deg | 0.19 deg |
+| quadrature error untrimmed, worst of 20 (quad_untrimmed) | | 2.67 deg | 2.70 deg | 2.66 deg |
+| error at the pins from the DC shapes, worst of 20 (pins, own row) | 1 % | 0.32 % | 0.41 % | 0.53 % |
 | 2D-INLF of I / Q (inlf_i, inlf_q) | 1 % | 0.17 / 0.20 % | 0.19 / 0.22 % | 0.15 / 0.18 % |
 | vector magnitude error, model (mag_err, stretch 0.3 %) | 1 % | 0.051 % | 0.017 % | 0.010 % |
 | in-phase reading at full scale and 0 degrees, model (gain) | | 0.975 V | 0.980 V | 0.925 V |
-| model against transistors at 1 kHz (model_agree) | 0.2 % | 0.005 % | 0.013 % | 0.022 % |
-| output offset I / Q, untrimmed, worst of 20 (offset_i, offset_q) | 10 mV | 1.64 / 1.98 mV | - | - |
+| model against transistors at 1 kHz (model_agree) | 0.2 % | 0.008 % | 0.008 % | 0.020 % |
+| output offset I / Q, untrimmed, worst of 20 (offset_i, offset_q) | 10 mV | 1.28 / 1.70 mV | - | - |
 | phase margins, differential / worst other loop (pm_dm, pm_aux) | 55 deg | 69.0 / 66.1 deg | 70.3 / 68.7 deg | 67.2 / 63.4 deg |
 | phase margins, output / input common-mode loops (pm_ocm, pm_icm, own rows) | 55 deg | 66.1 / 89.3 deg | 68.7 / 92.0 deg | 63.4 / 86.5 deg |
 | start-up of biases and output common modes to 1 % of final, zero input (startup) | 100 us | 10.1 us | 10.1 us | 10.1 us |
@@ -46,9 +46,9 @@ The figures below are from one run of `.ci/run` on commit be60810 in a fresh clo
 
 The THD rows are the shaper's output currents at a DC full-scale input with the chop held, harmonics 2 to 10. The loop bench measures each loop by double injection in the whole core with the output load, and pm_aux holds the V/I's Vbe/R bias loop too (67.9, 71.6 and 65.4 deg).
 
-The planted faults were caught in the same run: the quadrature current returned through RAMPN (func_typ), the cosine tail copies' fixed branches drawn short (mag_err), the trim register shifting toward its low end (logic_bench), and two crossed ladder taps in the drawn core (LVS). The whole run took 5247 s (87 minutes) and 617.0 core-minutes (user 36902.7 s, system 118.8 s), over the budget of 200 core-minutes (ci_time in signoff/pending), against 551.0 core-minutes for the run of 15abafa. The CPU table of the run (`tools/cpu_table.py` on its folder, from ngspice's elapsed times with eight runs on eight cores) puts 405 of 615 core-minutes in the 60 mismatch samples of the quadrature bench (222 in tester passes, 183 in evaluations), 44 in the 20 offset samples, 32 in the channel, 25 in the surface, 20 in the shaper, 30 in the model and agreement benches, 22 in the planted circuit faults, 21 in the nominal quadrature runs and 17 in start-up, loop and supply. The run of 15abafa has no such table, so the rise is not accounted for by bench. The loop bench's fourteen AC runs took 7.0 core-minutes over the three corners, against about 4.1 for its six choke-break runs on the circuit of 8f053f3. The V/I's added transistor moved every later mismatch draw, so the 20 samples of this run are other parts than those of 15abafa, and their figures are a new draw.
+The planted faults were caught in the same run: the quadrature current returned through RAMPN (func_typ), the cosine tail copies' fixed branches drawn short (mag_err), the trim register shifting toward its low end (logic_bench), and two crossed ladder taps in the drawn core (LVS). The whole run took 2137 s and 223.0 core-minutes (user 13311.9 s, system 67.0 s) on 8 cores (ci_time in signoff/pending). The run of be60810 took 617.0 core-minutes and did not finish within CI's 7200 s on 2 cores. Since then the tester's pass, the quadrature, surface, offset and agreement benches run the core alone on the tester's fixture, from its operating point, and the tester's pass takes plus full scale only (note on the tester's fixture). A run of 5045ed9 pinned to 2 cores (`taskset -c 0,1`) had the same benches, except the agreement bench on the whole chip and no breakpoints after the chop edge. In the 80 minutes before another run shared the machine, its quadrature bench's 123 runs took 53.7 s (evaluations) and 55.1 s (tester's passes) each, the channel 291 s, the surface 265 s and the shaper 98 s a corner. From those and the other benches' runs, this run's work comes to about 205 core-minutes on 2 cores, about 105 to 110 minutes with the serial steps, inside CI's 120-minute cut. That is an estimate, not a measured run. The core comes first in the chip's netlist, so every mismatch sample is a new draw against those of be60810.
 
-Two records outside CI, on 28d176a (the circuit and benches of the run above): `make channel-mismatch` ran the whole channel after trim over the 20 mismatch samples at tt, slow_cold and fast_hot, and every sample read within 1 % of its own in-phase reading (worst 0.565, 0.552 and 0.611 %, note on the channel error over the mismatch run). `make crossings` met the shaper, start-up and loop rows at the four crossings (worst THD 0.46 %, sine at 10 kHz at fast_hot_low), and its cascode block bench still finds no operating point at slow_cold_high (cascode_chain_margin in signoff/pending; note on the runs at the crossings).
+Records outside CI. The circuit of the run above is that of be60810; only the order of the chip's netlist and the benches have changed. `make crossings` on be60810 met the shaper, start-up and loop rows at the four crossings (worst THD 0.46 %, sine at 10 kHz at fast_hot_low), and its cascode block bench still finds no operating point at slow_cold_high (cascode_chain_margin in signoff/pending; note on the runs at the crossings). `make channel-mismatch` on be60810 was cut short when the machine restarted. Its 20 samples at tt read 0.149 to 0.510 % and its first 11 at slow_cold 0.137 to 0.512 % of their own in-phase readings; the other samples at slow_cold and those at fast_hot were not run. On 28d176a, the circuit before the V/I's collector level shift and the I/V amplifiers' larger CMFB tail, the whole record read at most 0.565, 0.552 and 0.611 % (note on the channel error over the mismatch run). It has not been run on the draws of the run above.
 
 The start-up bench prints the largest emitter-over-base voltage of any core HBT from the supply ramp through the first two ramp wraps (reverse_eb_v): 1.34, 1.44 and 1.15 V at tt, slow_cold and fast_hot, against an aim of 1 V and the kit's 1.6 V check, because the V/I's subtraction sources push the tail nodes up before the tail copies conduct (startup_reverse_bias in signoff/pending, three attempts). The channel's in-phase reading G moves from tt by -5.1 percent at fast_hot, past the plan's plus or minus 5 percent (note on the channel gain spread).
 
@@ -100,7 +100,7 @@ The tester runs the trim as follows:
 
 Steps 4 and 5 take 43 periods of TRIM_SCK, 4.3 us at 10 MHz. `python3 -m luzquad.register frame INDEX=17,PHASE=34,QUAD=22,QGAIN=15` prints a frame, `parse` turns 21 read-back bits into codes, and `pwl` writes the sequence as ngspice sources. The note on the trim register has the timing and the logic bench that checks it. The register holds the codes only while the supply is on, so the product must load them at every power-up.
 
-The file holds one point a line, `fraction signal chop out_i out_q`. The procedure refuses a missing, repeated, non-finite or off-grid point, a level that is not full scale, a chop state other than 0 or 1, and a shape without a fundamental, and a part whose code would leave its range can't be trimmed. The benches measure such a part at the ends of its codes, so that its rows fail with a figure. Every bench taken after trim (quadrature, channel, shaper, surface, model, agreement) runs luzquad/trimmed.py, which simulates the tester's pass at 27 C and 3.3 V on the corner's process and sample, trims, and then simulates the bench at the corner with the codes it chose. The tester's pass, and the quadrature and surface benches, run on the tester's fixture (benches/tester_fixture.spice): luzquad_core alone, with its codes and chop state from sources at 0 or VDD, as the level shifters give them, stepped through the points from its operating point. The offset and agreement benches run the core on the same fixture with its ramp and chop running. The channel, shaper and model benches run the whole chip from the supply ramp, with the codes shifted into the trim register and loaded during the ramp. The benches of one run that start from the same tester's pass (same netlist, process and sample) share it: the first runs it and the others take its record. The core comes first in the chip's netlist, so a mismatch sample of the whole chip holds the same core as that sample of the tester's fixture. The offset bench and the untrimmed quadrature figure stay at the mid codes.
+The file holds one point a line, `fraction signal chop out_i out_q`. The procedure refuses a missing, repeated, non-finite or off-grid point, a level that is not full scale, a chop state other than 0 or 1, and a shape without a fundamental, and a part whose code would leave its range can't be trimmed. The benches measure such a part at the ends of its codes, so that its rows fail with a figure. Every bench taken after trim (quadrature, channel, shaper, surface, model, agreement) runs luzquad/trimmed.py, which simulates the tester's pass at 27 C and 3.3 V on the corner's process and sample, trims, and then simulates the bench at the corner with the codes it chose. The tester's pass, and the quadrature and surface benches, run on the tester's fixture (benches/tester_fixture.spice): luzquad_core alone, with its codes and chop state from sources at 0 or VDD, as the level shifters give them, stepped through the points from its operating point. The offset and agreement benches run the core on the same fixture with its ramp and chop running. The channel bench runs the whole chip from the supply ramp, with the codes shifted into the trim register and loaded during the ramp; the shaper bench runs the shaper with its codes from sources, and the model bench fits the model from block decks at the chosen codes. The benches of one run that start from the same tester's pass (same netlist, process and sample) share it: the first runs it and the others take its record. The core comes first in the chip's netlist, so a mismatch sample of the whole chip holds the same core as that sample of the tester's fixture. The offset bench and the untrimmed quadrature figure stay at the mid codes.
 
 ## Phase and sign
 

@@ -148,7 +148,7 @@ model/luzquad.va (module luzquad_model, compiled with OpenVAF into build/model/l
 
 ## Results
 
-Unless a row says otherwise, every figure is from one run of `.ci/run` on commit be60810 in a fresh clone with an empty HOME (2026-12-25, 8 cores), in which signoff/luzquad.toml and signoff/shaper_core.toml both ended in SIGNOFF PASS. The netlist column says what was simulated: the transistor rows run every block from its schematic with the shaper core from its extracted layout, and the model rows run the Verilog-A model with parameters fitted from block runs at the same corner. Rows are after trim, except where they say untrimmed. A dash marks a corner that the row does not name.
+Unless a row says otherwise, every figure is from one run of `.ci/run` on commit fb7065f in a fresh clone with an empty HOME (2026-12-26, 8 cores), in which signoff/luzquad.toml and signoff/shaper_core.toml both ended in SIGNOFF PASS. The netlist column says what was simulated: the transistor rows run every block from its schematic with the shaper core from its extracted layout, and the model rows run the Verilog-A model with parameters fitted from block runs at the same corner. Rows are after trim, except where they say untrimmed. A dash marks a corner that the row does not name.
 
 | row | limit | tt | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
@@ -156,14 +156,14 @@ Unless a row says otherwise, every figure is from one run of `.ci/run` on commit
 | in-phase reading G at full scale, 0 degrees (channel bench, reported) | | 0.974 V | 0.980 V | 0.925 V | schematic, extracted core |
 | sine THD at 1 kHz / 10 kHz (thd_sin_1k, thd_sin_10k) | 0.5 % | 0.121 / 0.351 % | 0.130 / 0.357 % | 0.112 / 0.350 % | schematic, extracted core |
 | cosine THD at 1 kHz / 10 kHz (thd_cos_1k, thd_cos_10k) | 0.5 % | 0.180 / 0.315 % | 0.183 / 0.322 % | 0.178 / 0.307 % | schematic, extracted core |
-| quadrature error, worst of 20 samples (quad) | 0.5 deg | 0.172 deg | 0.124 deg | 0.230 deg | schematic, extracted core |
-| quadrature error untrimmed, worst of 20 samples (quad_untrimmed, reported) | | 2.76 deg | 2.79 deg | 2.71 deg | schematic, extracted core |
-| error at the pins from the DC shapes, 0 and 120 degrees, worst of 20 (pins) | 1 % | 0.312 % | 0.435 % | 0.530 % | schematic, extracted core |
+| quadrature error, worst of 20 samples (quad) | 0.5 deg | 0.200 deg | 0.246 deg | 0.189 deg | schematic, extracted core |
+| quadrature error untrimmed, worst of 20 samples (quad_untrimmed, reported) | | 2.67 deg | 2.70 deg | 2.66 deg | schematic, extracted core |
+| error at the pins from the DC shapes, 0 and 120 degrees, worst of 20 (pins) | 1 % | 0.323 % | 0.415 % | 0.533 % | schematic, extracted core |
 | 2D-INLF of I / Q (inlf_i, inlf_q) | 1 % | 0.171 / 0.202 % | 0.195 / 0.224 % | 0.151 / 0.181 % | schematic, extracted core |
 | vector magnitude error, 10 to 100 % input, 30 degree steps (mag_err, mag_err_stretch) | 1 % (stretch 0.3 %) | 0.051 % | 0.017 % | 0.010 % | model |
 | absolute in-phase reading at full scale and 0 degrees (gain, reported) | | 0.975 V | 0.980 V | 0.925 V | model |
-| model against transistors, in-phase output at 1 kHz (model_agree) | 0.2 % of full scale | 0.0049 % | 0.0129 % | 0.0219 % | model and schematic, extracted core |
-| output offset I / Q, untrimmed, worst of 20 samples (offset_i, offset_q) | 10 mV | 1.64 / 1.98 mV | - | - | schematic, extracted core |
+| model against transistors, in-phase output at 1 kHz (model_agree) | 0.2 % of full scale | 0.0078 % | 0.0081 % | 0.0203 % | model and schematic, extracted core |
+| output offset I / Q, untrimmed, worst of 20 samples (offset_i, offset_q) | 10 mV | 1.28 / 1.70 mV | - | - | schematic, extracted core |
 | differential loop phase margin of each I/V amplifier (pm_dm) | 55 deg | 69.0 deg | 70.3 deg | 67.2 deg | schematic, extracted core |
 | output common-mode loop phase margin, worst of I and Q (pm_ocm) | 55 deg | 66.1 deg | 68.7 deg | 63.4 deg | schematic, extracted core |
 | input common-mode loop phase margin, worst of I and Q (pm_icm) | 55 deg | 89.3 deg | 92.0 deg | 86.5 deg | schematic, extracted core |
@@ -184,7 +184,7 @@ The same run caught every planted fault: the quadrature current returned through
 
 The loop bench breaks each loop of both I/V amplifiers and the V/I converter's Vbe/R bias loop in the whole core and measures it by double injection (a series voltage and a shunt current, each in an AC run of its own), with the output load under Operating conditions, so both sides of every break keep their loads.
 
-Two records were made outside CI, on 28d176a, whose circuit and benches are those of the CI run. `make channel-mismatch` ran the whole channel at 10 kHz after trim over the 20 mismatch samples at tt, slow_cold and fast_hot, and every sample read within 1 % of its own in-phase reading (func_mismatch, worst 0.565 % at tt, 0.552 % at slow_cold and 0.611 % at fast_hot; G over the samples 0.913 to 1.042 V at tt). `make crossings` met the shaper and start-up rows at the four crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and slow transistors with fast passives and the other way round), with the worst THD 0.46 % (sine at 10 kHz, fast and hot at 3.0 V) and start-up 10.04 to 10.10 us. Its cascode block bench finds no operating point at slow and cold with 3.6 V, an open item. The I/V amplifier's own loop bench, by double injection with the same output load, met 55 deg at the four crossings on 7ddcf6b (`signoff sim benches/records.toml iv_loop --corner CROSSING`): the worst margins are 63.6 deg for the output common-mode loop (fast and hot at 3.0 V), 65.7 deg for the differential loop (slow transistors with fast passives) and 86.1 deg for the input common-mode loop.
+Records outside CI. The circuit of the CI run is that of be60810; only the order of the chip's netlist and the benches have changed since. `make channel-mismatch` (the whole channel at 10 kHz after trim over the 20 mismatch samples at tt, slow_cold and fast_hot) was cut short on be60810 when the machine restarted. Its 20 samples at tt read 0.149 to 0.510 % and its first 11 at slow_cold 0.137 to 0.512 % of their own in-phase readings; the rest were not run. On 28d176a, before the V/I's collector level shift and the I/V amplifiers' larger CMFB tail, the whole record read at most 0.565 % at tt, 0.552 % at slow_cold and 0.611 % at fast_hot (func_mismatch; G over the samples 0.913 to 1.042 V at tt). The record has not been run on the draws of the CI run. `make crossings` met the shaper and start-up rows at the four crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and slow transistors with fast passives and the other way round), with the worst THD 0.46 % (sine at 10 kHz, fast and hot at 3.0 V), on 28d176a with start-up 10.04 to 10.10 us and on be60810 with start-up 10.06 to 10.19 us. Its cascode block bench finds no operating point at slow and cold with 3.6 V, an open item. The I/V amplifier's own loop bench, by double injection with the same output load, met 55 deg at the four crossings on 7ddcf6b (`signoff sim benches/records.toml iv_loop --corner CROSSING`): the worst margins are 63.6 deg for the output common-mode loop (fast and hot at 3.0 V), 65.7 deg for the differential loop (slow transistors with fast passives) and 86.1 deg for the input common-mode loop.
 
 ## Curves
 
@@ -208,23 +208,23 @@ The quadrature bench runs 20 mismatch samples at each of tt, slow_cold and fast_
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| quadrature error after trim | 0.001, 0.056, 0.172 deg | 0.007, 0.044, 0.124 deg | 0.010, 0.075, 0.230 deg |
-| quadrature error untrimmed | 0.009, 1.09, 2.76 deg | 0.000, 1.10, 2.79 deg | 0.035, 1.07, 2.71 deg |
-| error at the pins, 0 and 120 degrees | 0.010, 0.154, 0.312 % | 0.107, 0.186, 0.435 % | 0.054, 0.207, 0.530 % |
-| sine DC-shape THD at the trimmed codes | 0.13, 0.23, 0.40 % | 0.09, 0.28, 0.58 % | 0.10, 0.26, 0.48 % |
-| cosine DC-shape THD at the trimmed codes | 0.20, 1.06, 1.96 % | 0.14, 1.05, 1.96 % | 0.16, 1.08, 1.97 % |
-| sine phase before / after trim, range | -1.11 to +1.18 / -0.05 to +0.05 deg | -1.12 to +1.19 / -0.15 to +0.09 deg | -1.10 to +1.17 / -0.12 to +0.09 deg |
-| Q/I ratio before / after trim, range | 0.961 to 1.026 / 0.997 to 1.002 | 0.960 to 1.027 / 0.996 to 1.003 | 0.961 to 1.025 / 0.994 to 1.003 |
-| codes chosen (INDEX, PHASE, QUAD, QGAIN), range | 9 to 19, 21 to 44, 7 to 26, 12 to 21 | 9 to 19, 20 to 44, 7 to 26, 12 to 21 | 9 to 19, 21 to 44, 7 to 26, 12 to 21 |
+| quadrature error after trim | 0.013, 0.066, 0.200 deg | 0.006, 0.084, 0.246 deg | 0.002, 0.091, 0.189 deg |
+| quadrature error untrimmed | 0.057, 1.48, 2.67 deg | 0.046, 1.48, 2.70 deg | 0.087, 1.49, 2.66 deg |
+| error at the pins, 0 and 120 degrees | 0.066, 0.129, 0.323 % | 0.064, 0.163, 0.415 % | 0.027, 0.191, 0.533 % |
+| sine DC-shape THD at the trimmed codes | 0.16, 0.26, 0.45 % | 0.14, 0.31, 0.50 % | 0.13, 0.26, 0.65 % |
+| cosine DC-shape THD at the trimmed codes | 0.22, 0.79, 2.25 % | 0.20, 0.74, 2.28 % | 0.22, 0.84, 2.35 % |
+| sine phase before / after trim, range | -1.76 to +1.31 / -0.05 to +0.07 deg | -1.77 to +1.33 / -0.10 to +0.08 deg | -1.75 to +1.30 / -0.13 to +0.05 deg |
+| Q/I ratio before / after trim, range | 0.958 to 1.018 / 0.996 to 1.002 | 0.958 to 1.019 / 0.994 to 1.002 | 0.958 to 1.018 / 0.995 to 1.002 |
+| codes chosen (INDEX, PHASE, QUAD, QGAIN), range | 9 to 20, 14 to 46, 7 to 30, 12 to 22 | 9 to 20, 13 to 46, 7 to 30, 12 to 22 | 9 to 20, 14 to 45, 7 to 29, 12 to 21 |
 
 | figure at tt, mid codes | least | median | greatest |
 |---|---|---|---|
-| output offset I (over two cycles) | 0.03 mV | 0.35 mV | 1.64 mV |
-| output offset Q (over two cycles) | 0.02 mV | 0.51 mV | 1.98 mV |
-| one-cycle mean at zero input, I (S) | 5.3 mV | 54 mV | 149 mV |
-| one-cycle mean at zero input, Q (S) | 5.2 mV | 58 mV | 152 mV |
+| output offset I (over two cycles) | 0.01 mV | 0.49 mV | 1.28 mV |
+| output offset Q (over two cycles) | 0.01 mV | 0.40 mV | 1.70 mV |
+| one-cycle mean at zero input, I (S) | 3.5 mV | 57 mV | 145 mV |
+| one-cycle mean at zero input, Q (S) | 3.1 mV | 54 mV | 183 mV |
 
-No code reached the end of its range in any sample, and no tester pass or evaluation stopped in the simulator.
+No code reached the end of its range in any sample, no tester pass or evaluation stopped in the simulator, and every run started from the core's operating point.
 
 ## Noise
 

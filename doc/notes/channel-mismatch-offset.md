@@ -42,3 +42,7 @@ Error in percent of each sample's own in-phase reading at full scale and 0 degre
 | 19 | 0.406 | 0.310 | 0.188 |
 | 20 | 0.295 | 0.357 | 0.186 |
 
+
+## On be60810
+
+`make channel-mismatch` was started on be60810, with the V/I's collector level shift and the I/V amplifiers' larger CMFB tail. The machine restarted before it finished, so the record is partial. The nominal runs read 0.255, 0.249 and 0.212 % at tt, slow_cold and fast_hot. All 20 samples at tt completed, reading 0.149 to 0.510 %. Samples 1 to 11 at slow_cold read 0.137 to 0.512 %. Samples 12 to 16 at slow_cold had started but left no figure, and the samples at fast_hot were not run. The draws are be60810's. The chip's netlist now puts the core first (note on the tester's fixture), so the samples of later runs are other parts, and the record has not been run on them.

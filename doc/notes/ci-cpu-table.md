@@ -232,3 +232,36 @@ quad_string holds 36 % of the MOS devices and 56 % of the rppd units, almost all
 | all ngspice runs | 615.0 |
 
 The run of 15abafa (551.0 core-minutes) has no table, so its difference is not split by bench. The loop bench's 7.0 core-minutes compare with about 4.1 for its six choke-break runs on the circuit of 8f053f3, three corners at once. A quadrature tester pass now takes 7293 to 7385 accepted time points on average at the three corners, of which 2038 to 2120 fall in the supply ramp.
+
+## Runs on the tester's fixture
+
+The run of be60810 did not finish within CI's 7200 s on a machine of 2 cores. The tester's pass and the quadrature, surface, offset and agreement benches then moved to the core alone, from its operating point (note on the tester's fixture). Four runs of `.ci/run` followed, each on a fresh clone with an empty HOME:
+
+| run | cores | wall | core-minutes | verdict |
+|---|---|---|---|---|
+| 3ec874b | 8 | 2039 s | 225.8 | SIGNOFF FAIL: the tester's pass of fast_hot sample 7 stopped at the chop edge and its rerun was voided |
+| 5045ed9 | 2 (`taskset -c 0,1`) | stopped at 111 minutes | - | the evaluation of fast_hot sample 19 stopped at the chop edge; from its 80th minute another run shared the machine |
+| df54111 | 6 (`taskset -c 2-7`) | 3186 s | 260.5 | SIGNOFF PASS, both configurations; the 2-core run, three agreement runs and the next run shared the machine with it |
+| fb7065f | 8 | 2137 s | 223.0 | SIGNOFF PASS, both configurations, every planted fault caught |
+
+The core-minutes are the user and system time of every child of the test command, as `.ci/run` prints them. They rise with the number of runs that share the machine. In the 2-core run, before the other run started, the quadrature bench's runs took 53.7 s (evaluations) and 55.1 s (tester's passes) each, the channel 291 s, the surface 265 s and the shaper 98 s a corner. With eight runs at once in the run of fb7065f they took 57.0 and 57.9 s, the channel 369 s and the surface 262 s. The quadrature and surface runs took about as long either way (0.94 to 1.01 of their time in this run), and the whole-chip runs 0.79 to 0.83. Scaling each bench of this run by the nearer of those factors gives about 205 core-minutes on 2 cores, or about 105 to 110 minutes with the serial steps (netlists, layout, unit tests, logic and flow). That is an estimate from those figures, not a run on 2 cores, and it is over the budget of 200 (ci_time in signoff/pending).
+
+Summed by bench, from `tools/cpu_table.py` on the folder of the run of fb7065f (ngspice's elapsed time, eight runs on eight cores):
+
+| runs | core-minutes |
+|---|---|
+| agreement | 7.6 |
+| channel | 19.9 |
+| fault iq_return_at_ramp_pin: channel | 7.5 |
+| fault qgain_fixed_branch_short: model | 7.0 |
+| loop | 9.5 |
+| model | 3.4 |
+| offset | 18.7 |
+| quadrature nominal: evaluation | 2.5 |
+| quadrature samples: evaluation | 57.3 |
+| quadrature samples: tester pass | 57.9 |
+| shaper | 6.8 |
+| startup | 8.7 |
+| supply | 3.3 |
+| surface | 13.1 |
+| all ngspice runs | 223.2 |

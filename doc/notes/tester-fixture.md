@@ -34,7 +34,7 @@ With the stairs' own 2 us chop edge, runs at reltol 1e-3 and at trtol 50 ended a
 
 In the first CI run of this fixture (3ec874b, 8 cores), the tester's pass of fast_hot sample 7 stopped on 'timestep too small' in QC at 741 us, at trtol 20. That is the change of chop state. Its run without the loosening completed, but signoff voids a run that printed a stop, so quad, pins and the stretch rows had no value there. Taking the input to zero around the change (5045ed9) let that pass complete. In the CI run of 5045ed9 on 2 cores, the evaluation of fast_hot sample 19 then stopped at 741.017 us. The strict rerun of that evaluation shows the cause. The chopper's break and make come about 6 and 18 ns after the chop edge, and each needs steps of about 0.03 ns. The strict run entered them with steps of 0.64 ns at most. The loosened run grew its step to 2.2 ns before the make and stopped in it. A 100 ns or a 1 ns chop edge, or the edge at the stair's start, let that evaluation complete, so the stop depends on where the steps happen to fall. Breakpoints every 5 ns after the edge also let it complete, but steps still reached 2.5 ns between them. The fixture therefore puts a corner every 2 ns for 104 ns after the chop edge (a pulse of 13 periods), which restarts the step at 0.2 ns, and the dip is gone. With it the pass of sample 7 (without the dip) and the evaluation of sample 19 completed, within 13 and 24 uV of their strict runs and with the same codes. Their iterations rose by 4 to 6 percent.
 
-A DC sweep through the points was tried first on the same core, with the chop state and levels as functions of a swept source. It converged over the 16 points at plus full scale in chop state 0, in 1778 iterations with its operating point. It did not converge at the change to minus full scale at the end of the span, nor at the operating point at minus full scale there, nor at the change of chop state at plus full scale. There dynamic and true gmin stepping and source stepping failed, and ngspice's transient operating point was still running after minutes. rshunt 1e9 or 1e8 and gmin 1e-8 did not change this. With the node voltages of a 60 us start-up as nodesets, the first point alone took over two minutes.
+A DC sweep through the points was tried first on the same core, with the chop state and levels as functions of a swept source. It converged over the 16 points at plus full scale in chop state 0, in 1778 iterations with its operating point. It did not converge at the change to minus full scale at the end of the span, nor at the operating point at minus full scale there, nor at the change of chop state at plus full scale. There dynamic and true gmin stepping and source stepping failed, and ngspice's transient operating point was still running after minutes. rshunt 1e9 or 1e8 and gmin 1e-8 did not change this. With the node voltages of a 60 us start-up as nodesets, the first point alone took over two minutes. On the fixture itself the operating point takes 1365 iterations (13 s) at tt without mismatch. Given its own node voltages as nodesets, it took 1376 iterations and 83 s; given them for tt sample 5, it took 1487 iterations and 81 s. So each run searches from scratch.
 
 Checks through `signoff sim` on this tree:
 
