@@ -306,8 +306,9 @@ def plus_shape_figures(points):
 
 def codes_from_points(points, used=None, clamp=False):
     """Four trim codes from the DC points of one pass (32 at plus full scale, or 64 at plus and
-    minus full scale), the figures they come from and the figures predicted at the new codes. A code out of its range is refused, or with clamp held
-    at the end of its range and described in the result's clamped list."""
+    minus full scale), the figures they come from and the figures predicted at the new codes. A
+    code out of its range is refused, or with clamp held at the end of its range and described in
+    the result's clamped list."""
     used = _used_codes(used)
     clamped = [] if clamp else None
     sine, cosine, sine_amplitude, cosine_amplitude, sine_phase, cosine_phase = _shape_fundamentals(points)

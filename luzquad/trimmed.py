@@ -26,17 +26,19 @@ POINTS = 16
 HOLD = 40e-6
 START = 100e-6
 
-# Benches on the tester's fixture (the core alone, its codes and chop state from sources), which start
-# from the core's operating point, or where ngspice's search for it fails from a 10 us supply ramp;
-# their first stair starts at 100 us either way.
+# Benches taken after trim whose run at the corner is on the tester's fixture (the core alone, its
+# codes and chop state from sources; the offset and agreement benches use it too). They start from the
+# core's operating point, or where ngspice's search for it fails from a 10 us supply ramp; their first
+# stair starts at 100 us either way.
 TESTER_FIXTURE = {"quadrature", "surface"}
 FROM_RAMP = (".param supply_rise=10u",)
 
-# records of the tester's passes of a run, by what they depend on; .ci/run and make clean empty it
+# records of the tester's passes of a run, by what they depend on; make test and make clean empty it
 TESTER_PASSES = ROOT / "build" / "tester_passes"
 
-# Runs at the corner load their codes through the trim register; the tester's pass runs at the
-# mid codes that the register resets to.
+# Whole-chip runs at the corner load their codes through the trim register, and the tester's pass
+# runs at the mid codes that the register resets to; decks on the tester's fixture take the codes
+# from sources and leave this parameter unused.
 LOAD = ".param trim_load=1"
 
 
